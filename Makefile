@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------------
+# Makefile                 MATIN netlists, runs and tests
+# ----------------------------------------------------------------------------
+
+CELLS    := ota comparator sr_latch dac_switch
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG   := signoff/matin.toml
+PYTHON   ?= python3
+
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists tt test signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem leaf netlists
+# Each run gets its own undo store, because several may start in the same second.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\*\*\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+# Modulator at typical
+tt: netlists
+	signoff sim $(CONFIG) dac_accuracy_placeholder --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
