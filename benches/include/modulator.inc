@@ -1,0 +1,44 @@
+* ----------------------------------------------------------------------------
+* modulator.inc            Modulator testbench sources and load
+* ----------------------------------------------------------------------------
+
+.include ../../spice/modulator.spice
+
+* Bench timing
+* Reset is released just after the first falling clock edge past trelease_min,
+* and the run ends one period after the last counted rising edge.
+.param tclk     = {1/fclk}
+.param trelease = {(floor(trelease_min/tclk) + 0.5)*tclk + 100p}
+.param tstop    = {trelease + (cycles + 1)*tclk}
+
+* Supply
+vsupply   vdd 0 pwl(0 {vdd_start} {tramp} {vdd})
+
+* References through 10 ohm
+vrefh     refh_src 0 {vrefh}
+rrefh     refh_src refh 10
+vrefl     refl_src 0 {vrefl}
+rrefl     refl_src refl 10
+
+* Differential input through 50 ohm
+vinp      inp_src 0 {vcm + vin_fs*(vrefh - vrefl)/2}
+rinp      inp_src inp 50
+vinn      inn_src 0 {vcm - vin_fs*(vrefh - vrefl)/2}
+rinn      inn_src inn 50
+
+* Clock and reset through 50 ohm, 200 ps edges
+* The clock swing follows the supply, as it would from logic on the same rail.
+vclkunit  clk_unit 0 pulse(0 1 0 200p 200p {tclk/2 - 200p} {tclk})
+bclk      clk_src 0 v = v(clk_unit)*v(vdd)
+rclk      clk_src clk 50
+brst      rst_src 0 v = v(vdd)*(time > trelease - 100p ? min(1, (time - trelease + 100p)/200p) : 0)
+rrst      rst_src rst_n 50
+
+* Modulator
+xmod      inp inn refh refl clk rst_n bs vdd 0 modulator
+
+* Decimator input register as the bitstream load
+xload     load_q load_qn clk bs rst_n vdd 0 sg13g2_dfrbp_1
+
+.save v(clk) v(rst_n) v(bs) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) i(vsupply)
+.tran 0.5n {tstop}
