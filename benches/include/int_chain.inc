@@ -1,0 +1,70 @@
+* ----------------------------------------------------------------------------
+* int_chain.inc            Both integrators held at their operating points
+* ----------------------------------------------------------------------------
+
+* Parameters set by the deck before this file: vin_dc (differential input),
+* x1_target, x2_target, ac_in (differential input AC) and ac_vdd.
+
+.include ../../spice/dac.spice
+.include ../../spice/integrator1.spice
+.include ../../spice/integrator2.spice
+.include hold.inc
+
+* ----------------------------------------------------------------------------
+* Supply, references and reset
+* ----------------------------------------------------------------------------
+
+vsupply   vdd       0   dc {vdd} ac {ac_vdd}
+vground   vss       0   0
+
+vrefh     refh_src  0   {vrefh}
+rrefh     refh_src  refh  10
+vrefl     refl_src  0   {vrefl}
+rrefl     refl_src  refl  10
+
+vrst      rst_src   0   0
+rrst      rst_src   rst   50
+
+* ----------------------------------------------------------------------------
+* Input through 50 ohm
+* ----------------------------------------------------------------------------
+
+vinp      inp_src   0   dc {vcm + vin_dc/2} ac {ac_in/2}
+rinp      inp_src   in1p  50
+vinn      inn_src   0   dc {vcm - vin_dc/2} ac {ac_in/2} 180
+rinn      inn_src   in1n  50
+
+* ----------------------------------------------------------------------------
+* Static DACs, decision high
+* ----------------------------------------------------------------------------
+
+* d and d3 are held high, so DAC1 sits at +FS (dac1p = vrefl).
+vdata     data_src  0   {vdd}
+rdata     data_src  data  50
+vdatan    datan_src 0   0
+rdatan    datan_src datan 50
+
+xdac1     data datan refh refl dac1p dac1n vdd vss  dac
+xdac2     data datan refh refl dac2p dac2n vdd vss  dac
+xdac3     data datan refh refl dac3p dac3n vdd vss  dac
+
+* ----------------------------------------------------------------------------
+* Integrators
+* ----------------------------------------------------------------------------
+
+* The sum-to-gate breaks carry 0 V sources and idle current sources, which
+* the stability bench drives.
+xint1     in1p in1n dac1p dac1n s1p s1n g1p g1n o1p o1n rst vdd vss  integrator1
+xint2     o1p o1n dac2p dac2n dac3p dac3n s2p s2n g2p g2n o2p o2n rst vdd vss  integrator2
+
+vbreak1p  g1p  s1p  dc 0 ac 0
+vbreak1n  g1n  s1n  dc 0 ac 0
+iinject1p 0    s1p  dc 0 ac 0
+iinject1n 0    s1n  dc 0 ac 0
+vbreak2p  g2p  s2p  dc 0 ac 0
+vbreak2n  g2n  s2n  dc 0 ac 0
+iinject2p 0    s2p  dc 0 ac 0
+iinject2n 0    s2n  dc 0 ac 0
+
+xhold1    o1p o1n s1p s1n  hold target={x1_target}
+xhold2    o2p o2n s2p s2n  hold target={x2_target}

@@ -1,0 +1,63 @@
+MATIN first-integrator supply rejection at 10 kHz
+* ----------------------------------------------------------------------------
+* psr.sp                   First-integrator supply rejection at 10 kHz
+* ----------------------------------------------------------------------------
+
+.param vin_dc    = 0.6
+.param x1_target = 0
+.param x2_target = 0
+.param ac_in     = 0
+.param ac_vdd    = 0
+
+.include include/int_chain.inc
+
+.save v(o1p) v(o1n) v(o2p) v(o2n) v(g1p) v(g1n) v(g2p) v(g2n)
+
+.control
+echo -n "" > oppoint.txt
+echo -n "" > psr.txt
+
+* Three x1 operating points
+* At half scale the DAC2 and DAC3 currents hold a mean x1 of about 59 mV in
+* the loop, and supply-driven gain changes only show away from zero.
+foreach target -0.059 0 0.059
+  alterparam x1_target = $target
+  alterparam ac_in = 0
+  alterparam ac_vdd = 0
+  reset
+  op
+  let x1 = v(o1p) - v(o1n)
+  let x2 = v(o2p) - v(o2n)
+  let gate1 = v(g1p) - v(g1n)
+  let gate2 = v(g2p) - v(g2n)
+  let x1_mv = 1000*x1
+  let x2_mv = 1000*x2
+  let gate1_mv = 1000*gate1
+  let gate2_mv = 1000*gate2
+  print x1_mv x2_mv gate1_mv gate2_mv
+  echo "$&x1 $&x2 $target 0 $&gate1 $&gate2" >> oppoint.txt
+  set x1_op = "$&x1"
+  set x2_op = "$&x2"
+  set gate1_op = "$&gate1"
+
+  * Gain from the input
+  alterparam ac_in = 1
+  reset
+  ac lin 1 10k 10k
+  let a_in = mag(v(o1p) - v(o1n))
+  set a_in_value = "$&a_in"
+
+  * Gain from the supply
+  alterparam ac_in = 0
+  alterparam ac_vdd = 1
+  reset
+  ac lin 1 10k 10k
+  let a_vdd = mag(v(o1p) - v(o1n))
+  set a_vdd_value = "$&a_vdd"
+  let psr_point_db = db($a_in_value/a_vdd)
+  print psr_point_db
+  echo "$target $x1_op $x2_op $gate1_op $a_in_value $a_vdd_value" >> psr.txt
+end
+.endc
+
+.end

@@ -1,0 +1,91 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {INV1 PMOS 120 um2, L 2u: gds and PSR} -60 -260 0 0 0.2 0.2 {}
+T {INV1 NMOS 45 um2: flicker, trip near 0.6 V} -60 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MP1 l=2u w=60u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -150 0 0 {name=l1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 -180 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -150 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -120 0 1 {name=l4 sig_type=std_logic lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MN1 l=3.5u w=13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 150 0 0 {name=l5 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 120 0 1 {name=l6 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 20 150 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 180 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {INV2 PMOS: matched to INV1} 240 -260 0 0 0.2 0.2 {}
+T {INV2 NMOS: matched to INV1} 240 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=MP2 l=2u w=60u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -150 0 0 {name=l9 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 320 -180 0 1 {name=l10 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 -150 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 -120 0 1 {name=l12 sig_type=std_logic lab=outp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 150 0 0 {name=MN2 l=3.5u w=13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 150 0 0 {name=l13 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 320 120 0 1 {name=l14 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 320 150 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 180 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {INV3 cross: 4% over diode, cancels gds} 540 -260 0 0 0.2 0.2 {}
+T {INV3 NMOS: same ratio as PMOS} 540 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MP3 l=1.6u w=15.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -150 0 0 {name=l17 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 620 -180 0 1 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -150 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -120 0 1 {name=l20 sig_type=std_logic lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=MN3 l=4.8u w=4.99u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 150 0 0 {name=l21 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 620 120 0 1 {name=l22 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 620 150 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 180 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {INV4 diode: long L, low gm mismatch} 840 -260 0 0 0.2 0.2 {}
+T {INV4 NMOS: long L for flicker} 840 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=MP4 l=1.6u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -150 0 0 {name=l25 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 920 -180 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 -150 0 1 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 -120 0 1 {name=l28 sig_type=std_logic lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 150 0 0 {name=MN4 l=4.8u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 150 0 0 {name=l29 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 920 120 0 1 {name=l30 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 920 150 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 180 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {INV5 diode: matched to INV4} 1140 -260 0 0 0.2 0.2 {}
+T {INV5 NMOS: matched to INV4} 1140 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MP5 l=1.6u w=15u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -150 0 0 {name=l33 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1220 -180 0 1 {name=l34 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -150 0 1 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 -120 0 1 {name=l36 sig_type=std_logic lab=outp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 150 0 0 {name=MN5 l=4.8u w=4.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 150 0 0 {name=l37 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1220 120 0 1 {name=l38 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1220 150 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 180 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {INV6 cross: matched to INV3} 1440 -260 0 0 0.2 0.2 {}
+T {INV6 NMOS: matched to INV3} 1440 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -150 0 0 {name=MP6 l=1.6u w=15.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 -150 0 0 {name=l41 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1520 -180 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 -150 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 -120 0 1 {name=l44 sig_type=std_logic lab=outp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 150 0 0 {name=MN6 l=4.8u w=4.99u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 150 0 0 {name=l45 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1520 120 0 1 {name=l46 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1520 150 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 180 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1900 -30 0 0 {name=l49 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 1900 30 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 0 {name=l51 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 2100 30 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {Wire load: 3 drains, 2 gates, 100 um metal} 1840 80 0 0 0.2 0.2 {}
+C {ipin.sym} -300 -150 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 -90 0 0 {name=p2 lab=inn}
+C {opin.sym} -300 -30 0 0 {name=p3 lab=outp}
+C {opin.sym} -300 30 0 0 {name=p4 lab=outn}
+C {iopin.sym} -300 90 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -300 150 0 0 {name=p6 lab=vss}
