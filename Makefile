@@ -26,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # Modulator at typical
 tt: netlists
-	signoff sim $(CONFIG) dac_accuracy_placeholder --corner tt
+	signoff sim $(CONFIG) dc_accuracy --corner tt
 
 test:
 	$(PYTHON) -m pytest -q tests
