@@ -10,7 +10,7 @@ PYTHON   ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists tt test signoff clean
+.PHONY: all netlists tt test plots signoff clean
 
 all: netlists
 
@@ -28,8 +28,15 @@ build/xschem/%.spice: xschem/%.sch
 tt: netlists
 	signoff sim $(CONFIG) dc_accuracy --corner tt
 
+# Unit tests
+# pytest is installed on first use, because a fresh machine may lack it.
 test:
+	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest numpy
 	$(PYTHON) -m pytest -q tests
+
+# Datasheet curves from the last sign-off run
+plots:
+	$(PYTHON) -m matin.plots build/signoff/matin/spec doc/plots
 
 signoff: netlists
 	signoff run $(CONFIG)

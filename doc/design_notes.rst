@@ -35,3 +35,26 @@ is in the design now.
      - The first total was 192 uV. The bench hold's filter resistor added its thermal noise to the
        summing nodes through the 10 mS hold sources.
      - The hold's filter resistor is noiseless (``noisy=0``). It is a bench element only.
+
+1.2 DAC
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Bench
+     - Failure and cause
+     - Fix
+   * - ``dac_path``
+     - The on-resistance read 45 ohm and 1.6 ohm with the AC stimulus on the references. A common AC
+       signal moves each gate's drive, and at 0.2 mV of drop that term swamps the channel conductance.
+     - AC current is injected into the output, and the on-resistance is taken as the drop from
+       reference to output over the switch current.
+   * - ``dac_path``
+     - With a single rppd device as the load the path delay read only the switch's 0.19 ns. The r3_cmc
+       model puts its capacitance at the two ends, and the far end sits on the held virtual ground.
+     - The bench drives the integrators' own chains of unit resistors.
+   * - ``dac_path``
+     - A 20 ps maximum time step made one corner take 3 minutes.
+     - A 0.5 ns maximum step, with the simulator refining near edges, gives the same delay in 16 s.
