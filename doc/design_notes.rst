@@ -58,3 +58,32 @@ is in the design now.
    * - ``dac_path``
      - A 20 ps maximum time step made one corner take 3 minutes.
      - A 0.5 ns maximum step, with the simulator refining near edges, gives the same delay in 16 s.
+
+1.3 Quantizer
+~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Bench
+     - Failure and cause
+     - Fix
+   * - ``quantizer``
+     - An offset of about 6 mV that followed the previous decision. The NAND latch loaded the StrongARM
+       nodes directly, and a NAND input's gate capacitance depends on the stored state.
+     - Two inverters per side inside the comparator isolate the latch from the regenerating nodes.
+   * - ``quantizer``
+     - The first kickback figure held the input step, because the input changed on the falling edge.
+     - The input now changes a quarter period before the rising edge.
+   * - ``quantizer``
+     - d_delay read 98 ns with mismatch, because it was taken on +-10 mV steps that an offset could
+       decide the other way.
+     - d_delay is taken on +-100 mV steps.
+   * - ``quantizer``
+     - d_delay was 0.586 ns at slow with 60 fF estimated loads on d and dn.
+     - With the real DAC switch (about 7 fF per d pin) the plain flip-flop outputs give 0.441 ns.
+
+Reset is released on the falling clock edge, which is FF1's active edge, so the first FF1 capture after
+reset is a recovery race. It is harmless because the counted window starts 32 cycles later, and the
+quantizer bench starts its checks one period after release.
