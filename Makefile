@@ -10,7 +10,7 @@ PYTHON   ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists tt test plots signoff clean
+.PHONY: all netlists tt test results plots signoff clean
 
 all: netlists
 
@@ -33,6 +33,10 @@ tt: netlists
 test:
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest numpy
 	$(PYTHON) -m pytest -q tests
+
+# README results table from the last sign-off run
+results:
+	$(PYTHON) -m matin.results
 
 # Datasheet curves from the last sign-off run
 plots:

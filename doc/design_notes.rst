@@ -31,6 +31,29 @@ is in the design now.
      - With the INV1 PMOS at 42/1.2 um the fast corner gave 31 dB without mismatch. At an output common
        mode of 0.78 V the PMOS output conductance changes strongly with VDD.
      - INV1 and INV2 PMOS lengthened to 60/2 um.
+   * - ``psr``
+     - The first OTA gave 35.1 dB at slow and 37.0 dB at fast, worst of 20 samples at x1 = +-59 mV. At
+       slow the INV1 PMOS sits in weak inversion and its gm rises with VDD, and at fast its output
+       conductance rises near triode at a 744 mV output common mode, so the loaded gain, and with it the
+       input error 2 x1/A, moves with the supply.
+     - INV1 and INV2 PMOS at 60/3 um, and the cross-coupled loads split: PMOS 7.5 % over the diode load,
+       NMOS 8 % under it, so that G_net rises with VDD at slow and cancels the rise of gm1. The worst
+       of 20 samples is now 42.0 dB at slow.
+   * - ``noise``
+     - PMOS-only load inverters gave 57.8 uV of OTA noise at fast. The loads then carry the whole INV1
+       NMOS current, so their gm is near 0.6 of gm1 and their flicker is referred almost in full.
+     - The inverters are kept near balance, and the loads carry about 40 % of the INV1 current.
+   * - ``ota_dc``
+     - Lowering G_net raises the gain but narrows the linear range, and stronger loads lower the common
+       mode gain but cost unity-gain frequency and power. No sizing tried so far meets 125 mV of linear
+       range together with the supply rejection row.
+     - Not fixed. The row stands in ``signoff/pending`` with its figures.
+   * - ``psr``
+     - One mismatch sample of a rejected OTA variant converged to a false operating point (x1 near
+       -644 mV) after gmin stepping, because the linear bench hold also has a solution around a
+       saturated OTA.
+     - The variant was dropped. The measure voids any operating point more than 20 mV from its target,
+       so such a run is never read as a figure.
    * - ``noise``
      - The first total was 192 uV. The bench hold's filter resistor added its thermal noise to the
        summing nodes through the 10 mS hold sources.
@@ -87,3 +110,31 @@ is in the design now.
 Reset is released on the falling clock edge, which is FF1's active edge, so the first FF1 capture after
 reset is a recovery race. It is harmless because the counted window starts 32 cycles later, and the
 quantizer bench starts its checks one period after release.
+
+2. Design attempts on the OTA
+-----------------------------
+
+The following table records the OTA designs that were simulated in full on the schematic, with the worst
+supply rejection of 20 samples and the linear range, at tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 25 25
+
+   * - No.
+     - Sizing
+     - ``psr`` (dB)
+     - ``ota_dc`` linear range (mV)
+   * - 1
+     - INV1 PMOS 60/2 um, loads 15/1.6 um PMOS, cross-coupled loads 4 % over the diode loads
+     - 40.6, 35.1, 37.0
+     - 119.8, 119.2, 89.9
+   * - 2
+     - INV1 PMOS 60/3 um, loads 18.75/2 um PMOS, cross PMOS 7.5 % over and cross NMOS 8 % under
+     - 46.0, 42.0, 42.3
+     - 121.4, 101.3, 107.7
+
+Between the two, shorter experiments covered PMOS-only loads (noise 57.8 uV), loads 1.5 times stronger
+(linear range 98, 104 and 80 mV), a wider INV1 PMOS of 80/3 um (slow rejection unchanged), other cross
+ratios (either the fast gain fell to 30.1 dB or the linear range to 88 mV at slow), and longer load PMOS
+devices (unity-gain frequency down to 34 MHz).

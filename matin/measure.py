@@ -153,21 +153,25 @@ def check_operating_points(path):
 # Gain, unity-gain frequency and phase margin
 # ----------------------------------------------------------------------------
 
-def last_unity_crossing(frequency, magnitude):
-    """Frequency of the last fall of the magnitude through 1, interpolated on log axes."""
+def unity_crossing(frequency, magnitude, last=True):
+    """Frequency of the last (or first) fall of the magnitude through 1, interpolated on log axes."""
     above = magnitude >= 1
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
     if not len(falls):
         raise Void("the magnitude never falls through 1 in the sweep")
-    index = falls[-1]
+    index = falls[-1] if last else falls[0]
     lf, lm = np.log10(frequency[index:index + 2]), np.log10(magnitude[index:index + 2])
     return float(10 ** (lf[0] + (0 - lm[0]) * (lf[1] - lf[0]) / (lm[1] - lm[0]))), index
 
 
 def gain_and_ugf(frequency, response):
-    """(gain in dB at the first frequency, unity-gain frequency in Hz)."""
+    """(gain in dB at the first frequency, unity-gain frequency in Hz).
+
+    In place, C1 feeds the gate forward to the output, so above the crossover the gain settles near
+    C1/(C1 + CL), just under 1, and can graze 1 again. The first fall is the OTA's own crossover.
+    """
     magnitude = np.abs(response)
-    ugf, _ = last_unity_crossing(frequency, magnitude)
+    ugf, _ = unity_crossing(frequency, magnitude, last=False)
     return float(20 * np.log10(magnitude[0])), ugf
 
 
@@ -179,7 +183,7 @@ def middlebrook(tv, ti):
 def phase_margin(frequency, loop):
     """(phase margin in degrees, crossover in Hz) at the last 0 dB crossing of the loop gain."""
     magnitude = np.abs(loop)
-    crossover, index = last_unity_crossing(frequency, magnitude)
+    crossover, index = unity_crossing(frequency, magnitude)
     phase = np.degrees(np.unwrap(np.angle(loop)))
     step = (np.log10(crossover) - np.log10(frequency[index])) / (np.log10(frequency[index + 1]) - np.log10(frequency[index]))
     at_crossover = phase[index] + step * (phase[index + 1] - phase[index])

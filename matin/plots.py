@@ -17,20 +17,24 @@ CORNERS = ("tt", "slow", "fast")
 STYLE   = {"tt": "C0", "slow": "C3", "fast": "C2"}
 
 
+def _finish(figure, magnitude, phase, label, title, target):
+    magnitude.axhline(0, color="grey", linewidth=0.5)
+    magnitude.set_ylabel(label)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    magnitude.set_title(title)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 def ota_gain(runs, target):
     figure, (magnitude, phase) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     for corner in CORNERS:
         frequency, response = measure.read_complex(runs / "ota_ac" / corner / "ota_ac.txt")
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(response)), STYLE[corner], label=corner)
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(response))), STYLE[corner])
-    magnitude.axhline(0, color="grey", linewidth=0.5)
-    magnitude.set_ylabel("|A| (dB)")
     magnitude.legend()
-    phase.set_ylabel("phase (deg)")
-    phase.set_xlabel("frequency (Hz)")
-    magnitude.set_title("OTA gain in integrator1, schematic (bench ota_ac)")
-    figure.tight_layout()
-    figure.savefig(target, dpi=90)
+    _finish(figure, magnitude, phase, "|A| (dB)", "OTA gain in integrator1, schematic (bench ota_ac)", target)
 
 
 def loop_gain(runs, target):
@@ -42,14 +46,8 @@ def loop_gain(runs, target):
             label = f"integrator{stage} {corner}"
             magnitude.semilogx(frequency, 20 * np.log10(np.abs(loop)), STYLE[corner], linestyle=line, label=label)
             phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), STYLE[corner], linestyle=line)
-    magnitude.axhline(0, color="grey", linewidth=0.5)
-    magnitude.set_ylabel("|T| (dB)")
     magnitude.legend(fontsize=7, ncol=2)
-    phase.set_ylabel("phase (deg)")
-    phase.set_xlabel("frequency (Hz)")
-    magnitude.set_title("Integrator loop gains, schematic (bench stability)")
-    figure.tight_layout()
-    figure.savefig(target, dpi=90)
+    _finish(figure, magnitude, phase, "|T| (dB)", "Integrator loop gains, schematic (bench stability)", target)
 
 
 def modulator(runs, target):

@@ -103,21 +103,16 @@ def test_unclear_bit_fails():
 # Files
 # ----------------------------------------------------------------------------
 
-def test_garbled_and_missing_files_fail(tmp_path):
+@pytest.mark.parametrize("text", ["1 2 3\n4 5\n", "1 2 x\n", "1 nan 3\n", "\n"])
+def test_garbled_files_fail(tmp_path, text):
+    (tmp_path / "bad.txt").write_text(text)
+    with pytest.raises(BadData):
+        measure.read_table(tmp_path / "bad.txt", 3)
+
+
+def test_missing_file_and_falling_sweep_fail(tmp_path):
     with pytest.raises(BadData):
         measure.read_table(tmp_path / "none.txt", 3)
-    (tmp_path / "cut.txt").write_text("1 2 3\n4 5\n")
-    with pytest.raises(BadData):
-        measure.read_table(tmp_path / "cut.txt", 3)
-    (tmp_path / "text.txt").write_text("1 2 x\n")
-    with pytest.raises(BadData):
-        measure.read_table(tmp_path / "text.txt", 3)
-    (tmp_path / "nan.txt").write_text("1 nan 3\n")
-    with pytest.raises(BadData):
-        measure.read_table(tmp_path / "nan.txt", 3)
-    (tmp_path / "empty.txt").write_text("\n")
-    with pytest.raises(BadData):
-        measure.read_table(tmp_path / "empty.txt", 3)
     (tmp_path / "falling.txt").write_text("2 1 0\n1 1 0\n")
     with pytest.raises(BadData):
         measure.read_complex(tmp_path / "falling.txt")
@@ -137,6 +132,31 @@ def test_single_pole_gain_and_ugf():
     gain, ugf = measure.gain_and_ugf(frequency, response)
     assert gain == pytest.approx(40.0, abs=0.01)
     assert ugf == pytest.approx(1e6 * math.sqrt(100 ** 2 - 1), rel=0.01)
+
+
+def in_place(frequency, gm=0.8e-3, load=1.2e-12, feedback=2e-12, gain=60):
+    s = 2j * np.pi * frequency
+    return (s * feedback - gm) / (s * (load + feedback) + gm / gain)
+
+
+def test_in_place_ugf_with_feedforward():
+    # |A| falls through 1 at gm/(2 pi sqrt(CL (CL + 2 C1))) and then settles at C1/(C1 + CL).
+    frequency = sweep(1e3, 2e9)
+    response = in_place(frequency)
+    expected = 0.8e-3 / (2 * math.pi * math.sqrt(1.2e-12 * 5.2e-12))
+    gain, ugf = measure.gain_and_ugf(frequency, response)
+    assert gain == pytest.approx(20 * math.log10(60), abs=0.05)
+    assert ugf == pytest.approx(expected, rel=0.01)
+
+
+def test_ugf_ignores_a_late_graze_of_unity():
+    frequency = sweep(1e3, 2e9)
+    response = in_place(frequency, load=0.1e-12)
+    bump = 1 + 0.2 * np.exp(-np.log10(frequency / 1e9) ** 2 / 0.01)
+    response = response * bump
+    assert np.any(np.abs(response[frequency > 5e8]) > 1)
+    _, ugf = measure.gain_and_ugf(frequency, response)
+    assert ugf < 5e8
 
 
 def two_pole(frequency, dc, first, second):
