@@ -1,0 +1,118 @@
+<!--
+  ----------------------------------------------------------------------------
+  README.md                MATIN monitor ADC overview
+  ----------------------------------------------------------------------------
+-->
+
+# MATIN
+
+MATIN is a second-order, 1-bit, continuous-time delta-sigma modulator in IHP SG13G2, built at transistor
+level as IP for the monitor ADC of an optical transceiver. It digitises the laser monitor-photodiode and
+bias-sense voltages over a 20 kHz band, aiming at 70 dB SNDR, from a 1.2 V rail (1.14 V to 1.26 V, 0 C to
+85 C) that is shared with the serializer logic. The clock is 10.24 MHz, so the oversampling ratio is 256.
+Full scale is +-0.6 V differential around a 0.6 V common mode, set by the 0.3 V and 0.9 V references.
+
+The loop filter is a cascade of two active-RC integrators with distributed feedback. Both use a fully
+differential Nauta OTA of six inverters, whose cross-coupled load inverters set the output common mode, so
+there is no common-mode feedback circuit and the supply is the bias. A StrongARM comparator and a NAND SR
+latch decide on the rising clock edge, and a flip-flop on the falling edge retimes the decision, so the
+excess loop delay is exactly half a period. A third DAC path, driven one period later and fed into the
+second integrator with the opposite sign, compensates it.
+
+```
+ inp ──R1──┐                  ┌──R21──┐
+ inn ──R1──┤  integrator1     │       │  integrator2            quantizer
+           ├── OTA + C1 ──────┘       ├── OTA + C2 ──── StrongARM ─ SR latch ─┐
+ DAC1 ─R1──┘   (x1)                   │   (x2)          (rising edge)         │
+                                      │                                       │
+ DAC2 ─R22────────────────────────────┤               FF1 (falling edge) ◄────┘
+ DAC3 ─R23 (sign inverted)────────────┘                 │ d ──► DAC1, DAC2, bs
+                                                      FF2 (rising edge)
+ rst_n ─► integrator reset gates, FF reset              │ d3 ─► DAC3
+```
+
+## Results
+
+The following table lists every row of the specification and the project's own rows, with the worst value
+over the corners (tt = 1.2 V/27 C, slow = ss/1.14 V/0 C with slow passives, fast = ff/1.26 V/85 C with fast
+passives) and over 20 fixed-seed mismatch samples where the row has them. Every figure comes from the
+schematic, because no block is drawn yet, and was made by `signoff run signoff/matin.toml` through the
+bench in the last column. The sinc3 decimator and the Python model are not built yet. The table is written
+by `make results` from the report of the last run.
+
+<!-- results: made by make results from the last signoff run -->
+
+| Row | Worst value and where | Status | From | Bench |
+|---|---|---|---|---|
+| `dc_error` | 0.5288 % of FS (at most 1) at fast vin_fs=-0.5; 9 values from 0 to 0.5288 | met | schematic | `dc_accuracy` |
+| `dc_error_schematic` | 0.4327 % of FS (at most 1) at tt vin_fs=0.5; 3 values from 0 to 0.4327 | met | schematic | `dc_schematic` |
+| `startup` | 12 cycles (at most 32) at slow vin_fs=-0.5; 9 values from 1 to 12 | met | schematic | `startup` |
+| `ota_gain` | 31.522 dB (at least 30) at fast; 3 values from 31.522 to 34.812 | met | schematic | `ota_ac` |
+| `ota_ugf` | 67.342 MHz (at least 50) at slow; 3 values from 67.342 to 96.838 | met | schematic | `ota_ac` |
+| `psr` | 42.046 dB (at least 40) at slow sample 6; 60 values from 42.046 to 62.391 | met | schematic | `psr` |
+| `psr_stretch` | 42.046 dB (at least 55) at slow sample 6; 60 values from 42.046 to 62.391, 55 outside | stretch, missed on the schematic | schematic | `psr` |
+| `stability_int1` | 84.74 deg (at least 45) at slow; 3 values from 84.74 to 86.53 | met | schematic | `stability` |
+| `stability_int2` | 85.5 deg (at least 45) at slow; 3 values from 85.5 to 87.11 | met | schematic | `stability` |
+| `power` | 0.660427 mW (at most 1) at tt | met | schematic | `power` |
+| `sndr` |  | not built |  | `model` |
+| `sndr_stretch` |  | not built |  | `model` |
+| `model_agreement` |  | not built |  | `agreement` |
+| `logic_bench` |  | not built |  | `decimator` |
+| `logic_reset` |  | not built |  | `decimator` |
+| `logic_setup_slack` |  | not built |  | `flow` |
+| `logic_hold_slack` |  | not built |  | `flow` |
+| `logic_route` |  | not built |  | `flow` |
+| `ota_hysteresis` | 1.4593e-05 mV (at most 1) at slow sample 11; 60 values from 2.4e-06 to 1.4593e-05 | met | schematic | `ota_dc` |
+| `ota_gnet` | 8.11354 uS (at least 0) at slow, 3sigma of 20 samples; 6 values from 8.1135 to 22.591 | met | schematic | `ota_dc` |
+| `ota_linear_range` | 101.3379 mV (at least 125) at slow; 3 values from 101.34 to 121.39, 3 outside | open | schematic | `ota_dc` |
+| `ota_noise` | 23.43443 uV (at most 25) at slow; 3 values from 20.852 to 23.434 | met | schematic | `noise` |
+| `dac_ron` | 351.949 ohm (at most 500) at slow; 3 values from 234.17 to 351.95 | met | schematic | `dac_path` |
+| `dac_delay` | 0.241 ns (at most 0.5) at slow; 3 values from 0.117 to 0.241 | met | schematic | `dac_path` |
+| `dac_glitch` | 10.3298 mV (at most 20) at fast; 3 values from 5.9878 to 10.33 | met | schematic | `dac_path` |
+| `quantizer_delay` | 0.821 ns (at most 10) at slow; 3 values from 0.391 to 0.821 | met | schematic | `quantizer` |
+| `quantizer_d_delay` | 0.441 ns (at most 0.5) at slow; 3 values from 0.237 to 0.441 | met | schematic | `quantizer` |
+| `quantizer_sign` | 0 decisions (at most 0) at tt; 3 values from 0 to 0 | met | schematic | `quantizer` |
+| `quantizer_reset` | 0 outputs (at most 0) at tt; 3 values from 0 to 0 | met | schematic | `quantizer` |
+| `quantizer_power` | 2.60248 uW (at most 60) at tt | met | schematic | `quantizer` |
+| `quantizer_offset` | 9.73808 mV (at least -15, at most 15) at tt sample 11; 20 values from -8.2311 to 9.7381 | met | schematic | `quantizer` |
+| `quantizer_kickback` | 1.31073 mV (at most 5) at fast; 3 values from 0.96487 to 1.3107 | met | schematic | `quantizer` |
+
+<!-- end of results -->
+
+A row marked open stands in `signoff/pending` with its figure and reason. Noise figures are estimates
+from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+## Sign-off
+
+The project is judged by `signoff`, which must be installed on the machine. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, which is the project's one list of what is not met.
+
+## Set-up
+
+The tools are ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, GNU make and
+`signoff`. `make plots` also needs matplotlib. On a fresh machine the first command runs the modulator at typical and prints the three DC
+points, and the second passes the tests:
+
+```
+make tt
+make test
+```
+
+One `dc_accuracy` run (160 cycles after a 1 us reset, 16.7 us of transient) took 2 min 44 s on one thread
+at typical. The whole `signoff run` took 9 min 48 s on 8 cores, with the planted fault, and `.ci/run` does everything that CI
+does.
+
+## Contents
+
+The repository is laid out as follows.
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: `ota`, `comparator`, `sr_latch`, `dac_switch` |
+| `spice/` | `integrator1`, `integrator2`, `quantizer`, `dac`, `modulator` |
+| `benches/` | ngspice testbenches, one per sign-off bench, with shared fragments in `include/` |
+| `matin/` | Python measures that the benches call, and the plot script |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | unit tests of the measures, and planted faults in `faults/` |
+| `doc/` | datasheet, review table, design notes and plots |
