@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* comparator.sch           StrongARM comparator with output buffers
+* ----------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}

@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* ota.sch                  Six-inverter Nauta OTA without common-mode feedback
+* ----------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}

@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* sr_latch.sch             Cross-coupled NAND set-reset latch
+* ----------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}
