@@ -241,7 +241,7 @@ the same run.
 ---------------
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, slow resistors and capacitors) and fast (ff,
-1.26 V, 85 C, fast resistors and capacitors). Mismatch runs use 20 fixed seeds. The following were not run:
-the block benches at the range crossings (fast and hot at low supply, transistors against passives of the
-other extreme), the 200-sample supply rejection run, any layout, extraction or model run, and any logic
-run. Noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis.
+1.26 V, 85 C, fast resistors and capacitors). Mismatch runs use 20 fixed seeds. The OTA, integrator, quantizer and DAC benches and
+the modulator were also run once outside CI at some of the range crossings, and the design notes list
+those runs and the ones that were not made. The following were not run: the 200-sample supply rejection
+run, any layout, extraction or model run, and any logic run. Noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis.

@@ -138,3 +138,59 @@ Between the two, shorter experiments covered PMOS-only loads (noise 57.8 uV), lo
 (linear range 98, 104 and 80 mV), a wider INV1 PMOS of 80/3 um (slow rejection unchanged), other cross
 ratios (either the fast gain fell to 30.1 dB or the linear range to 88 mV at slow), and longer load PMOS
 devices (unity-gain frequency down to 34 MHz).
+
+3. Range crossings
+------------------
+
+The block benches were run once outside CI at the crossings that the ranges allow. Slow and cold is the
+slow corner itself (0 C). Fast and hot at low supply was run with ``signoff sim signoff/matin.toml BENCH
+--corner fast --at vdd=1.14 --samples 0`` for ``ota_ac``, ``stability``, ``ota_dc``, ``noise``,
+``quantizer`` and ``dac_path``. The passives crossings were run by hand in ngspice, on the decks of the
+sign-off run with only the resistor and capacitor model sections exchanged, and read with the same
+Python measures. The following table lists the results on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - ff, 85 C, 1.14 V
+     - ss transistors, fast passives, 0 C, 1.14 V
+     - ff transistors, slow passives, 85 C, 1.26 V
+   * - ``ota_ac`` gain (dB) and unity-gain frequency (MHz)
+     - 31.5, 79.1
+     - 34.3, 72.5
+     - 31.8, 90.0
+   * - ``stability`` phase margins (deg)
+     - 86.7, 87.5
+     - 85.9, 87.0
+     - 85.3, 85.6
+   * - ``ota_dc`` linear range (mV) and output common mode (mV)
+     - 88.1, 519
+     - 104.3, 429
+     - 106.4, 674
+   * - ``dc_accuracy`` error at +0.5 and -0.5 (% of FS)
+     - not run
+     - 0.38, 0.48
+     - 0.58, 0.48
+   * - ``dc_accuracy`` peak x1 in the window (mV, single-ended)
+     - not run
+     - 92
+     - 57
+   * - ``noise`` OTA share (uV)
+     - 23.5
+     - not run
+     - not run
+   * - ``quantizer`` decision time, d delay (ns)
+     - 0.45, 0.28
+     - not run
+     - not run
+   * - ``dac_path`` on-resistance (ohm), delay (ns)
+     - 223, 0.14
+     - not run
+     - not run
+
+Every row that is met at the corners is also met at these crossings. The linear range falls to 88 mV at
+fast transistors with a low supply, which adds to the miss that ``signoff/pending`` already lists. With
+slow transistors and fast passives the largest x1 in the window (92 mV) stays inside the 104 mV linear
+range measured at that crossing.
