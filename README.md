@@ -91,7 +91,7 @@ The project is judged by `signoff`, which must be installed on the machine. Only
 ## Set-up
 
 The tools are ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, GNU make and
-`signoff`. `make plots` also needs matplotlib. On a fresh machine the first command runs the modulator at typical and prints the three DC
+`signoff`. On a fresh machine the first command runs the modulator at typical and prints the three DC
 points, and the second passes the tests:
 
 ```
@@ -100,8 +100,9 @@ make test
 ```
 
 One `dc_accuracy` run (160 cycles after a 1 us reset, 16.7 us of transient) took 2 min 44 s on one thread
-at typical. The whole `signoff run` took 9 min 48 s on 8 cores, with the planted fault, and `.ci/run` does everything that CI
-does.
+at typical. The whole `signoff run`, with the planted fault, took 9 min 48 s on 8 cores. `.ci/run` does
+everything that CI does. After a run, `make results` rewrites the table above and `make plots` the
+datasheet curves (it needs matplotlib).
 
 ## Contents
 
