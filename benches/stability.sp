@@ -19,17 +19,7 @@ MATIN integrator loop stability by double injection
 .control
 
 * Operating point
-op
-let x1 = v(o1p) - v(o1n)
-let x2 = v(o2p) - v(o2n)
-let gate1 = v(g1p) - v(g1n)
-let gate2 = v(g2p) - v(g2n)
-let x1_mv = 1000*x1
-let x2_mv = 1000*x2
-let gate1_mv = 1000*gate1
-let gate2_mv = 1000*gate2
-print x1_mv x2_mv gate1_mv gate2_mv
-echo "$&x1 $&x2 $&x1_target $&x2_target $&gate1 $&gate2" > oppoint.txt
+.include include/int_oppoint.inc
 
 * tv = -v(sum)/v(gate) with antisymmetric voltage injection, and
 * ti = i(into sum side)/i(into gate side) with antisymmetric current
