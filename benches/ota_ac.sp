@@ -19,7 +19,9 @@ MATIN OTA gain and unity-gain frequency in integrator1
 set wr_singlescale
 
 * Operating point
+op
 .include include/int_oppoint.inc
+echo "$&x1 $&x2 $&x1_target $&x2_target $&gate1 $&gate2" > oppoint.txt
 
 * Gain in place
 * The hold is below 1e-9 S at 1 kHz and the OTA pole sits above 500 kHz, so

@@ -98,7 +98,9 @@ alter vdiff dc = 0
 * Linear range with R21 as load
 * ----------------------------------------------------------------------------
 
-dc vdiff2 -8m 8m 0.02m
+* The sweep reaches the rails at the lowest gain, so the walk below never
+* stops at the end of the sweep.
+dc vdiff2 -20m 20m 0.02m
 let x = v(lp) - v(ln)
 let slope = deriv(x)
 let points = length(x)

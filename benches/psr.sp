@@ -26,15 +26,7 @@ foreach target -0.059 0 0.059
   alterparam ac_vdd = 0
   reset
   op
-  let x1 = v(o1p) - v(o1n)
-  let x2 = v(o2p) - v(o2n)
-  let gate1 = v(g1p) - v(g1n)
-  let gate2 = v(g2p) - v(g2n)
-  let x1_mv = 1000*x1
-  let x2_mv = 1000*x2
-  let gate1_mv = 1000*gate1
-  let gate2_mv = 1000*gate2
-  print x1_mv x2_mv gate1_mv gate2_mv
+.include include/int_oppoint.inc
   echo "$&x1 $&x2 $target 0 $&gate1 $&gate2" >> oppoint.txt
   set x1_op = "$&x1"
   set x2_op = "$&x2"

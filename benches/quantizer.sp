@@ -3,8 +3,8 @@ quantizer decision time, retiming, power and offset
 * quantizer.sp             Quantizer timing, sign, power and offset
 * ----------------------------------------------------------------------------
 
-.include spice/quantizer.spice
-.include spice/dac.spice
+.include ../spice/quantizer.spice
+.include ../spice/dac.spice
 
 .param ts      = {1/fclk}
 .param trel    = {10.5*ts+100p}

@@ -19,7 +19,9 @@ MATIN integrator loop stability by double injection
 .control
 
 * Operating point
+op
 .include include/int_oppoint.inc
+echo "$&x1 $&x2 $&x1_target $&x2_target $&gate1 $&gate2" > oppoint.txt
 
 * tv = -v(sum)/v(gate) with antisymmetric voltage injection, and
 * ti = i(into sum side)/i(into gate side) with antisymmetric current

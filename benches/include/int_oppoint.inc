@@ -2,8 +2,7 @@
 * int_oppoint.inc          Integrator operating point for the AC benches
 * ----------------------------------------------------------------------------
 
-* Control lines, read inside the deck's .control block.
-op
+* Control lines, read inside the deck's .control block after an op.
 let x1 = v(o1p) - v(o1n)
 let x2 = v(o2p) - v(o2n)
 let gate1 = v(g1p) - v(g1n)
@@ -15,4 +14,3 @@ let gate2_mv = 1000*gate2
 let out1_cm_mv = 500*(v(o1p) + v(o1n))
 let gate1_cm_mv = 500*(v(g1p) + v(g1n))
 print x1_mv x2_mv gate1_mv gate2_mv out1_cm_mv gate1_cm_mv
-echo "$&x1 $&x2 $&x1_target $&x2_target $&gate1 $&gate2" > oppoint.txt

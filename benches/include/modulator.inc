@@ -38,7 +38,10 @@ rrst      rst_src rst_n 50
 xmod      inp inn refh refl clk rst_n bs vdd 0 modulator
 
 * Decimator input register as the bitstream load
-xload     load_q load_qn clk bs rst_n vdd 0 sg13g2_dfrbp_1
+* Its supply follows vdd through its own source, so the power bench counts
+* the modulator alone.
+eload     vdd_load 0 vdd 0 1
+xload     load_q load_qn clk bs rst_n vdd_load 0 sg13g2_dfrbp_1
 
 .save v(clk) v(rst_n) v(bs) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) i(vsupply)
 .tran 0.5n {tstop}
