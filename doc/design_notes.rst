@@ -194,3 +194,12 @@ Every row that is met at the corners is also met at these crossings. The linear 
 fast transistors with a low supply, which adds to the miss that ``signoff/pending`` already lists. With
 slow transistors and fast passives the largest x1 in the window (92 mV) stays inside the 104 mV linear
 range measured at that crossing.
+
+4. Testbench fixes
+------------------
+
+The modulator benches first powered the decimator input register, which stands in as the bitstream load,
+from the modulator's own supply source, so ``power`` counted it (about 0.4 uW). It now has a supply of its
+own that follows vdd. The loaded sweep of ``ota_dc`` was widened from +-8 mV to +-20 mV, so that the
+linear-range walk can never stop at the end of the sweep at a low-gain corner. Neither change moved a
+figure by more than 0.1 %.

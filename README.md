@@ -53,7 +53,7 @@ by `make results` from the report of the last run.
 | `psr_stretch` | 42.046 dB (at least 55) at slow sample 6; 60 values from 42.046 to 62.391, 55 outside | stretch, missed on the schematic | schematic | `psr` |
 | `stability_int1` | 84.74 deg (at least 45) at slow; 3 values from 84.74 to 86.53 | met | schematic | `stability` |
 | `stability_int2` | 85.5 deg (at least 45) at slow; 3 values from 85.5 to 87.11 | met | schematic | `stability` |
-| `power` | 0.660427 mW (at most 1) at tt | met | schematic | `power` |
+| `power` | 0.660031 mW (at most 1) at tt | met | schematic | `power` |
 | `sndr` |  | not built |  | `model` |
 | `sndr_stretch` |  | not built |  | `model` |
 | `model_agreement` |  | not built |  | `agreement` |
