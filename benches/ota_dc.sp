@@ -23,8 +23,8 @@ egaten2   gn2   gcm  vd2 0  -0.5
 * Unloaded OTA
 * ----------------------------------------------------------------------------
 
-* Outputs carry only the OTA's own wire load. The current source measures
-* the net differential output conductance.
+* Outputs are unloaded. The current source measures the net differential
+* output conductance.
 xopen     gp gn op on vdd vss  ota
 iprobe    op on  dc 0 ac 0
 

@@ -39,9 +39,16 @@ xr1dn5    r1dn4   sumn    vss  rppd  w=0.5u l=196.6u b=0 m=1
 * Integrating capacitors and OTA
 * ----------------------------------------------------------------------------
 
-* C1 = 2 pF, crossed so that x1 integrates +(inp - inn)
-xc1p      sump    outn         cap_cmim  w=36.5u l=36.5u m=1
-xc1n      sumn    outp         cap_cmim  w=36.5u l=36.5u m=1
+* C1 = 2 pF per side as four 18.22 um units, crossed so that x1 integrates
+* +(inp - inn)
+xc1p1     sump    outn         cap_cmim  w=18.22u l=18.22u m=1
+xc1p2     sump    outn         cap_cmim  w=18.22u l=18.22u m=1
+xc1p3     sump    outn         cap_cmim  w=18.22u l=18.22u m=1
+xc1p4     sump    outn         cap_cmim  w=18.22u l=18.22u m=1
+xc1n1     sumn    outp         cap_cmim  w=18.22u l=18.22u m=1
+xc1n2     sumn    outp         cap_cmim  w=18.22u l=18.22u m=1
+xc1n3     sumn    outp         cap_cmim  w=18.22u l=18.22u m=1
+xc1n4     sumn    outp         cap_cmim  w=18.22u l=18.22u m=1
 
 xota      gp gn outp outn vdd vss  ota
 
@@ -49,22 +56,14 @@ xota      gp gn outp outn vdd vss  ota
 * Reset gates
 * ----------------------------------------------------------------------------
 
+* Reset joins outp to outn and sump to sumn. C1 then loses its differential
+* charge but keeps its common-mode charge, so the outputs sit at their
+* open-loop common mode during reset and do not relax after release.
 xrstinv   rstb    rst     vdd  vss  sg13g2_inv_1
 
-xmrpn     sump    rst     outn vss  sg13_lv_nmos  w=1u l=0.13u ng=1 m=1
-xmrpp     sump    rstb    outn vdd  sg13_lv_pmos  w=2u l=0.13u ng=1 m=1
-xmrnn     sumn    rst     outp vss  sg13_lv_nmos  w=1u l=0.13u ng=1 m=1
-xmrnp     sumn    rstb    outp vdd  sg13_lv_pmos  w=2u l=0.13u ng=1 m=1
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-* Summing nodes carry two resistor heads and a reset gate on about 50 um of
-* metal. The outputs add the C1 plate lead and the route to R21.
-xwsp      sump    vss  cparasitic  C=5f
-xwsn      sumn    vss  cparasitic  C=5f
-xwop      outp    vss  cparasitic  C=10f
-xwon      outn    vss  cparasitic  C=10f
+xmron     outp    rst     outn vss  sg13_lv_nmos  w=1u l=0.13u ng=1 m=1
+xmrop     outp    rstb    outn vdd  sg13_lv_pmos  w=2u l=0.13u ng=1 m=1
+xmrsn     sump    rst     sumn vss  sg13_lv_nmos  w=1u l=0.13u ng=1 m=1
+xmrsp     sump    rstb    sumn vdd  sg13_lv_pmos  w=2u l=0.13u ng=1 m=1
 
 .ends integrator1

@@ -50,22 +50,26 @@ xota      gp gn outp outn vdd vss  ota
 * Reset gates
 * ----------------------------------------------------------------------------
 
+* Reset joins outp to outn and sump to sumn. C2 then loses its differential
+* charge but keeps its common-mode charge, so the outputs sit at their
+* open-loop common mode during reset and do not relax after release.
 xrstinv   rstb    rst     vdd  vss  sg13g2_inv_1
 
-xmrpn     sump    rst     outn vss  sg13_lv_nmos  w=1u l=0.13u ng=1 m=1
-xmrpp     sump    rstb    outn vdd  sg13_lv_pmos  w=2u l=0.13u ng=1 m=1
-xmrnn     sumn    rst     outp vss  sg13_lv_nmos  w=1u l=0.13u ng=1 m=1
-xmrnp     sumn    rstb    outp vdd  sg13_lv_pmos  w=2u l=0.13u ng=1 m=1
+xmron     outp    rst     outn vss  sg13_lv_nmos  w=1u l=0.13u ng=1 m=1
+xmrop     outp    rstb    outn vdd  sg13_lv_pmos  w=2u l=0.13u ng=1 m=1
+xmrsn     sump    rst     sumn vss  sg13_lv_nmos  w=1u l=0.13u ng=1 m=1
+xmrsp     sump    rstb    sumn vdd  sg13_lv_pmos  w=2u l=0.13u ng=1 m=1
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
 * Summing nodes gather four resistor heads and a reset gate on about 80 um
-* of metal. The outputs add the C2 plate lead and the route to the comparator.
+* of metal. The outputs add the OTA's own wiring (three drains and two gates
+* on about 100 um), the C2 plate lead and the route to the comparator.
 xwsp      sump    vss  cparasitic  C=8f
 xwsn      sumn    vss  cparasitic  C=8f
-xwop      outp    vss  cparasitic  C=10f
-xwon      outn    vss  cparasitic  C=10f
+xwop      outp    vss  cparasitic  C=20f
+xwon      outn    vss  cparasitic  C=20f
 
 .ends integrator2

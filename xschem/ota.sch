@@ -80,13 +80,6 @@ C {lab_pin.sym} 1480 150 0 0 {name=l45 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1520 120 0 1 {name=l46 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1520 150 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 180 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1900 -30 0 0 {name=l49 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1900 30 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 0 {name=l51 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2100 30 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {Wire load: 3 drains, 2 gates, 100 um metal} 1840 80 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -150 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -90 0 0 {name=p2 lab=inn}
 C {opin.sym} -300 -30 0 0 {name=p3 lab=outp}
