@@ -1,4 +1,4 @@
-MATIN OTA DC transfer, hysteresis, net conductance and linear range
+MATIN OTA DC transfer, hysteresis, net conductance and linear ranges
 * ----------------------------------------------------------------------------
 * ota_dc.sp                Unloaded and loaded OTA DC behaviour
 * ----------------------------------------------------------------------------
@@ -18,6 +18,12 @@ egaten    gn    gcm  vd 0  -0.5
 vdiff2    vd2   0   dc 0
 egatep2   gp2   gcm  vd2 0  0.5
 egaten2   gn2   gcm  vd2 0  -0.5
+
+* Integrator2's gate common mode, set from the loaded run
+vgatecm2  gcm2  0   {vcm}
+vdiff3    vd3   0   dc 0
+egatep3   gp3   gcm2 vd3 0  0.5
+egaten3   gn3   gcm2 vd3 0  -0.5
 
 * ----------------------------------------------------------------------------
 * Unloaded OTA
@@ -44,7 +50,13 @@ xwirep    lp    vss    cparasitic C=10f
 xwiren    ln    vss    cparasitic C=10f
 bsum2     sum2  0      v = (v(lp) + v(ln))/6 + 2*{vcm}/3
 
-.save v(op) v(on) v(lp) v(ln) v(vd)
+* ----------------------------------------------------------------------------
+* Integrator2's OTA
+* ----------------------------------------------------------------------------
+
+xsecond   gp3 gn3 sp sn vdd vss  ota
+
+.save v(op) v(on) v(lp) v(ln) v(vd) v(sp) v(sn) v(gcm) v(gcm2)
 
 .control
 
@@ -98,70 +110,41 @@ alter vdiff dc = 0
 * Linear range with R21 as load
 * ----------------------------------------------------------------------------
 
-* The sweep reaches the rails at the lowest gain, so the walk below never
-* stops at the end of the sweep.
+* The sweep reaches the rails at the lowest gain, so the walk never stops at
+* the end of the sweep.
 dc vdiff2 -20m 20m 0.02m
-let x = v(lp) - v(ln)
-let slope = deriv(x)
-let points = length(x)
-
-* Centre where x crosses zero
-let centre = 0
-let index = 1
-while index < points
-  if x[index - 1] < 0
-    if x[index] >= 0
-      let centre = index
-    end
-  end
-  let index = index + 1
-end
-let slope0 = slope[centre]
-let out_cm = (v(lp)[centre] + v(ln)[centre])/2
-let out_cm_mv = 1000*out_cm
-let gain_centre_db = db(slope0)
-
-* Walk outwards while the slope stays within 3 dB of the centre
-let upper = centre
-let inside = 1
-while inside > 0
-  if upper >= points - 1
-    let inside = 0
-  else
-    if slope[upper + 1] < slope0/sqrt(2)
-      let inside = 0
-    else
-      if slope[upper + 1] > slope0*sqrt(2)
-        let inside = 0
-      else
-        let upper = upper + 1
-      end
-    end
-  end
-end
-let lower = centre
-let inside = 1
-while inside > 0
-  if lower <= 1
-    let inside = 0
-  else
-    if slope[lower - 1] < slope0/sqrt(2)
-      let inside = 0
-    else
-      if slope[lower - 1] > slope0*sqrt(2)
-        let inside = 0
-      else
-        let lower = lower - 1
-      end
-    end
-  end
-end
-let reach_up = max(abs(v(lp)[upper] - out_cm), abs(v(ln)[upper] - out_cm))
-let reach_down = max(abs(v(lp)[lower] - out_cm), abs(v(ln)[lower] - out_cm))
-let linear_mv = 1000*min(reach_up, reach_down)
+let out_p = v(lp)
+let out_n = v(ln)
+.include include/linear_range.inc
+let linear_mv = 1000*linear
 let linear_up_mv = 1000*reach_up
 let linear_down_mv = 1000*reach_down
+let out_cm_mv = 1000*out_cm
+let gain_centre_db = db(slope0)
 print linear_mv linear_up_mv linear_down_mv out_cm_mv gain_centre_db
+
+* ----------------------------------------------------------------------------
+* Linear range of integrator2's OTA at its own gate bias
+* ----------------------------------------------------------------------------
+
+* R21 from x1 and the two T-networks to the DAC common mode set the gates at
+* (x1_cm + 2 vcm)/3, with x1_cm the loaded OTA's output common mode above.
+* The outputs see only C2 and the comparator's gates, so at DC they are open,
+* the gain is the unloaded one and a finer step is needed.
+let gate2_cm = (out_cm + 2*v(gcm)[0])/3
+set gate2_value = "$&gate2_cm"
+alter vgatecm2 dc = gate2_cm
+dc vdiff3 -20m 20m 0.01m
+let out_p = v(sp)
+let out_n = v(sn)
+.include include/linear_range.inc
+let gate2_cm_mv = 1000*$gate2_value
+let linear2_mv = 1000*linear
+let linear2_up_mv = 1000*reach_up
+let linear2_down_mv = 1000*reach_down
+let out2_cm_mv = 1000*out_cm
+let gain2_centre_db = db(slope0)
+print gate2_cm_mv linear2_mv linear2_up_mv linear2_down_mv out2_cm_mv gain2_centre_db
 .endc
 
 .end

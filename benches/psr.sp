@@ -16,6 +16,13 @@ MATIN first-integrator supply rejection at 10 kHz
 .control
 echo -n "" > oppoint.txt
 echo -n "" > psr.txt
+echo -n "" > gm.txt
+
+* MOS devices of integrator1
+* The names come from the netlist that this run simulates, because an
+* extracted integrator1 renames its devices. The pair shares are formed from
+* their gm by the post script.
+set devices = ( `python3 $ROOT/matin/netlist.py cells.spice integrator1 xint1` )
 
 * Three x1 operating points
 * At half scale the DAC2 and DAC3 currents hold a mean x1 of about 59 mV in
@@ -31,6 +38,15 @@ foreach target -0.059 0 0.059
   set x1_op = "$&x1"
   set x2_op = "$&x2"
   set gate1_op = "$&gate1"
+
+  * Device gm at this point
+  * A name that ngspice does not know leaves no vector and no error, so the
+  * vector is removed after each use and an unknown device fails the echo.
+  foreach device $devices
+    let gm_device = @{$device}[gm]
+    echo "$target $device $&gm_device" >> gm.txt
+    unlet gm_device
+  end
 
   * Gain from the input
   alterparam ac_in = 1

@@ -9,14 +9,17 @@ from pathlib import Path
 
 import numpy as np
 
+from matin import netlist
+
 # Bench window and limits
-FIRST_CYCLE     = 33       # first counted cycle after reset release
-WINDOW_CYCLES   = 128      # counted cycles, weights 1..64..1
-OPERATING_LIMIT = 0.020    # V, single-ended distance from the intended operating point
-LINEAR_SWING    = 0.125    # V, single-ended output excursion in normal operation
-COMMON_LIMIT    = 0.050    # V, output common mode against its settled value
-LONGEST_RUN     = 8        # equal bits in a row that still count as normal operation
-PSR_FREQUENCY   = 10e3     # Hz
+FIRST_CYCLE      = 33       # first counted cycle after reset release
+WINDOW_CYCLES    = 128      # counted cycles, weights 1..64..1
+OPERATING_LIMIT  = 0.020    # V, single-ended distance from the intended operating point
+LINEAR_SWING     = 0.125    # V, single-ended output excursion in normal operation
+COMMON_LIMIT     = 0.050    # V, output common mode against its settled value
+LONGEST_RUN      = 8        # equal bits in a row that still count as normal operation
+PSR_FREQUENCY    = 10e3     # Hz
+MARGIN_FREQUENCY = 50e6     # Hz, the unity-gain row's limit
 
 
 class BadData(Exception):
@@ -70,6 +73,50 @@ def read_pair(path):
     if len(frequency) < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
         raise BadData(f"{path} holds no rising frequency sweep")
     return frequency, table[:, 1] + 1j * table[:, 2], table[:, 4] + 1j * table[:, 5]
+
+
+def read_raw(path):
+    """(names, values) of an ngspice ASCII raw file of real vectors; values has one row a point.
+
+    Names may hold spaces, and ngspice writes some names twice, so they are kept as a list.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise BadData(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise BadData(f"{path} has no variable list")
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise BadData(f"{path} does not give its numbers of variables and points") from None
+    if header.get("Flags") != "real":
+        raise BadData(f"{path} holds {header.get('Flags')!r} vectors where real ones were expected")
+    names = []
+    for line in lines[number + 1:number + 1 + count]:
+        fields = line.strip("\t").split("\t")
+        if len(fields) < 3 or fields[0].strip() != str(len(names)):
+            raise BadData(f"{path}: variable line {line!r} is garbled")
+        names.append(fields[1])
+    start = number + 1 + count
+    if start >= len(lines) or lines[start].strip() != "Values:":
+        raise BadData(f"{path} has no values after its {count} variables")
+    words = " ".join(lines[start + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise BadData(f"{path} holds {len(words)} numbers where {points * (count + 1)} were expected")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise BadData(f"{path} holds a value that is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)) or not np.all(np.isfinite(table)):
+        raise BadData(f"{path} has misnumbered points or values that are not finite")
+    return names, table[:, 1:]
 
 
 # ----------------------------------------------------------------------------
@@ -175,6 +222,17 @@ def gain_and_ugf(frequency, response):
     return float(20 * np.log10(magnitude[0])), ugf
 
 
+def gain_at(frequency, response, at):
+    """|A| in dB at a frequency inside the sweep, interpolated on log axes."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BadData(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not reach {at:g} Hz")
+    magnitude = np.abs(response)
+    if np.any(magnitude <= 0):
+        raise BadData("the response has a zero magnitude")
+    level = np.interp(np.log10(at), np.log10(frequency), np.log10(magnitude))
+    return float(20 * level)
+
+
 def middlebrook(tv, ti):
     """Loop gain from the voltage- and current-injection ratios."""
     return (tv * ti - 1) / (tv + ti + 2)
@@ -205,6 +263,79 @@ def worst_rejection(rows):
     """(worst rejection in dB, its x1 target) over rows of x1_target x1 x2 gate1 a_in a_vdd."""
     figures = [(rejection_db(a_in, a_vdd), target) for target, _, _, _, a_in, a_vdd in rows]
     return min(figures)
+
+
+def read_gm(path):
+    """{x1 target: {device: gm}} from the psr bench's lines of target, device and gm."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadData(f"{path} is missing")
+    points = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            target, device, gm = float(words[0]), words[1], float(words[2])
+        except (IndexError, ValueError):
+            raise BadData(f"{path}:{number} is not a line of target, device and gm") from None
+        if len(words) != 3 or not math.isfinite(gm):
+            raise BadData(f"{path}:{number} is not a line of target, device and gm")
+        if device in points.setdefault(target, {}):
+            raise BadData(f"{path}:{number} repeats {device}")
+        points[target][device] = gm
+    if not points:
+        raise BadData(f"{path} is empty")
+    return points
+
+
+def pair_shares(gm, roles):
+    """(input, diode, cross) shares of the gm-weighted PMOS mismatch, as fractions.
+
+    Each share is the PMOS gm on outp less that on outn, over gm1, the mean of INV1's and INV2's
+    NMOS plus PMOS gm. Their sum is delta, the supply error at the OTA gates that the PMOS devices
+    alone would give. The integrator input sees twice the gate error, because the input and DAC1
+    resistors both load the summing node.
+    """
+    def total(key):
+        try:
+            return sum(gm[name] for name in roles[key])
+        except KeyError as missing:
+            raise BadData(f"no gm for {missing}") from None
+
+    gm1 = sum(total(("input", polarity, output)) for polarity in "np" for output in ("outp", "outn")) / 2
+    if gm1 <= 0:
+        raise BadData("the input inverters have no transconductance")
+    return tuple((total((pair, "p", "outp")) - total((pair, "p", "outn"))) / gm1 for pair in ("input", "diode", "cross"))
+
+
+# ----------------------------------------------------------------------------
+# Noise
+# ----------------------------------------------------------------------------
+
+def device_densities(names, values, device_names):
+    """Output noise density of each device, from its total vector onoise_NAME.
+
+    ngspice also writes each device's sources under longer names that start with the total's, so only
+    the exact name is taken, and it must be there exactly once.
+    """
+    columns = []
+    for device in device_names:
+        found = [index for index, name in enumerate(names) if name == f"onoise_{device}"]
+        if len(found) != 1:
+            raise BadData(f"onoise_{device} appears {len(found)} times in the noise vectors")
+        columns.append(values[:, found[0]])
+    return np.array(columns)
+
+
+def input_noise(frequency, densities, gain):
+    """rms input-referred noise over the sweep: output densities added in power, divided by the gain."""
+    if len(densities) == 0:
+        raise BadData("no device noise to add")
+    if np.any(gain <= 0) or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise BadData("the noise sweep or its gain is not usable")
+    power = np.sum(np.asarray(densities) ** 2, axis=0) / gain ** 2
+    return float(math.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency))))
 
 
 # ----------------------------------------------------------------------------
@@ -296,11 +427,49 @@ def run_startup():
     print(f"settle_cycles = {settle_cycle(bits, swings, commons)}")
 
 
+def _integrator1(kinds):
+    """integrator1's devices of these kinds in the netlist that the run simulated."""
+    try:
+        return netlist.cell_devices(_folder() / "cells.spice", "integrator1", "xint1", kinds)
+    except netlist.NetlistError as reason:
+        raise BadData(str(reason)) from None
+
+
 def run_ota_ac():
     check_operating_points(_folder() / "oppoint.txt")
-    gain_db, ugf = gain_and_ugf(*read_complex(_folder() / "ota_ac.txt"))
+    frequency, response = read_complex(_folder() / "ota_ac.txt")
+    gain_db, ugf = gain_and_ugf(frequency, response)
     print(f"gain_db = {gain_db:.3f}")
     print(f"ugf_mhz = {ugf / 1e6:.3f}")
+    print(f"gain_50mhz_db = {gain_at(frequency, response, MARGIN_FREQUENCY):.3f}")
+
+
+def run_offset():
+    point = check_operating_points(_folder() / "oppoint.txt")
+    if len(point) != 1:
+        raise BadData(f"oppoint.txt holds {len(point)} operating points where one was expected")
+    print(f"offset_mv = {point[0, 4] * 1e3:.5g}")
+
+
+def run_noise():
+    names, values = read_raw(_folder() / "noise_spectra.raw")
+    columns = {}
+    for wanted in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if names.count(wanted) != 1:
+            raise BadData(f"the noise vectors hold {wanted} {names.count(wanted)} times")
+        columns[wanted] = values[:, names.index(wanted)]
+    frequency = columns["frequency"]
+    gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
+
+    # Every MOS in integrator1 is the OTA or an idle reset device, and every rppd is R1.
+    mos = [device.name for device in _integrator1(netlist.MOS)]
+    resistors = [device.name for device in _integrator1(("rppd",))]
+    ota = input_noise(frequency, device_densities(names, values, mos), gain)
+    r1 = input_noise(frequency, device_densities(names, values, resistors), gain)
+    print(f"noise_mos_count = {len(mos)}")
+    print(f"noise_rppd_count = {len(resistors)}")
+    print(f"noise_ota_uv = {ota * 1e6:.4f}")
+    print(f"noise_r1_uv = {r1 * 1e6:.4f}")
 
 
 def run_stability():
@@ -322,10 +491,33 @@ def run_psr():
     worst, target = worst_rejection(rows)
     print(f"psr_db = {worst:.3f}")
 
+    # Pair shares at x1 = 0
+    # Away from zero the loads carry a systematic imbalance of a few percent
+    # that cancels between the diode and cross pairs, so the mismatch shares
+    # are read where the outputs are balanced.
+    try:
+        roles = netlist.ota_inverters(_integrator1(netlist.MOS))
+    except netlist.NetlistError as reason:
+        raise BadData(str(reason)) from None
+    points = read_gm(_folder() / "gm.txt")
+    if set(points) != set(rows[:, 0]):
+        raise BadData("gm.txt and psr.txt hold different operating points")
+    if 0.0 not in points:
+        raise BadData("gm.txt holds no devices at x1 = 0")
+    shares = pair_shares(points[0.0], roles)
+    delta = sum(shares)
+    for name, share in zip(("inv12", "diode", "cross"), shares):
+        print(f"delta_{name}_pct = {share * 100:.4f}")
+    print(f"delta_pct = {delta * 100:.4f}")
+    if delta != 0:
+        print(f"delta_rejection_db = {-20 * math.log10(abs(delta)):.3f}")
 
-ENTRIES = {"dc_error": run_dc_error, "startup": run_startup, "ota_ac": run_ota_ac, "stability": run_stability, "psr": run_psr}
-FIGURES = {"dc_error": ["error_pct"], "startup": ["settle_cycles"], "ota_ac": ["gain_db", "ugf_mhz"],
-           "stability": ["pm1_deg", "pm2_deg"], "psr": ["psr_db"]}
+
+ENTRIES = {"dc_error": run_dc_error, "startup": run_startup, "ota_ac": run_ota_ac, "stability": run_stability,
+           "psr": run_psr, "offset": run_offset, "noise": run_noise}
+FIGURES = {"dc_error": ["error_pct"], "startup": ["settle_cycles"], "ota_ac": ["gain_db", "ugf_mhz", "gain_50mhz_db"],
+           "stability": ["pm1_deg", "pm2_deg"], "psr": ["psr_db"], "offset": ["offset_mv"],
+           "noise": ["noise_ota_uv", "noise_r1_uv"]}
 
 
 def main(argv):

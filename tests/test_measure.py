@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from matin import measure
+from matin import measure, netlist
 from matin.measure import BadData, Void
 
 VDD = 1.2
@@ -304,3 +305,346 @@ def test_entry_prints_gain(tmp_path, monkeypatch, capsys):
     assert measure.main(["ota_ac"]) == 0
     out = capsys.readouterr().out
     assert "gain_db = 40.000" in out
+
+
+# ----------------------------------------------------------------------------
+# Gain at 50 MHz
+# ----------------------------------------------------------------------------
+
+def test_gain_at_known_answer():
+    frequency = sweep(1e3, 2e9)
+    response = 100 / (1 + 1j * frequency / 1e6)
+    expected = 20 * math.log10(100 / math.sqrt(1 + 50 ** 2))
+    assert measure.gain_at(frequency, response, 50e6) == pytest.approx(expected, abs=0.01)
+
+
+def test_gain_at_interpolates_on_log_axes():
+    # A pure 1/f slope is a straight line on log axes, so two coarse points give it exactly.
+    frequency = np.array([1e7, 1e8])
+    response = 1e8 / frequency
+    assert measure.gain_at(frequency, response, 50e6) == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert measure.gain_at(frequency, response, 20e6) == pytest.approx(20 * math.log10(5), abs=1e-9)
+
+
+def test_gain_at_outside_sweep_fails():
+    frequency = sweep(1e3, 1e7)
+    with pytest.raises(BadData):
+        measure.gain_at(frequency, 100 / (1 + 1j * frequency / 1e6), 50e6)
+
+
+def test_entry_prints_margin_and_voids_it(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = sweep(1e3, 2e9)
+    response = 1000 / (1 + 1j * frequency / 1e5)
+    np.savetxt(tmp_path / "ota_ac.txt", np.column_stack([frequency, response.real, response.imag]))
+    (tmp_path / "oppoint.txt").write_text("0.001 0 0 0 0 0\n")
+    assert measure.main(["ota_ac"]) == 0
+    assert "gain_50mhz_db = 6.0" in capsys.readouterr().out
+    (tmp_path / "oppoint.txt").write_text("0.1 0 0 0 0 0\n")
+    assert measure.main(["ota_ac"]) == 0
+    assert "gain_50mhz_db = void" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# In-place offset
+# ----------------------------------------------------------------------------
+
+def test_offset_known_answer_and_sign(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for gate, text in ((0.00125, "offset_mv = 1.25"), (-0.0008, "offset_mv = -0.8")):
+        (tmp_path / "oppoint.txt").write_text(f"0.0001 0.0002 0 0 {gate} 0.0003\n")
+        assert measure.main(["offset"]) == 0
+        assert text in capsys.readouterr().out
+
+
+def test_offset_void_off_point_and_fails_on_two_points(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "oppoint.txt").write_text("0.05 0 0 0 0.001 0\n")
+    assert measure.main(["offset"]) == 0
+    assert "offset_mv = void" in capsys.readouterr().out
+    (tmp_path / "oppoint.txt").write_text("0 0 0 0 0.001 0\n0 0 0 0 0.002 0\n")
+    assert measure.main(["offset"]) == 1
+    (tmp_path / "oppoint.txt").unlink()
+    assert measure.main(["offset"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+# Six inverters wired as the OTA, with sizes that do not matter here
+OTA = """.subckt ota inp inn outp outn vdd vss
+XMP1 outn inp vdd vdd sg13_lv_pmos w=60u l=3u ng=10 m=1
+XMN1 outn inp vss vss sg13_lv_nmos w=13u l=3.5u ng=2 m=1
+XMP2 outp inn vdd vdd sg13_lv_pmos w=60u l=3u ng=10 m=1
+XMN2 outp inn vss vss sg13_lv_nmos w=13u l=3.5u ng=2 m=1
+XMP3 outn outp vdd vdd sg13_lv_pmos w=20u l=2u ng=2 m=1
+XMN3 outn outp vss vss sg13_lv_nmos w=4u l=4.8u ng=1 m=1
+XMP4 outn outn vdd vdd sg13_lv_pmos w=18u l=2u ng=2 m=1
+XMN4 outn outn vss vss sg13_lv_nmos w=4u l=4.8u ng=1 m=1
+XMP5 outp outp vdd vdd sg13_lv_pmos w=18u l=2u ng=2 m=1
+XMN5 outp outp vss vss sg13_lv_nmos w=4u l=4.8u ng=1 m=1
+XMP6 outp outn vdd vdd sg13_lv_pmos w=20u l=2u ng=2 m=1
+XMN6 outp outn vss vss sg13_lv_nmos w=4u l=4.8u ng=1 m=1
+.ends
+.subckt sg13g2_inv_1 Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1
+.ends
+"""
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def hierarchy(tmp_path):
+    """The project's integrator1 with a wired OTA and reset inverter, read through an include."""
+    (tmp_path / "ota.spice").write_text(OTA)
+    (tmp_path / "cells.spice").write_text(f'.include "ota.spice"\n.include "{ROOT / "spice" / "integrator1.spice"}"\n')
+    return tmp_path / "cells.spice"
+
+
+def test_devices_by_hierarchy(tmp_path):
+    found = netlist.devices(netlist.read_subcircuits(hierarchy(tmp_path)), "integrator1", "xint1")
+    kinds = [device.kind for device in found]
+    assert kinds.count("rppd") == 20
+    assert kinds.count("sg13_lv_nmos") + kinds.count("sg13_lv_pmos") == 18
+    names = {device.name: device for device in found}
+    assert names["n.xint1.xota.xmp1.nsg13_lv_pmos"].pins == ("outn", "gp", "vdd", "vdd")
+    assert names["n.xint1.xrstinv.xp0.nsg13_lv_pmos"].pins == ("rstb", "rst", "vdd", "vdd")
+    assert names["n.xint1.xr1ip5.nr1"].pins == ("r1ip4", "sump", "vss")
+
+
+def test_inner_nets_stay_apart(tmp_path):
+    (tmp_path / "cells.spice").write_text(""".subckt leaf a b
+XR1 a mid vss rppd w=1u l=10u
+XR2 mid b vss rppd w=1u l=10u
+.ends
+.subckt top p q
+X1 p q leaf
+X2 q p
++ leaf
+.ends
+""")
+    found = netlist.devices(netlist.read_subcircuits(tmp_path / "cells.spice"), "top", "xtop")
+    assert [device.pins[:2] for device in found] == [("p", "xtop.x1.mid"), ("xtop.x1.mid", "q"),
+                                                     ("q", "xtop.x2.mid"), ("xtop.x2.mid", "p")]
+    assert found[3].name == "n.xtop.x2.xr2.nr1"
+
+
+def expected_roles(roles):
+    return {key: sorted(names) for key, names in roles.items()}
+
+
+def test_inverters_found_by_connection(tmp_path):
+    roles = netlist.ota_inverters(netlist.cell_devices(hierarchy(tmp_path), "integrator1", "xint1", netlist.MOS))
+    assert roles[("input", "p", "outn")] == ["n.xint1.xota.xmp1.nsg13_lv_pmos"]
+    assert roles[("input", "n", "outp")] == ["n.xint1.xota.xmn2.nsg13_lv_nmos"]
+    assert roles[("diode", "p", "outp")] == ["n.xint1.xota.xmp5.nsg13_lv_pmos"]
+    assert roles[("cross", "p", "outn")] == ["n.xint1.xota.xmp3.nsg13_lv_pmos"]
+    assert roles[("cross", "p", "outp")] == ["n.xint1.xota.xmp6.nsg13_lv_pmos"]
+    assert len(roles) == 12
+
+
+def test_flat_case_gives_the_same_inverters():
+    # The flat copy splits INV1's and INV2's PMOS and swaps source and drain on two devices.
+    path = ROOT / "tests" / "cases" / "integrator1_flat.spice"
+    found = netlist.cell_devices(path, "integrator1", "xint1", netlist.MOS + ("rppd",))
+    assert [device.kind for device in found].count("rppd") == 20
+    assert len(found) - 20 == 20
+    roles = netlist.ota_inverters(found)
+    assert sorted(roles[("input", "p", "outn")]) == ["n.xint1.x2.nsg13_lv_pmos", "n.xint1.x29.nsg13_lv_pmos"]
+    assert sorted(roles[("input", "p", "outp")]) == ["n.xint1.x33.nsg13_lv_pmos", "n.xint1.x8.nsg13_lv_pmos"]
+    assert roles[("cross", "p", "outp")] == ["n.xint1.x0.nsg13_lv_pmos"]
+    assert roles[("cross", "n", "outn")] == ["n.xint1.x4.nsg13_lv_nmos"]
+    assert len(roles) == 12
+
+
+def test_miswired_or_missing_inverter_fails(tmp_path):
+    text = OTA.replace("XMP6 outp outn vdd", "XMP6 outp inp vdd")
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(netlist.NetlistError):
+        netlist.ota_inverters(netlist.cell_devices(tmp_path / "cells.spice", "ota", "x", netlist.MOS))
+    text = "\n".join(line for line in OTA.splitlines() if not line.startswith("XMP5"))
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(netlist.NetlistError):
+        netlist.ota_inverters(netlist.cell_devices(tmp_path / "cells.spice", "ota", "x", netlist.MOS))
+
+
+@pytest.mark.parametrize("text", ["", ".subckt a x\nR1 x 0 1\n", ".ends\n", "+ x\n",
+                                  ".subckt a x\n.subckt b y\n.ends\n.ends\n"])
+def test_garbled_netlists_fail(tmp_path, text):
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(netlist.NetlistError):
+        netlist.devices(netlist.read_subcircuits(tmp_path / "cells.spice"), "a", "xa")
+
+
+def test_missing_netlist_and_include_fail(tmp_path):
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_subcircuits(tmp_path / "none.spice")
+    (tmp_path / "cells.spice").write_text(".include none.spice\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.read_subcircuits(tmp_path / "cells.spice")
+
+
+def test_netlist_command_lists_mos(tmp_path, capsys):
+    assert netlist.main([str(hierarchy(tmp_path)), "integrator1", "xint1"]) == 0
+    names = capsys.readouterr().out.split()
+    assert len(names) == 18 and "n.xint1.xmrop.nsg13_lv_pmos" in names
+    assert netlist.main([str(tmp_path / "none.spice"), "integrator1", "xint1"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# ----------------------------------------------------------------------------
+# Supply-rejection pair shares
+# ----------------------------------------------------------------------------
+
+def roles_and_gm(split=False):
+    names = {("input", "n", "outn"): ["n1"], ("input", "p", "outn"): ["p1"],
+             ("input", "n", "outp"): ["n2"], ("input", "p", "outp"): ["p2"],
+             ("diode", "p", "outn"): ["p4"], ("diode", "p", "outp"): ["p5"],
+             ("cross", "p", "outn"): ["p3"], ("cross", "p", "outp"): ["p6"]}
+    gm = {"n1": 5e-4, "p1": 4e-4, "n2": 5e-4, "p2": 4.04e-4, "p4": 2e-4, "p5": 1.99e-4, "p3": 2.2e-4, "p6": 2.2e-4}
+    if split:
+        names[("input", "p", "outn")] = ["p1a", "p1b"]
+        gm.update({"p1a": 1.5e-4, "p1b": 2.5e-4})
+        del gm["p1"]
+    return gm, names
+
+
+def test_pair_shares_known_answer():
+    gm, roles = roles_and_gm()
+    inputs, diode, cross = measure.pair_shares(gm, roles)
+    assert inputs == pytest.approx(0.04e-4 / 9.02e-4)
+    assert diode == pytest.approx(-0.01e-4 / 9.02e-4)
+    assert cross == 0
+
+
+def test_pair_shares_sum_split_pieces_and_follow_the_side():
+    gm, roles = roles_and_gm(split=True)
+    assert measure.pair_shares(gm, roles) == pytest.approx(measure.pair_shares(*roles_and_gm()))
+    gm, roles = roles_and_gm()
+    gm["p1"], gm["p2"] = gm["p2"], gm["p1"]
+    assert measure.pair_shares(gm, roles)[0] == pytest.approx(-0.04e-4 / 9.02e-4)
+
+
+def test_pair_shares_missing_device_fails():
+    gm, roles = roles_and_gm()
+    del gm["p6"]
+    with pytest.raises(BadData):
+        measure.pair_shares(gm, roles)
+
+
+@pytest.mark.parametrize("text", ["", "0 n.x 1e-4 5\n", "0 n.x\n", "0 n.x nan\n", "0 n.x 1e-4\n0 n.x 2e-4\n",
+                                  "zero n.x 1e-4\n"])
+def test_garbled_gm_files_fail(tmp_path, text):
+    (tmp_path / "gm.txt").write_text(text)
+    with pytest.raises(BadData):
+        measure.read_gm(tmp_path / "gm.txt")
+
+
+def test_gm_file_by_point(tmp_path):
+    (tmp_path / "gm.txt").write_text("-0.059 n.a 1E-04\n0 n.a 2e-4\n0 n.b 3e-4\n")
+    points = measure.read_gm(tmp_path / "gm.txt")
+    assert points == {-0.059: {"n.a": 1e-4}, 0.0: {"n.a": 2e-4, "n.b": 3e-4}}
+
+
+def test_psr_entry_prints_shares(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    hierarchy(tmp_path)
+    gm = {"xmn1": 5e-4, "xmp1": 4e-4, "xmn2": 4.982e-4, "xmp2": 4.018e-4, "xmp3": 2e-4, "xmp6": 2e-4,
+          "xmp4": 2e-4, "xmp5": 2e-4, "xmn3": 1e-4, "xmn4": 1e-4, "xmn5": 1e-4, "xmn6": 1e-4}
+    lines = []
+    for target in ("-0.059", "0", "0.059"):
+        for device in netlist.cell_devices(tmp_path / "cells.spice", "integrator1", "xint1", netlist.MOS):
+            lines.append(f"{target} {device.name} {gm.get(device.path.split('.')[-1], 1e-12)}")
+    (tmp_path / "gm.txt").write_text("\n".join(lines) + "\n")
+    (tmp_path / "oppoint.txt").write_text("-0.059 0 -0.059 0 0 0\n0 0 0 0 0 0\n0.059 0 0.059 0 0 0\n")
+    (tmp_path / "psr.txt").write_text("-0.059 -0.059 0 0 1 0.001\n0 0 0 0 1 0.01\n0.059 0.059 0 0 1 0.001\n")
+    assert measure.main(["psr"]) == 0
+    out = capsys.readouterr().out
+    assert "psr_db = 40.000" in out
+    assert "delta_inv12_pct = 0.2000" in out and "delta_pct = 0.2000" in out
+    assert "delta_rejection_db = 53.979" in out
+    (tmp_path / "gm.txt").write_text("\n".join(line for line in lines if "xmp6" not in line) + "\n")
+    assert measure.main(["psr"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Noise by device kind
+# ----------------------------------------------------------------------------
+
+def write_raw(path, names, columns):
+    points = len(columns[0])
+    text = ["Title: test", "Date: today", "Plotname: Noise Spectral Density Curves", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    text += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    text.append("Values:")
+    for point in range(points):
+        text.append(f" {point}\t{columns[0][point]:.15e}")
+        text += [f"\t{column[point]:.15e}" for column in columns[1:]]
+    path.write_text("\n".join(text) + "\n")
+
+
+def test_raw_file_with_spaced_and_repeated_names(tmp_path):
+    names = ["frequency", "onoise_n.x.r.nr1", "onoise_n.x.r.nr1_body 1/f noise", "onoise_n.x.m.nsg13_lv_nmos_flicker",
+             "onoise_n.x.m.nsg13_lv_nmos_flicker"]
+    write_raw(tmp_path / "a.raw", names, [[10, 20, 30], [1, 2, 3], [4, 5, 6], [7, 8, 9], [0, 0, 0]])
+    read, values = measure.read_raw(tmp_path / "a.raw")
+    assert read == names
+    assert values.shape == (3, 5) and values[2, 1] == 3 and values[1, 0] == 20
+
+
+def test_garbled_raw_files_fail(tmp_path):
+    write_raw(tmp_path / "a.raw", ["frequency", "v"], [[1, 2], [3, 4]])
+    good = (tmp_path / "a.raw").read_text()
+    for text in (good.replace("No. Points: 2", "No. Points: 3"), good.replace("Flags: real", "Flags: complex"),
+                 good.replace("\t1\tv", "\t2\tv"), good.replace("4.000000000000000e+00", "x"),
+                 good.split("Values:")[0], good.replace("4.000000000000000e+00", "nan")):
+        (tmp_path / "bad.raw").write_text(text)
+        with pytest.raises(BadData):
+            measure.read_raw(tmp_path / "bad.raw")
+    with pytest.raises(BadData):
+        measure.read_raw(tmp_path / "none.raw")
+
+
+def test_device_density_takes_the_total_only():
+    names = ["onoise_n.x.m.nsg13_lv_nmos", "onoise_n.x.m.nsg13_lv_nmos_flicker", "onoise_n.x.m2.nsg13_lv_nmos"]
+    values = np.array([[1.0, 9.0, 2.0]])
+    assert measure.device_densities(names, values, ["n.x.m.nsg13_lv_nmos"])[0, 0] == 1.0
+    with pytest.raises(BadData):
+        measure.device_densities(names, values, ["n.x.m3.nsg13_lv_nmos"])
+    with pytest.raises(BadData):
+        measure.device_densities(names + names[:1], np.array([[1.0, 9.0, 2.0, 1.0]]), ["n.x.m.nsg13_lv_nmos"])
+
+
+def test_input_noise_known_answer():
+    # 10 nV/rtHz flat over 10 kHz is 1 uV rms; two such devices add in power; a gain of 2 halves it.
+    frequency = np.linspace(0, 1e4, 11)
+    density = np.full(11, 10e-9)
+    assert measure.input_noise(frequency, [density], np.ones(11)) == pytest.approx(1e-6)
+    assert measure.input_noise(frequency, [density, density], np.ones(11)) == pytest.approx(math.sqrt(2) * 1e-6)
+    assert measure.input_noise(frequency, [density], np.full(11, 2.0)) == pytest.approx(0.5e-6)
+    with pytest.raises(BadData):
+        measure.input_noise(frequency, [], np.ones(11))
+    with pytest.raises(BadData):
+        measure.input_noise(frequency[::-1], [density], np.ones(11))
+
+
+def test_noise_entry_by_device_kind(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    cells = netlist.cell_devices(hierarchy(tmp_path), "integrator1", "xint1", netlist.MOS + ("rppd",))
+    frequency = np.linspace(0, 1e4, 11)
+    names, columns = ["frequency", "onoise_spectrum", "inoise_spectrum"], [frequency, np.full(11, 2.0), np.ones(11)]
+    for device in cells:
+        # Each OTA device gives 20 nV/rtHz at the output, each R1 unit 40, and the idle devices nothing.
+        level = 40e-9 if device.kind == "rppd" else 20e-9 if ".xota." in device.name else 0.0
+        names += [f"onoise_{device.name}", f"onoise_{device.name}_flicker"]
+        columns += [np.full(11, level), np.full(11, 1.0)]
+    write_raw(tmp_path / "noise_spectra.raw", names, columns)
+    assert measure.main(["noise"]) == 0
+    out = capsys.readouterr().out
+    assert "noise_ota_uv = 3.4641" in out
+    assert "noise_r1_uv = 8.9443" in out
+    assert "noise_mos_count = 18" in out
+    write_raw(tmp_path / "noise_spectra.raw", names[:-2], columns[:-2])
+    assert measure.main(["noise"]) == 1
+
