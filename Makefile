@@ -10,7 +10,7 @@ PYTHON   ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists tt test results plots signoff clean
+.PHONY: all netlists tt test results plots signoff clean dc-mismatch psr-200 crossings
 
 all: netlists
 
@@ -44,6 +44,56 @@ plots:
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Long runs outside CI
+# ----------------------------------------------------------------------------
+
+# Each writes its summary to build/runs/NAME.txt and fails if a run gave no
+# value. The lists can be narrowed for a trial, for example
+# make crossings CROSSING_BENCHES=ota_ac CROSSING_DC= JOBS=2.
+JOBS             ?= 8
+LONG             := build/signoff/long
+DC_CORNERS       ?= slow,fast
+DC_INPUTS        ?= -0.5,0.5
+DC_SAMPLES       ?= 6
+PSR_SAMPLES      ?= 200
+CROSSING_CORNERS ?= slow,fast_1v14,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_wcs_hot
+CROSSING_BENCHES ?= ota_ac stability ota_dc noise quantizer dac_path psr
+CROSSING_DC      ?= dc_accuracy
+comma            := ,
+space            := $(empty) $(empty)
+
+# signoff sim exits non-zero on a missed row as well as on a failed run, so
+# its status is left to the summary, which fails on a missing value.
+dc-mismatch: netlists
+	@mkdir -p build/runs
+	-signoff sim benches/long/dc_mismatch.toml dc_accuracy --corner $(DC_CORNERS) --samples $(DC_SAMPLES) \
+	    --at vin_fs=$(DC_INPUTS) -j $(JOBS) --out $(LONG)/dc-mismatch > build/runs/dc-mismatch.log 2>&1
+	$(PYTHON) -m matin.summary samples benches/long/dc_mismatch.toml dc_error_mismatch dc_error $(DC_CORNERS) \
+	    $(DC_SAMPLES) vin_fs=$(DC_INPUTS) $(LONG)/dc-mismatch > build/runs/dc-mismatch.txt || \
+	    { cat build/runs/dc-mismatch.txt; exit 1; }
+	@cat build/runs/dc-mismatch.txt
+
+psr-200: netlists
+	@mkdir -p build/runs
+	-signoff sim $(CONFIG) psr --corner slow --samples $(PSR_SAMPLES) -j $(JOBS) --out $(LONG)/psr-200 \
+	    > build/runs/psr-200.log 2>&1
+	$(PYTHON) -m matin.summary samples $(CONFIG) psr psr slow $(PSR_SAMPLES) - $(LONG)/psr-200 \
+	    > build/runs/psr-200.txt || { cat build/runs/psr-200.txt; exit 1; }
+	@cat build/runs/psr-200.txt
+
+crossings: netlists
+	@mkdir -p build/runs
+	-signoff sim benches/long/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	    -j $(JOBS) --out $(LONG)/crossings > build/runs/crossings.log 2>&1
+	$(if $(CROSSING_DC),-signoff sim benches/long/crossings.toml $(CROSSING_DC) --corner $(CROSSING_CORNERS) \
+	    --samples 0 --at vin_fs=$(DC_INPUTS) -j $(JOBS) --out $(LONG)/crossings-dc > build/runs/crossings-dc.log 2>&1)
+	$(PYTHON) -m matin.summary crossings benches/long/crossings.toml \
+	    $(subst $(space),$(comma),$(strip $(CROSSING_BENCHES) $(CROSSING_DC))) $(CROSSING_CORNERS) \
+	    vin_fs=$(DC_INPUTS) $(LONG)/crossings $(if $(CROSSING_DC),$(LONG)/crossings-dc) \
+	    > build/runs/crossings.txt || { cat build/runs/crossings.txt; exit 1; }
+	@cat build/runs/crossings.txt
 
 clean:
 	rm -rf build

@@ -190,7 +190,9 @@ Python measures. The following table lists the results on the schematic.
      - not run
      - not run
 
-Every row that is met at the corners is also met at these crossings. The linear range falls to 88 mV at
+``make crossings`` now runs all of these through signoff, with the passives crossings as corners of
+``benches/long/crossings.toml``, so no deck is edited by hand. Every row that is met at the corners is also
+met at these crossings. The linear range falls to 88 mV at
 fast transistors with a low supply, which adds to the miss that ``signoff/pending`` already lists. With
 slow transistors and fast passives the largest x1 in the window (92 mV) stays inside the 104 mV linear
 range measured at that crossing.

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from matin import measure, netlist
+from matin import measure, netlist, summary
 from matin.measure import BadData, Void
 
 VDD = 1.2
@@ -648,3 +648,70 @@ def test_noise_entry_by_device_kind(tmp_path, monkeypatch, capsys):
     write_raw(tmp_path / "noise_spectra.raw", names[:-2], columns[:-2])
     assert measure.main(["noise"]) == 1
 
+
+# ----------------------------------------------------------------------------
+# Long-run summaries
+# ----------------------------------------------------------------------------
+
+PSR_ROW = {"name": "psr", "figure": "psr.psr_db", "min": 40, "unit": "dB"}
+DC_ROW = {"name": "dc", "figure": "dc_accuracy.error_pct", "max": 1.0, "unit": "% of FS"}
+
+
+def test_places_are_parsed():
+    assert summary.parse_where("slow") == ("slow", (), None)
+    assert summary.parse_where("ss_bcs_cold vin_fs=-0.5 sample 12") == ("ss_bcs_cold", (("vin_fs", -0.5),), 12)
+    for where in ("", "slow sample", "slow sample x", "slow extra"):
+        with pytest.raises(summary.SummaryError):
+            summary.parse_where(where)
+
+
+def test_sample_statistics_known_answer_in_both_orders():
+    values = {1: 45.0, 2: 39.0, 3: 51.0, 4: 41.0}
+    for samples in (values, dict(reversed(list(values.items())))):
+        figures = summary.sample_statistics(PSR_ROW, samples)
+        assert figures["worst"] == 39.0 and figures["worst_sample"] == 2
+        assert figures["mean"] == pytest.approx(44.0)
+        assert figures["sigma"] == pytest.approx(math.sqrt((1 + 25 + 49 + 9) / 3))
+        assert figures["percentiles"][2] == pytest.approx(43.0)
+        assert figures["outside"] == 1
+    figures = summary.sample_statistics(DC_ROW, {1: 0.2, 2: 1.3, 3: 0.9})
+    assert figures["worst"] == 1.3 and figures["outside"] == 1
+    with pytest.raises(summary.SummaryError):
+        summary.sample_statistics(PSR_ROW, {1: 45.0})
+
+
+def write_values(folder, lines):
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+        f"{row},{where},{value},dB,schematic\n" for row, where, value in lines))
+
+
+def test_samples_report_flags_a_lost_sample(tmp_path):
+    write_values(tmp_path, [("psr", "slow sample 1", 45), ("psr", "slow sample 2", 39), ("psr", "slow sample 4", 50)])
+    lines, missing = summary.samples_report({"psr": PSR_ROW}, summary.read_values(tmp_path), "psr", "psr",
+                                            ["slow"], [()], 4)
+    assert "| slow | not run | 39 | 2 |" in lines[-1]
+    assert "1 of 3" in lines[-1]
+    assert missing == ["slow samples 3"]
+
+
+def test_crossings_report_worst_place_and_missing_value(tmp_path):
+    rows = {"psr_nominal": dict(PSR_ROW, name="psr_nominal"), "dc_error": dict(DC_ROW, name="dc_error", at={"vin_fs": [-0.5, 0, 0.5]}),
+            "psr": dict(PSR_ROW, samples=20)}
+    write_values(tmp_path, [("psr_nominal", "slow", 48), ("psr_nominal", "hot", 44),
+                            ("dc_error", "slow vin_fs=-0.5", 0.3), ("dc_error", "slow vin_fs=0.5", 0.6),
+                            ("dc_error", "hot vin_fs=-0.5", 0.4)])
+    lines, missing = summary.crossings_report(rows, summary.read_values(tmp_path), ["dc_accuracy", "psr"],
+                                              ["slow", "hot"], "vin_fs=-0.5,0.5")
+    assert lines[-2].startswith("| `dc_error` |") and "0.3, 0.6" in lines[-2] and "0.6 at slow vin_fs=0.5" in lines[-2]
+    assert lines[-1].startswith("| `psr_nominal` |") and "44 at hot" in lines[-1]
+    assert missing == ["dc_error at hot vin_fs=0.5"]
+    assert not any("`psr`" in line for line in lines)
+
+
+def test_summary_fails_on_missing_or_garbled_values(tmp_path):
+    with pytest.raises(summary.SummaryError):
+        summary.read_values(tmp_path)
+    write_values(tmp_path, [("psr", "slow sample 1", "void")])
+    with pytest.raises(summary.SummaryError):
+        summary.read_values(tmp_path)

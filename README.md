@@ -104,6 +104,19 @@ at typical. The whole `signoff run`, with the planted fault, took 9 min 48 s on 
 everything that CI does. After a run, `make results` rewrites the table above and `make plots` the
 datasheet curves (it needs matplotlib).
 
+Three longer runs stay outside CI and are made once on the final design. Each writes a summary to
+`build/runs/NAME.txt` and fails if any run gave no value. Their configurations in `benches/long/` include
+`signoff/matin.toml` and add their own corners and rows. The times below are estimates from single runs.
+
+| Target | Runs | Time on 8 cores |
+|---|---|---|
+| `make dc-mismatch` | `dc_accuracy` at -0.5 and +0.5 of full scale, slow and fast, 6 mismatch samples and the nominal run | about 12 min |
+| `make psr-200` | `psr` at slow with 200 mismatch samples | about 2 min |
+| `make crossings` | `ota_ac`, `stability`, `ota_dc`, `noise`, `quantizer`, `dac_path`, `psr` and `dc_accuracy` (at +-0.5) without mismatch at the range crossings | about 10 min |
+
+The crossings are slow and cold (the slow corner), ff at 85 C and 1.14 V, and ss transistors with fast
+passives and ff transistors with slow passives, each at 1.14 V and 0 C and at 1.26 V and 85 C.
+
 ## Contents
 
 The repository is laid out as follows.
@@ -112,8 +125,8 @@ The repository is laid out as follows.
 |---|---|
 | `xschem/` | leaf cells: `ota`, `comparator`, `sr_latch`, `dac_switch` |
 | `spice/` | `integrator1`, `integrator2`, `quantizer`, `dac`, `modulator` |
-| `benches/` | ngspice testbenches, one per sign-off bench, with shared fragments in `include/` |
-| `matin/` | Python measures that the benches call, and the plot script |
+| `benches/` | ngspice testbenches, one per sign-off bench, with shared fragments in `include/` and the long-run configurations in `long/` |
+| `matin/` | Python measures that the benches call, the netlist reader that finds integrator1's devices by connection, the long-run summaries and the plot script |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `tests/` | unit tests of the measures, and planted faults in `faults/` |
+| `tests/` | unit tests of the measures, planted faults in `faults/`, and in `cases/` a flat, renamed integrator1 with the configuration that runs the benches on it |
 | `doc/` | datasheet, review table, design notes and plots |
