@@ -11,16 +11,22 @@ MATIN DAC path on-resistance, delay and reference glitch
 * Timing
 * ----------------------------------------------------------------------------
 
-* d holds for eight periods and d3 moves halfway between its edges, so each
-* DAC current settles before the next path steps into the same summing node.
+* Reset is held low for 1 us and released a quarter period after falling
+* edge 10, clear of both flip-flops' active edges. The pattern starts two
+* periods later. d holds for eight periods and d3 moves halfway between its
+* edges, so each DAC current settles before the next path steps into the same
+* summing node.
 .param tclk   = {1/fclk}
+.param trel   = {10.75*tclk + 100p}
+.param tbegin = {10*tclk}
 .param thold  = {8*tclk}
-.param tdata1 = {2*tclk + 10n}
-.param tdata3 = {6.5*tclk + 10n}
-.csparam tstop = {27*tclk}
+.param tdata1 = {tbegin + 2*tclk + 10n}
+.param tdata3 = {tbegin + 6.5*tclk + 10n}
+.csparam tstop = {tbegin + 27*tclk}
 
 * Values for the measures
 .csparam tclk      = {tclk}
+.csparam tbegin    = {tbegin}
 .csparam vhalf     = {vdd/2}
 .csparam vmid      = {vcm}
 .csparam vhigh     = {vrefh}
@@ -43,7 +49,7 @@ rrefl     refl_src refl 10
 * Clock, reset and flip-flop data through 50 ohm, 200 ps edges
 vclk      clk_src 0 pulse(0 {vdd} 0 200p 200p {tclk/2 - 200p} {tclk})
 rclk      clk_src clk 50
-vrst      rst_src 0 pwl(0 0 {tclk/4} 0 {tclk/4 + 200p} {vdd})
+vrst      rst_src 0 pwl(0 0 {trel - 100p} 0 {trel + 100p} {vdd})
 rrst      rst_src rst_n 50
 vdata1    data1_src 0 pulse(0 {vdd} {tdata1} 200p 200p {thold - 200p} {2*thold})
 rdata1    data1_src data1 50
@@ -140,10 +146,10 @@ save v(d) v(d3) v(dac1p) v(dac1n) v(dac2p) v(dac2n) v(dac3p) v(dac3n) v(refh) v(
 tran 0.1n $&tstop 0 0.5n
 
 let t = tclk
-let dfall  = 10.5*t
-let drise  = 18.5*t
-let d3fall = 15*t
-let d3rise = 23*t
+let dfall  = tbegin + 10.5*t
+let drise  = tbegin + 18.5*t
+let d3fall = tbegin + 15*t
+let d3rise = tbegin + 23*t
 let dfall_to  = dfall + 3n
 let drise_to  = drise + 3n
 let d3fall_to = d3fall + 3n
@@ -196,7 +202,7 @@ let isum2 = i(vsum2p) - i(vsum2n)
 let end_dfall  = d3fall - 1n
 let end_drise  = d3rise - 1n
 let end_d3fall = drise - 1n
-let end_d3rise = 26.5*t - 1n
+let end_d3rise = tbegin + 26.5*t - 1n
 let before_dfall  = edge_dfall - 1n
 let before_drise  = edge_drise - 1n
 let before_d3fall = edge_d3fall - 1n
@@ -274,7 +280,7 @@ print dac3_delay_ns
 * ----------------------------------------------------------------------------
 
 let quiet = dfall - 5n
-let last  = 26.5*t - 5n
+let last  = tbegin + 26.5*t - 5n
 meas tran refh_base find v(refh) at=$&quiet > /dev/null
 meas tran refh_max  max  v(refh) from=$&quiet to=$&last > /dev/null
 meas tran refh_min  min  v(refh) from=$&quiet to=$&last > /dev/null

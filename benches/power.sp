@@ -13,8 +13,8 @@ MATIN supply power at mid-scale input
 
 * Window
 * Cycles 33 to 96 after reset release: past start-up, 64 whole periods.
-.param tfrom = {trelease + 32.5*tclk}
-.param tto   = {trelease + 96.5*tclk}
+.param tfrom = {tfirst + 32*tclk}
+.param tto   = {tfirst + 96*tclk}
 
 .meas tran supply_current avg i(vsupply) from={tfrom} to={tto}
 .meas tran power_mw param='-supply_current*vdd*1e3'

@@ -1,46 +1,35 @@
-quantizer decision time, retiming, power and offset
+quantizer decision time, retiming, sign, power and kickback
 * ----------------------------------------------------------------------------
-* quantizer.sp             Quantizer timing, sign, power and offset
+* quantizer.sp             Quantizer timing, sign, power and kickback
 * ----------------------------------------------------------------------------
 
 .include ../spice/quantizer.spice
 .include ../spice/dac.spice
 
-.param ts      = {1/fclk}
-.param trel    = {10.5*ts+100p}
-.param range   = 16m
-.param ncycles = 32
-.param tup0    = {27*ts}
-.param tup1    = {(27+ncycles)*ts}
-.param tdown0  = {(29.5+ncycles)*ts}
-.param tdown1  = {(29.5+2*ncycles)*ts}
-.param tstop   = {(31+2*ncycles)*ts}
+.param vin_cm = {vcm}
 
-.csparam ts      = {ts}
-.csparam vhalf   = {vdd/2}
-.csparam vsup    = {vdd}
-.csparam ncycles = {ncycles}
-.csparam tup0    = {tup0}
-.csparam tdown0  = {tdown0}
-.csparam tstop   = {tstop}
+.include include/quantizer_input.inc
+
+.param trel  = {10.75*ts + 100p}
+.param tstop = {28*ts}
+
+.csparam ts    = {ts}
+.csparam vhalf = {vdd/2}
+.csparam vsup  = {vdd}
+.csparam tstop = {tstop}
 
 * ----------------------------------------------------------------------------
-* Supplies, clock and reset
+* Reset
 * ----------------------------------------------------------------------------
 
-vq     vddq   0      {vdd}
-vload  vddl   0      {vdd}
-
-vclk   clks   0      PULSE(0 {vdd} 0 200p 200p {ts/2-200p} {ts})
-rclk   clks   clk    50
-
-* Reset is released on the falling edge 10, so FF1 leaves reset at its own
-* active edge. The first decision checked is 11, one period later.
+* Reset is held low for 1 us and released a quarter period after falling
+* edge 10, clear of FF1's falling edge and of FF2's rising one. Decision 11,
+* at the next rising edge, is the first that FF1 takes, at falling edge 11.
 vrst   rsts   0      PWL(0 0 {trel-100p} 0 {trel+100p} {vdd})
 rrst   rsts   rst_n  50
 
 * ----------------------------------------------------------------------------
-* Input from the second integrator
+* Input sequence
 * ----------------------------------------------------------------------------
 
 * Differential input per decision. Decision k is taken at the rising edge k*ts.
@@ -64,26 +53,7 @@ vdiff  diff   0      PWL(
 + {23.75*ts}   -1m    {23.75*ts+1n}  1m
 + {24.75*ts}   1m     {24.75*ts+1n}  100m
 + {25.75*ts}   100m   {25.75*ts+1n}  -100m
-+ {26.75*ts}   -100m  {26.75*ts+1n}  {-range}
-+ {tup0}       {-range}
-+ {tup1}       {range}
-+ {tdown0}     {range}
-+ {tdown1}     {-range}
 + )
-
-bsrcp  srcp   0      V = {vcm} + 0.5*v(diff)
-bsrcn  srcn   0      V = {vcm} - 0.5*v(diff)
-vcmr   cmr    0      {vcm}
-
-* OTA output resistance, integrating capacitor and summing node of each side
-rotap  srcp   x2p    3k
-c2p    x2p    sump   2p
-csump  sump   0      1p
-r21p   sump   cmr    200k
-rotan  srcn   x2n    3k
-c2n    x2n    sumn   2p
-csumn  sumn   0      1p
-r21n   sumn   cmr    200k
 
 * ----------------------------------------------------------------------------
 * Quantizer and loads
@@ -92,6 +62,7 @@ r21n   sumn   cmr    200k
 xq     clk rst_n x2p x2n d dn d3 d3n vddq 0  quantizer
 
 * DAC1 and DAC2 on d and dn, DAC3 on d3 and d3n, each into its path resistor
+vload  vddl   0      {vdd}
 vrefh  refhs  0      {vrefh}
 rrefh  refhs  refh   10
 vrefl  refls  0      {vrefl}
@@ -245,41 +216,10 @@ meas tran iavg avg i(vq) from=$&tp0 to=$&tp1 > /dev/null
 let power_uw = -1e6*iavg*vsup
 
 * ----------------------------------------------------------------------------
-* Offset from the ramps
-* ----------------------------------------------------------------------------
-
-* The threshold lies between the last decision before d changes and the one
-* that changes it. The mean over both ramps, whose grids are half a step apart,
-* is the offset.
-let miss_offset = 0
-let tu = -1
-let tw = -1
-meas tran tu when v(d)=$&vhalf rise=1 from=$&tup0 > /dev/null
-meas tran tw when v(d)=$&vhalf fall=1 from=$&tdown0 > /dev/null
-if tu lt 0 | tw lt 0
-  let miss_offset = miss_offset + 1
-end
-let ku = floor(tu/ts - 0.5)
-let kw = floor(tw/ts - 0.5)
-if ku lt 28 | kw lt (31 + ncycles)
-  echo "offset outside the ramp range"
-  let miss_offset = miss_offset + 1
-end
-let ta = ku*ts
-let tb = (ku - 1)*ts
-let tc = kw*ts
-let td = (kw - 1)*ts
-meas tran up1 find x2d at=$&ta > /dev/null
-meas tran up0 find x2d at=$&tb > /dev/null
-meas tran down0 find x2d at=$&tc > /dev/null
-meas tran down1 find x2d at=$&td > /dev/null
-let offset_mv = 1e3*(up0 + up1 + down0 + down1)/4
-
-* ----------------------------------------------------------------------------
 * Figures
 * ----------------------------------------------------------------------------
 
-let missing = miss_reset + miss_sign + miss_delay + miss_d + miss_offset
+let missing = miss_reset + miss_sign + miss_delay + miss_d
 echo "missing_events = $&missing"
 if miss_reset eq 0
   echo "reset_errors   = $&reset_errors"
@@ -296,9 +236,6 @@ if miss_d eq 0
   echo "d_delay_ns     = $&d_delay_ns"
 end
 echo "power_uw       = $&power_uw"
-if miss_offset eq 0
-  echo "offset_mv      = $&offset_mv"
-end
 .endc
 
 .end

@@ -23,9 +23,13 @@ op
 .include include/int_oppoint.inc
 echo "$&x1 $&x2 $&x1_target $&x2_target $&gate1 $&gate2" > oppoint.txt
 
-* tv = -v(sum)/v(gate) with antisymmetric voltage injection, and
-* ti = i(into sum side)/i(into gate side) with antisymmetric current
-* injection, so that T = (tv*ti - 1)/(tv + ti + 2).
+* tv = -v(sum)/v(gate) with voltage injection and ti = i(into sum side)/
+* i(into gate side) with current injection, so that T = (tv*ti - 1)/(tv + ti
+* + 2). Each loop is taken in its own mode on both sides of the break.
+
+* ----------------------------------------------------------------------------
+* Differential loops
+* ----------------------------------------------------------------------------
 
 * Integrator1, voltage injection
 alter vbreak1p acmag = 0.5
@@ -33,7 +37,6 @@ alter vbreak1n acmag = 0.5
 alter vbreak1n acphase = 180
 ac dec 20 1k 5g
 let tv = -(v(s1p) - v(s1n))/(v(g1p) - v(g1n))
-let a_place = (v(o1p) - v(o1n))/(v(g1p) - v(g1n))
 alter vbreak1p acmag = 0
 alter vbreak1n acmag = 0
 
@@ -46,9 +49,6 @@ let ix = -(i(vbreak1p) - i(vbreak1n))
 let ti = (1 - ix)/ix
 let tv = ac1.tv
 wrdata loop1.txt tv ti
-let c_gate = imag(ix/(v(g1p) - v(g1n)))/(2*pi*frequency)
-let t_est_db = db(ac1.a_place*2p/(2p + c_gate))
-meas ac cross1_est_hz when t_est_db = 0 fall = last
 alter iinject1p acmag = 0
 alter iinject1n acmag = 0
 
@@ -58,7 +58,6 @@ alter vbreak2n acmag = 0.5
 alter vbreak2n acphase = 180
 ac dec 20 1k 5g
 let tv = -(v(s2p) - v(s2n))/(v(g2p) - v(g2n))
-let a_place = (v(o2p) - v(o2n))/(v(g2p) - v(g2n))
 alter vbreak2p acmag = 0
 alter vbreak2n acmag = 0
 
@@ -71,16 +70,67 @@ let ix = -(i(vbreak2p) - i(vbreak2n))
 let ti = (1 - ix)/ix
 let tv = ac3.tv
 wrdata loop2.txt tv ti
-let c_gate = imag(ix/(v(g2p) - v(g2n)))/(2*pi*frequency)
-let t_est_db = db(ac3.a_place*2p/(2p + c_gate))
-meas ac cross2_est_hz when t_est_db = 0 fall = last
+alter iinject2p acmag = 0
+alter iinject2n acmag = 0
 
-* Expected crossover
-* The estimate is the in-place OTA gain times the capacitive feedback factor
-* C/(C + Cgate), with Cgate read from the current-injection run.
-let cross1_est_mhz = ac2.cross1_est_hz/1e6
-let cross2_est_mhz = cross2_est_hz/1e6
-print cross1_est_mhz cross2_est_mhz
+* ----------------------------------------------------------------------------
+* Common-mode loops
+* ----------------------------------------------------------------------------
+
+* Symmetric injection at the same breaks, equal phase on both sides. The
+* output common mode returns to the gates through C1 (C2) and the load
+* inverters, while the resistor network holds the gates at DC. A differential
+* part above 1% of the common-mode one means the injection is not symmetric.
+
+* Integrator1, voltage injection
+alter vbreak1p acmag = 0.5
+alter vbreak1n acmag = 0.5
+alter vbreak1n acphase = 0
+ac dec 20 1k 5g
+let tv = -(v(s1p) + v(s1n))/(v(g1p) + v(g1n))
+let skew = vecmax(abs((v(g1p) - v(g1n))/(v(g1p) + v(g1n))))
+if skew > 0.01
+  echo "Error: the common-mode injection into integrator1 is not symmetric"
+  quit 1
+end
+alter vbreak1p acmag = 0
+alter vbreak1n acmag = 0
+
+* Integrator1, current injection
+alter iinject1p acmag = 0.5
+alter iinject1n acmag = 0.5
+alter iinject1n acphase = 0
+ac dec 20 1k 5g
+let ix = -(i(vbreak1p) + i(vbreak1n))
+let ti = (1 - ix)/ix
+let tv = ac5.tv
+wrdata cmloop1.txt tv ti
+alter iinject1p acmag = 0
+alter iinject1n acmag = 0
+
+* Integrator2, voltage injection
+alter vbreak2p acmag = 0.5
+alter vbreak2n acmag = 0.5
+alter vbreak2n acphase = 0
+ac dec 20 1k 5g
+let tv = -(v(s2p) + v(s2n))/(v(g2p) + v(g2n))
+let skew = vecmax(abs((v(g2p) - v(g2n))/(v(g2p) + v(g2n))))
+if skew > 0.01
+  echo "Error: the common-mode injection into integrator2 is not symmetric"
+  quit 1
+end
+alter vbreak2p acmag = 0
+alter vbreak2n acmag = 0
+
+* Integrator2, current injection
+alter iinject2p acmag = 0.5
+alter iinject2n acmag = 0.5
+alter iinject2n acphase = 0
+ac dec 20 1k 5g
+let ix = -(i(vbreak2p) + i(vbreak2n))
+let ti = (1 - ix)/ix
+let tv = ac7.tv
+wrdata cmloop2.txt tv ti
 .endc
 
 .end

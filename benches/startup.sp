@@ -8,7 +8,7 @@ MATIN start-up from a supply ramp
 .param vin_fs       = 0
 .param vdd_start    = 0
 .param tramp        = 2u
-.param trelease_min = 3u
+.param trelease_min = {tramp + 1u}
 .param cycles       = 96
 
 .include include/modulator.inc

@@ -15,7 +15,11 @@ WINDOW_CYCLES   = 128      # counted cycles, weights 1..64..1
 OPERATING_LIMIT = 0.020    # V, single-ended distance from the intended operating point
 LINEAR_SWING    = 0.125    # V, single-ended output excursion in normal operation
 COMMON_LIMIT    = 0.050    # V, output common mode against its settled value
+COMMON_SETTLED  = 0.005    # V, output common mode within this of its final value
 LONGEST_RUN     = 8        # equal bits in a row that still count as normal operation
+RELEASE_MARGIN  = 0.125    # periods, least distance of the reset release from either clock edge
+NO_LOOP_DB      = -40      # dB, a loop gain that never reaches this is a broken injection
+FINAL_CYCLES    = 16       # last cycles of a start-up run, whose mean is the settled value
 PSR_FREQUENCY   = 10e3     # Hz
 
 
@@ -88,12 +92,29 @@ def crossings(time, signal, level, rising=True):
 
 
 def cycle_samples(time, clock, reset_n, signal, vdd):
-    """The signal at each rising clock edge after reset release, cycle 1 first."""
+    """The signal at each rising clock edge after reset release, cycle 1 first.
+
+    The release must fall while the clock is low and clear of both edges. FF1 then leaves reset
+    before its first falling edge, so cycle 1 carries the reset state of d and cycle k the decision
+    taken at cycle k - 1.
+    """
     releases = crossings(time, reset_n, vdd / 2)
     if len(releases) != 1:
         raise BadData(f"reset was released {len(releases)} times, where once was expected")
-    edges = crossings(time, clock, vdd / 2)
-    edges = edges[edges > releases[0]]
+    release = releases[0]
+    rising = crossings(time, clock, vdd / 2)
+    falling = crossings(time, clock, vdd / 2, rising=False)
+    if len(rising) < 2 or not np.any(falling <= release) or not np.any(rising > release):
+        raise BadData("the clock has no falling edge before the reset release or no rising edge after it")
+    period = np.median(np.diff(rising))
+    last_fall = falling[falling <= release][-1]
+    next_rise = rising[rising > release][0]
+    if np.any((rising > last_fall) & (rising <= release)):
+        raise BadData("reset is released while the clock is high")
+    if min(release - last_fall, next_rise - release) < RELEASE_MARGIN * period:
+        raise BadData(f"reset is released {(release - last_fall) * 1e9:.2f} ns after a falling clock edge and "
+                      f"{(next_rise - release) * 1e9:.2f} ns before a rising one, inside the recovery race")
+    edges = rising[rising > release]
     return edges, np.interp(edges, time, signal)
 
 
@@ -190,6 +211,30 @@ def phase_margin(frequency, loop):
     return float(180 + at_crossover), crossover
 
 
+def disk_margin(loop):
+    """Symmetric disk margin as a phase, 2 atan(min |1 + T| / |1 - T|), in degrees.
+
+    At a 0 dB crossing the ratio is tan(PM/2), so the figure equals the phase margin where the
+    crossing is the loop's closest approach to -1 and is smaller otherwise. It needs no crossing.
+    """
+    loop = np.asarray(loop)
+    with np.errstate(divide="ignore"):
+        ratio = np.abs(1 + loop) / np.abs(1 - loop)
+    return float(np.degrees(2 * np.arctan(np.min(ratio))))
+
+
+def common_mode_margin(frequency, loop):
+    """(peak gain in dB, (phase margin, crossover) or None without a crossing, disk margin in degrees)."""
+    peak_db = float(20 * np.log10(np.max(np.abs(loop))))
+    if peak_db < NO_LOOP_DB:
+        raise BadData(f"the common-mode loop gain peaks at {peak_db:.1f} dB, so the injection sees no loop")
+    try:
+        crossing = phase_margin(frequency, loop)
+    except Void:
+        crossing = None
+    return peak_db, crossing, disk_margin(loop)
+
+
 # ----------------------------------------------------------------------------
 # Supply rejection
 # ----------------------------------------------------------------------------
@@ -221,7 +266,7 @@ def settle_cycle(bits, swings, commons):
     count = len(bits)
     if count < 2 * LONGEST_RUN or len(swings) != count or len(commons) != count:
         raise BadData("the start-up record is too short or its columns differ in length")
-    settled = np.mean(commons[-LONGEST_RUN * 2:], axis=0)
+    settled = final_values(commons)
     normal = (swings <= LINEAR_SWING) & np.all(np.abs(commons - settled) <= COMMON_LIMIT, axis=1)
     run = 1
     for index in range(1, count):
@@ -234,6 +279,34 @@ def settle_cycle(bits, swings, commons):
     if bad[-1] >= count - LONGEST_RUN * 2:
         raise Void(f"the modulator is still out of normal operation at cycle {bad[-1] + 1} of {count}")
     return int(bad[-1] + 2)
+
+
+def final_values(record):
+    """Mean of each column over the last cycles of a start-up run."""
+    return np.mean(np.asarray(record, dtype=float)[-FINAL_CYCLES:], axis=0)
+
+
+def common_settle_cycle(commons):
+    """First cycle (from 1) from which every integrator's output common mode stays settled.
+
+    commons holds one row a cycle and one column an integrator. Settled means within COMMON_SETTLED
+    of the mean over the last cycles of the run.
+    """
+    commons = np.asarray(commons, dtype=float)
+    if commons.ndim != 2 or len(commons) < 2 * FINAL_CYCLES or not np.all(np.isfinite(commons)):
+        raise BadData("the common-mode record is too short, not one column an integrator, or not finite")
+    bad = np.nonzero(np.any(np.abs(commons - final_values(commons)) > COMMON_SETTLED, axis=1))[0]
+    if not len(bad):
+        return 1
+    if bad[-1] >= len(commons) - FINAL_CYCLES:
+        raise Void(f"an output common mode still moves at cycle {bad[-1] + 1} of {len(commons)}")
+    return int(bad[-1] + 2)
+
+
+def cycle_means(time, edges, signal):
+    """Mean of the signal over each whole cycle between consecutive edges."""
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)])
+    return np.diff(np.interp(edges, time, area)) / np.diff(edges)
 
 
 def cycle_extremes(time, edges, signal):
@@ -249,6 +322,16 @@ def cycle_extremes(time, edges, signal):
 # ----------------------------------------------------------------------------
 # Bench entry points
 # ----------------------------------------------------------------------------
+
+def print_figure(name, compute):
+    """Print one figure, or void with its reason, so that a void figure leaves the others standing."""
+    try:
+        value = compute()
+    except Void as reason:
+        print(f"void: {reason}")
+        value = "void"
+    print(f"{name} = {value}")
+
 
 def _folder():
     return Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -291,9 +374,17 @@ def run_startup():
     bits = bits_from_levels(levels, vdd)
     swings = np.maximum(cycle_extremes(time, edges, (x1p - x1n) / 2), cycle_extremes(time, edges, (x2p - x2n) / 2))
     commons = np.column_stack([np.interp(edges, time, (x1p + x1n) / 2), np.interp(edges, time, (x2p + x2n) / 2)])
-    print(f"x1_common_mv = {commons[-1, 0] * 1e3:.2f}")
-    print(f"x2_common_mv = {commons[-1, 1] * 1e3:.2f}")
-    print(f"settle_cycles = {settle_cycle(bits, swings, commons)}")
+
+    # Common mode as cycle means, which the comparator's kickback does not move
+    means = np.column_stack([cycle_means(time, edges, (x1p + x1n) / 2), cycle_means(time, edges, (x2p + x2n) / 2)])
+    if len(means) < FIRST_CYCLE + FINAL_CYCLES:
+        raise BadData(f"the run has {len(means)} whole cycles, too few to settle after cycle {FIRST_CYCLE}")
+    for column, name in enumerate(("x1", "x2")):
+        print(f"{name}_cm_first_mv = {means[FIRST_CYCLE - 1, column] * 1e3:.2f}")
+        print(f"{name}_cm_end_mv = {final_values(means)[column] * 1e3:.2f}")
+
+    print_figure("settle_cycles", lambda: settle_cycle(bits, swings, commons))
+    print_figure("cm_settle_cycles", lambda: common_settle_cycle(means))
 
 
 def run_ota_ac():
@@ -310,6 +401,16 @@ def run_stability():
         margin, crossover = phase_margin(frequency, middlebrook(tv, ti))
         print(f"crossover{stage}_mhz = {crossover / 1e6:.3f}")
         print(f"pm{stage}_deg = {margin:.2f}")
+    for stage in (1, 2):
+        frequency, tv, ti = read_pair(_folder() / f"cmloop{stage}.txt")
+        peak_db, crossing, margin = common_mode_margin(frequency, middlebrook(tv, ti))
+        print(f"cm{stage}_peak_db = {peak_db:.2f}")
+        if crossing is None:
+            print(f"cm{stage}: below 0 dB at every frequency, so no phase margin")
+        else:
+            print(f"cm{stage}_crossover_mhz = {crossing[1] / 1e6:.3f}")
+            print(f"cm{stage}_pm_deg = {crossing[0]:.2f}")
+        print(f"cm{stage}_margin_deg = {margin:.2f}")
 
 
 def run_psr():
@@ -324,8 +425,8 @@ def run_psr():
 
 
 ENTRIES = {"dc_error": run_dc_error, "startup": run_startup, "ota_ac": run_ota_ac, "stability": run_stability, "psr": run_psr}
-FIGURES = {"dc_error": ["error_pct"], "startup": ["settle_cycles"], "ota_ac": ["gain_db", "ugf_mhz"],
-           "stability": ["pm1_deg", "pm2_deg"], "psr": ["psr_db"]}
+FIGURES = {"dc_error": ["error_pct"], "startup": ["settle_cycles", "cm_settle_cycles"], "ota_ac": ["gain_db", "ugf_mhz"],
+           "stability": ["pm1_deg", "pm2_deg", "cm1_margin_deg", "cm2_margin_deg"], "psr": ["psr_db"]}
 
 
 def main(argv):

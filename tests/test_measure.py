@@ -76,7 +76,7 @@ def test_samples_on_rising_edges_after_release():
     period = 100e-9
     time = np.arange(0, 2e-6, 0.1e-9)
     clock = square(time, period)
-    reset_n = np.where(time > 0.45e-6, VDD, 0.0)
+    reset_n = np.where(time > 0.475e-6, VDD, 0.0)
     # The bit changes on falling edges and alternates, high from 50 to 150 ns.
     bitstream = np.where(((time - period / 2) // period) % 2 == 0, VDD, 0.0)
     edges, levels = measure.cycle_samples(time, clock, reset_n, bitstream, VDD)
@@ -86,6 +86,31 @@ def test_samples_on_rising_edges_after_release():
     assert list(bits[:4]) == [1, 0, 1, 0]
     falling = measure.crossings(time, clock, VDD / 2, rising=False)
     assert falling[0] == pytest.approx(50e-9, abs=1e-10)
+
+
+def test_cycle_one_carries_the_reset_state():
+    # FF1 leaves reset a quarter period after a falling edge, takes decisions of 1 from the next
+    # falling edge on, and the bitstream is sampled on rising edges.
+    period = 100e-9
+    time = np.arange(0, 2e-6, 0.1e-9)
+    clock = square(time, period)
+    release = 0.475e-6
+    reset_n = np.where(time > release, VDD, 0.0)
+    falling = measure.crossings(time, clock, VDD / 2, rising=False)
+    first_capture = falling[falling > release][0]
+    bitstream = np.where(time > first_capture, VDD, 0.0)
+    edges, levels = measure.cycle_samples(time, clock, reset_n, bitstream, VDD)
+    assert edges[0] - release == pytest.approx(period / 4, abs=1e-10)
+    assert list(measure.bits_from_levels(levels, VDD)[:3]) == [0, 1, 1]
+
+
+@pytest.mark.parametrize("release", [0.45e-6, 0.452e-6, 0.498e-6, 0.40e-6, 0.425e-6])
+def test_release_near_an_edge_or_with_the_clock_high_fails(release):
+    # On the falling edge, 2 ns after it, 2 ns before the rising edge, on it, and in the high phase.
+    time = np.arange(0, 2e-6, 0.1e-9)
+    reset_n = np.where(time > release, VDD, 0.0)
+    with pytest.raises(BadData):
+        measure.cycle_samples(time, square(time, 100e-9), reset_n, time * 0, VDD)
 
 
 def test_reset_must_be_released_once():
@@ -201,6 +226,52 @@ def test_no_crossing_is_void():
         measure.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e6))
 
 
+def test_disk_margin_known_answers():
+    assert measure.disk_margin(np.array([np.exp(-2j * np.pi / 3)])) == pytest.approx(60.0)
+    assert measure.disk_margin(np.array([-0.5])) == pytest.approx(math.degrees(2 * math.atan(1 / 3)))
+    assert measure.disk_margin(np.array([0.5])) == pytest.approx(math.degrees(2 * math.atan(3)))
+    for loop in ([-0.5, -0.2], [-0.2, -0.5]):
+        assert measure.disk_margin(np.array(loop)) == pytest.approx(36.87, abs=0.01)
+
+
+def test_disk_margin_equals_phase_margin_at_a_constant_phase():
+    frequency = sweep()
+    loop = (1e7 / frequency) * np.exp(-1j * np.radians(120))
+    margin, _ = measure.phase_margin(frequency, loop)
+    assert margin == pytest.approx(60.0, abs=0.01)
+    assert measure.disk_margin(loop) == pytest.approx(60.0, abs=0.05)
+
+
+def common_mode_loop(frequency, plateau):
+    # C1 carries the loop above the R1 corner at 200 kHz, and the OTA rolls it off at 300 MHz.
+    s = 1j * frequency
+    return plateau * (s / 2e5) / (1 + s / 2e5) / (1 + s / 3e8)
+
+
+def test_common_mode_loop_below_0_db():
+    frequency = sweep()
+    peak_db, crossing, margin = measure.common_mode_margin(frequency, common_mode_loop(frequency, 0.5))
+    assert peak_db == pytest.approx(20 * math.log10(0.5), abs=0.05)
+    assert crossing is None
+    assert margin == pytest.approx(90.0, abs=0.1)
+
+
+def test_common_mode_loop_through_0_db():
+    frequency = sweep()
+    loop = common_mode_loop(frequency, 3.0) / (1 + 1j * frequency / 1e9)
+    peak_db, crossing, margin = measure.common_mode_margin(frequency, loop)
+    assert peak_db == pytest.approx(20 * math.log10(3.0), abs=0.1)
+    pm, crossover = crossing
+    assert 5e8 < crossover < 1e9
+    assert margin <= pm + 0.05
+
+
+def test_common_mode_injection_that_sees_no_loop_fails():
+    frequency = sweep()
+    with pytest.raises(BadData):
+        measure.common_mode_margin(frequency, common_mode_loop(frequency, 5e-3))
+
+
 @pytest.mark.parametrize("ratio", [0.3, 2.0, 0.1 + 0.4j])
 def test_middlebrook_recovers_the_loop(ratio):
     frequency = sweep()
@@ -269,6 +340,55 @@ def test_long_run_of_bits_is_not_settled():
     assert measure.settle_cycle(bits, swings, commons) == 41
 
 
+def test_cycle_means_known_answer():
+    time = np.arange(0, 1e-6, 0.5e-9)
+    edges = np.array([100e-9, 200e-9, 300e-9])
+    ramp = 1e6 * time
+    assert measure.cycle_means(time, edges, ramp) == pytest.approx([0.15, 0.25], abs=1e-6)
+    # A kickback spike of 10 ns moves the mean by a tenth of its height.
+    spike = np.where((time >= 150e-9) & (time < 160e-9), 0.1, 0.0)
+    assert measure.cycle_means(time, edges, 0.5 + spike) == pytest.approx([0.51, 0.5], abs=2e-4)
+
+
+def common_record(count=96, late=None, early=None):
+    commons = np.column_stack([np.full(count, 0.53), np.full(count, 0.56)])
+    cycles = np.arange(count)
+    if late is not None:
+        commons[:, late] += 0.020 * np.exp(-cycles / 10)
+    if early is not None:
+        commons[:, early] -= 0.020 * np.exp(-cycles / 3)
+    return commons
+
+
+def test_common_settle_cycle_known_answer():
+    # 20 mV decaying over 10 cycles is within 5 mV from cycle 15 on.
+    assert measure.common_settle_cycle(common_record(late=0)) == 15
+    assert measure.common_settle_cycle(common_record()) == 1
+    commons = common_record()
+    commons[29, 1] -= 0.006
+    assert measure.common_settle_cycle(commons) == 31
+
+
+def test_common_settle_takes_the_later_integrator_in_either_order():
+    assert measure.common_settle_cycle(common_record(late=0, early=1)) == 15
+    assert measure.common_settle_cycle(common_record(late=1, early=0)) == 15
+
+
+def test_common_mode_still_moving_is_void_and_bad_records_fail():
+    commons = common_record()
+    commons[-5:, 0] += 0.03
+    with pytest.raises(Void):
+        measure.common_settle_cycle(commons)
+    with pytest.raises(BadData):
+        measure.common_settle_cycle(common_record(count=20))
+    with pytest.raises(BadData):
+        measure.common_settle_cycle(common_record()[:, 0])
+    commons = common_record()
+    commons[40, 1] = np.nan
+    with pytest.raises(BadData):
+        measure.common_settle_cycle(commons)
+
+
 def test_never_settles_is_void():
     bits, swings, commons = startup_record(railed=0)
     swings[-3] = 0.3
@@ -279,6 +399,15 @@ def test_never_settles_is_void():
 # ----------------------------------------------------------------------------
 # Entry points
 # ----------------------------------------------------------------------------
+
+def test_void_figure_leaves_the_others_standing(capsys):
+    def unsettled():
+        raise Void("still moving")
+    measure.print_figure("settle_cycles", lambda: 12)
+    measure.print_figure("cm_settle_cycles", unsettled)
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["settle_cycles = 12", "void: still moving", "cm_settle_cycles = void"]
+
 
 def test_entry_fails_on_missing_file(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -304,3 +433,27 @@ def test_entry_prints_gain(tmp_path, monkeypatch, capsys):
     assert measure.main(["ota_ac"]) == 0
     out = capsys.readouterr().out
     assert "gain_db = 40.000" in out
+
+
+def write_loop(path, frequency, loop, ratio=0.4):
+    tv = loop * (1 + ratio) + ratio
+    ti = loop * (1 + 1 / ratio) + 1 / ratio
+    np.savetxt(path, np.column_stack([frequency, tv.real, tv.imag, frequency, ti.real, ti.imag]))
+
+
+def test_entry_prints_common_mode_margins(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = sweep()
+    (tmp_path / "oppoint.txt").write_text("0.001 0 0 0 0 0\n")
+    for stage in (1, 2):
+        write_loop(tmp_path / f"loop{stage}.txt", frequency, two_pole(frequency, 1000, 50e3, 1e9))
+    write_loop(tmp_path / "cmloop1.txt", frequency, common_mode_loop(frequency, 0.5))
+    write_loop(tmp_path / "cmloop2.txt", frequency, common_mode_loop(frequency, 3.0) / (1 + 1j * frequency / 1e9))
+    assert measure.main(["stability"]) == 0
+    out = capsys.readouterr().out
+    assert "cm1_peak_db = -6.0" in out and "cm1: below 0 dB" in out and "cm1_pm_deg" not in out
+    assert "cm2_pm_deg = " in out and "cm1_margin_deg = " in out and "cm2_margin_deg = " in out
+    write_loop(tmp_path / "cmloop2.txt", frequency, common_mode_loop(frequency, 1e-3))
+    assert measure.main(["stability"]) == 1
+    (tmp_path / "cmloop2.txt").unlink()
+    assert measure.main(["stability"]) == 1

@@ -5,11 +5,15 @@
 .include ../../spice/modulator.spice
 
 * Bench timing
-* Reset is released just after the first falling clock edge past trelease_min,
-* and the run ends one period after the last counted rising edge.
+* Reset is released a quarter period after the first falling clock edge that
+* keeps it low for at least trelease_min. FF1 takes the falling edge and FF2,
+* the comparator and the decimator the rising one, so a release on either
+* edge would be a recovery race. Cycle 1 is the rising edge at tfirst, and
+* the run ends half a period after cycle cycles + 1.
 .param tclk     = {1/fclk}
-.param trelease = {(floor(trelease_min/tclk) + 0.5)*tclk + 100p}
-.param tstop    = {trelease + (cycles + 1)*tclk}
+.param trelease = {(ceil(trelease_min/tclk - 0.75) + 0.75)*tclk + 100p}
+.param tfirst   = {trelease + tclk/4}
+.param tstop    = {tfirst + (cycles + 0.5)*tclk}
 
 * Supply
 vsupply   vdd 0 pwl(0 {vdd_start} {tramp} {vdd})

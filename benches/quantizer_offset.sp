@@ -1,0 +1,96 @@
+quantizer input offset from two slow ramps
+* ----------------------------------------------------------------------------
+* quantizer_offset.sp      Comparator input offset from two ramps
+* ----------------------------------------------------------------------------
+
+.param vin_cm = {vcm}
+
+.include include/quantizer_input.inc
+
+* The ramps run over +-range in ncycles decisions each, the falling one half a
+* step apart from the rising one. Decisions 1 and 2 see -100 mV, so q is low
+* when the rising ramp starts at decision 3.
+.param range   = 16m
+.param ncycles = 32
+.param tup0    = {3*ts}
+.param tup1    = {(3+ncycles)*ts}
+.param tdown0  = {(5.5+ncycles)*ts}
+.param tdown1  = {(5.5+2*ncycles)*ts}
+.param tstop   = {(7+2*ncycles)*ts}
+
+.csparam ts      = {ts}
+.csparam vhalf   = {vdd/2}
+.csparam tup0    = {tup0}
+.csparam tdown0  = {tdown0}
+.csparam tstop   = {tstop}
+
+vdiff  diff   0      PWL(
++ 0                 -100m
++ {tup0-0.25*ts}    -100m   {tup0-0.25*ts+1n}  {-range}
++ {tup0}            {-range}
++ {tup1}            {range}
++ {tdown0}          {range}
++ {tdown1}          {-range}
++ )
+
+* ----------------------------------------------------------------------------
+* Comparator, latch and clock buffers
+* ----------------------------------------------------------------------------
+
+* The quantizer's decision path as in spice/quantizer.spice, with its two
+* flip-flops replaced by their pin capacitance from the kit's typical
+* Liberty. The flip-flops take five sixths of the simulation time and cannot
+* move the threshold, so the offset is read from q rather than d.
+xclkbuf  clkc  clk  vddq 0  sg13g2_buf_1
+xclkinv  clkb  clk  vddq 0  sg13g2_inv_1
+xcmp     clkc  x2p  x2n  outp  outn  vddq 0  comparator
+xlatch   outn  outp q    qn    vddq  0       sr_latch
+
+cff1clk  clkb  0    2.8f
+cff2clk  clkc  0    2.8f
+cff1d    q     0    1.55f
+
+* ----------------------------------------------------------------------------
+* Offset from the ramps
+* ----------------------------------------------------------------------------
+
+.control
+save v(q) v(x2p) v(x2n)
+tran 1n $&tstop
+
+* The threshold lies between the last decision before q changes and the one
+* that changes it, and q settles within a period of its rising edge. The mean
+* over both ramps, whose grids are half a step apart, is the offset. Each
+* event is preset to -1, and one still at -1 withholds the figure.
+let x2d = v(x2p) - v(x2n)
+let missing = 0
+let tu = -1
+let tw = -1
+meas tran tu when v(q)=$&vhalf rise=1 from=$&tup0 > /dev/null
+meas tran tw when v(q)=$&vhalf fall=1 from=$&tdown0 > /dev/null
+if tu lt 0 | tw lt 0
+  let missing = missing + 1
+end
+let ku = floor(tu/ts)
+let kw = floor(tw/ts)
+if ku lt (tup0/ts + 1) | kw lt (tdown0/ts + 1.5)
+  echo "offset outside the ramp range"
+  let missing = missing + 1
+end
+let ta = ku*ts
+let tb = (ku - 1)*ts
+let tc = kw*ts
+let td = (kw - 1)*ts
+meas tran up1 find x2d at=$&ta > /dev/null
+meas tran up0 find x2d at=$&tb > /dev/null
+meas tran down0 find x2d at=$&tc > /dev/null
+meas tran down1 find x2d at=$&td > /dev/null
+let offset_mv = 1e3*(up0 + up1 + down0 + down1)/4
+
+echo "missing_events = $&missing"
+if missing eq 0
+  echo "offset_mv      = $&offset_mv"
+end
+.endc
+
+.end
