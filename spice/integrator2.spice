@@ -53,7 +53,7 @@ xota      gp gn outp outn vdd vss  ota
 * Reset joins outp to outn and sump to sumn. C2 then loses its differential
 * charge but keeps its common-mode charge, so the outputs sit at their
 * open-loop common mode during reset and do not relax after release. The
-* summing-node gate carries the DAC1 and input currents at mid-rail, so it is
+* summing-node gate carries the DAC and R21 currents at mid-rail, so it is
 * four times wider than the output gate to keep C2's leftover charge small.
 xrstinv   rstb    rst     vdd  vss  sg13g2_inv_1
 
