@@ -19,9 +19,11 @@
 vsupply   vdd 0 pwl(0 {vdd_start} {tramp} {vdd})
 
 * References through 10 ohm
-vrefh     refh_src 0 {vrefh}
+* They ramp with the supply, because a reference above VDD forward-biases the
+* DAC switches' PMOS drain junctions into the n-well.
+vrefh     refh_src 0 pwl(0 {vrefh*vdd_start/vdd} {tramp} {vrefh})
 rrefh     refh_src refh 10
-vrefl     refl_src 0 {vrefl}
+vrefl     refl_src 0 pwl(0 {vrefl*vdd_start/vdd} {tramp} {vrefl})
 rrefl     refl_src refl 10
 
 * Differential input through 50 ohm
