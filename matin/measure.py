@@ -17,6 +17,7 @@ LINEAR_SWING    = 0.125    # V, single-ended output excursion in normal operatio
 COMMON_LIMIT    = 0.050    # V, output common mode against its settled value
 LONGEST_RUN     = 8        # equal bits in a row that still count as normal operation
 PSR_FREQUENCY   = 10e3     # Hz
+RC_FREQUENCY    = 50e3     # Hz, where an integrator's R C is read
 
 
 class BadData(Exception):
@@ -247,6 +248,21 @@ def cycle_extremes(time, edges, signal):
 
 
 # ----------------------------------------------------------------------------
+# Integrator time constant
+# ----------------------------------------------------------------------------
+
+def time_constant(frequency, response, at=RC_FREQUENCY):
+    """R C from the integrator's |H| = 1/(2 pi f R C) at one frequency, interpolated on log axes."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BadData(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not hold {at:g} Hz")
+    magnitude = np.abs(response)
+    if np.any(magnitude <= 0):
+        raise BadData("the response is zero at some frequency")
+    level = math.exp(np.interp(math.log(at), np.log(frequency), np.log(magnitude)))
+    return 1 / (2 * math.pi * at * level)
+
+
+# ----------------------------------------------------------------------------
 # Bench entry points
 # ----------------------------------------------------------------------------
 
@@ -323,9 +339,16 @@ def run_psr():
     print(f"psr_db = {worst:.3f}")
 
 
-ENTRIES = {"dc_error": run_dc_error, "startup": run_startup, "ota_ac": run_ota_ac, "stability": run_stability, "psr": run_psr}
+def run_int1_rc():
+    check_operating_points(_folder() / "oppoint.txt")
+    tau = time_constant(*read_complex(_folder() / "int1_rc.txt"))
+    print(f"tau_us = {tau * 1e6:.4f}")
+
+
+ENTRIES = {"dc_error": run_dc_error, "startup": run_startup, "ota_ac": run_ota_ac, "stability": run_stability, "psr": run_psr,
+           "int1_rc": run_int1_rc}
 FIGURES = {"dc_error": ["error_pct"], "startup": ["settle_cycles"], "ota_ac": ["gain_db", "ugf_mhz"],
-           "stability": ["pm1_deg", "pm2_deg"], "psr": ["psr_db"]}
+           "stability": ["pm1_deg", "pm2_deg"], "psr": ["psr_db"], "int1_rc": ["tau_us"]}
 
 
 def main(argv):

@@ -244,6 +244,40 @@ def test_operating_point_check(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# Integrator time constant
+# ----------------------------------------------------------------------------
+
+def integrator(frequency, tau, gain=60):
+    s = 2j * np.pi * frequency
+    return -gain / (1 + s * tau * gain)
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 1e-6, 2e-6])
+def test_time_constant_known_answer(tau):
+    frequency = sweep(1e4, 2e5)
+    # The finite gain of 60 reads about 0.6% low at 0.5 us.
+    assert measure.time_constant(frequency, integrator(frequency, tau)) == pytest.approx(tau, rel=0.01)
+
+
+def test_time_constant_reads_50khz_only():
+    # A response that is right at 50 kHz and twice too high elsewhere still gives 1 us.
+    frequency = np.array([1e4, 5e4, 2e5])
+    response = np.array([2, 1, 2]) / (2j * np.pi * frequency * 1e-6)
+    assert measure.time_constant(frequency, response) == pytest.approx(1e-6, rel=1e-6)
+
+
+def test_time_constant_bad_sweeps_fail():
+    frequency = sweep(1e4, 4e4)
+    with pytest.raises(BadData):
+        measure.time_constant(frequency, integrator(frequency, 1e-6))
+    frequency = sweep(1e4, 2e5)
+    response = integrator(frequency, 1e-6)
+    response[5] = 0
+    with pytest.raises(BadData):
+        measure.time_constant(frequency, response)
+
+
+# ----------------------------------------------------------------------------
 # Start-up
 # ----------------------------------------------------------------------------
 
@@ -304,3 +338,15 @@ def test_entry_prints_gain(tmp_path, monkeypatch, capsys):
     assert measure.main(["ota_ac"]) == 0
     out = capsys.readouterr().out
     assert "gain_db = 40.000" in out
+
+
+def test_entry_prints_time_constant(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    frequency = sweep(1e4, 2e5)
+    response = integrator(frequency, 1e-6)
+    (tmp_path / "oppoint.txt").write_text("0.0001 0 0 0 0 0\n")
+    np.savetxt(tmp_path / "int1_rc.txt", np.column_stack([frequency, response.real, response.imag]))
+    assert measure.main(["int1_rc"]) == 0
+    assert "tau_us = 1.00" in capsys.readouterr().out
+    (tmp_path / "int1_rc.txt").write_text("1e4 3 x\n")
+    assert measure.main(["int1_rc"]) == 1
