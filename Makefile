@@ -4,15 +4,19 @@
 
 CELLS    := ota comparator sr_latch dac_switch
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUT   := build/layout/integrator1.gds
 CONFIG   := signoff/matin.toml
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists tt test results plots signoff clean dc-mismatch psr-200 crossings
+.PHONY: all netlists layout layout-plot tt test results plots signoff clean dc-mismatch psr-200 crossings
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -24,8 +28,28 @@ build/xschem/%.spice: xschem/%.sch
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
+# integrator1 layout
+# Magic exits 0 after a script error, so the GDS is removed first and must
+# exist afterwards. It has no EXTBlock over the rppd units until the KLayout
+# step adds it.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/integrator1.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/integrator1.tcl) \
+	    </dev/null >integrator1.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/integrator1.log; echo "$@ was not written"; exit 1; }
+	@grep -E '^(integrator1|M[NP][0-9]):' $(@D)/integrator1.log || true
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Picture of the layout for the datasheet
+layout-plot: $(LAYOUT)
+	KLAYOUT_PATH=$(KLAYOUT) klayout -zz -r layout/plot.py -rd gds=$(LAYOUT) \
+	    -rd png=doc/plots/integrator1_layout.png -rd lyp=$(KLAYOUT)/tech/sg13g2.lyp
+
 # Modulator at typical
-tt: netlists
+tt: netlists layout
 	signoff sim $(CONFIG) dc_accuracy --corner tt
 
 # Unit tests
@@ -42,7 +66,7 @@ results:
 plots:
 	$(PYTHON) -m matin.plots build/signoff/matin/spec doc/plots
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
 # ----------------------------------------------------------------------------
@@ -66,7 +90,7 @@ space            := $(empty) $(empty)
 
 # signoff sim exits non-zero on a missed row as well as on a failed run, so
 # its status is left to the summary, which fails on a missing value.
-dc-mismatch: netlists
+dc-mismatch: netlists layout
 	@mkdir -p build/runs
 	-signoff sim benches/long/dc_mismatch.toml dc_accuracy --corner $(DC_CORNERS) --samples $(DC_SAMPLES) \
 	    --at vin_fs=$(DC_INPUTS) -j $(JOBS) --out $(LONG)/dc-mismatch > build/runs/dc-mismatch.log 2>&1
@@ -75,7 +99,7 @@ dc-mismatch: netlists
 	    { cat build/runs/dc-mismatch.txt; exit 1; }
 	@cat build/runs/dc-mismatch.txt
 
-psr-200: netlists
+psr-200: netlists layout
 	@mkdir -p build/runs
 	-signoff sim $(CONFIG) psr --corner slow --samples $(PSR_SAMPLES) -j $(JOBS) --out $(LONG)/psr-200 \
 	    > build/runs/psr-200.log 2>&1
@@ -83,7 +107,7 @@ psr-200: netlists
 	    > build/runs/psr-200.txt || { cat build/runs/psr-200.txt; exit 1; }
 	@cat build/runs/psr-200.txt
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/runs
 	-signoff sim benches/long/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	    -j $(JOBS) --out $(LONG)/crossings > build/runs/crossings.log 2>&1

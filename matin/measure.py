@@ -24,6 +24,7 @@ NO_LOOP_DB       = -40      # dB, a loop gain that never reaches this is a broke
 FINAL_CYCLES     = 16       # last cycles of a start-up run, whose mean is the settled value
 PSR_FREQUENCY    = 10e3     # Hz
 MARGIN_FREQUENCY = 50e6     # Hz, the unity-gain row's limit
+RC_FREQUENCY     = 50e3     # Hz, where an integrator's R C is read
 
 
 class BadData(Exception):
@@ -451,6 +452,21 @@ def cycle_extremes(time, edges, signal):
 
 
 # ----------------------------------------------------------------------------
+# Integrator time constant
+# ----------------------------------------------------------------------------
+
+def time_constant(frequency, response, at=RC_FREQUENCY):
+    """R C from the integrator's |H| = 1/(2 pi f R C) at one frequency, interpolated on log axes."""
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BadData(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not hold {at:g} Hz")
+    magnitude = np.abs(response)
+    if np.any(magnitude <= 0):
+        raise BadData("the response is zero at some frequency")
+    level = math.exp(np.interp(math.log(at), np.log(frequency), np.log(magnitude)))
+    return 1 / (2 * math.pi * at * level)
+
+
+# ----------------------------------------------------------------------------
 # Bench entry points
 # ----------------------------------------------------------------------------
 
@@ -613,13 +629,18 @@ def run_psr():
     if delta != 0:
         print(f"delta_rejection_db = {-20 * math.log10(abs(delta)):.3f}")
 
+def run_int1_rc():
+    check_operating_points(_folder() / "oppoint.txt")
+    tau = time_constant(*read_complex(_folder() / "int1_rc.txt"))
+    print(f"tau_us = {tau * 1e6:.4f}")
+
 
 ENTRIES = {"dc_error": run_dc_error, "startup": run_startup, "ota_ac": run_ota_ac, "stability": run_stability,
-           "psr": run_psr, "offset": run_offset, "noise": run_noise}
+           "psr": run_psr, "offset": run_offset, "noise": run_noise, "int1_rc": run_int1_rc}
 FIGURES = {"dc_error": ["error_pct"], "startup": ["settle_cycles", "cm_settle_cycles"],
            "ota_ac": ["gain_db", "ugf_mhz", "gain_50mhz_db"],
            "stability": ["pm1_deg", "pm2_deg", "cm1_margin_deg", "cm2_margin_deg"], "psr": ["psr_db"],
-           "offset": ["offset_mv"], "noise": ["noise_ota_uv", "noise_r1_uv"]}
+           "offset": ["offset_mv"], "noise": ["noise_ota_uv", "noise_r1_uv"], "int1_rc": ["tau_us"]}
 
 
 def main(argv):
