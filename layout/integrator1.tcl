@@ -9,20 +9,22 @@
 # OTA devices from xschem/ota.sch and reset switches from
 # spice/integrator1.spice: kind, W (um), L (um), fingers
 array set size {
-    MP1  {pmos  60.0    3.0   10}
-    MP2  {pmos  60.0    3.0   10}
-    MP3  {pmos  20.16   2.0    2}
-    MP6  {pmos  20.16   2.0    2}
-    MP4  {pmos  18.75   2.0    2}
-    MP5  {pmos  18.75   2.0    2}
-    MN1  {nmos  13.0    3.5    2}
-    MN2  {nmos  13.0    3.5    2}
-    MN3  {nmos   4.415  4.8    1}
-    MN6  {nmos   4.415  4.8    1}
-    MN4  {nmos   4.8    4.8    1}
-    MN5  {nmos   4.8    4.8    1}
+    MP1  {pmos  72.96   2.75  12}
+    MP2  {pmos  72.96   2.75  12}
+    MP3  {pmos  22.8    1.67   4}
+    MP6  {pmos  22.8    1.67   4}
+    MP4  {pmos  21.44   1.67   4}
+    MP5  {pmos  21.44   1.67   4}
+    MN1  {nmos  23.72   5.2    4}
+    MN2  {nmos  23.72   5.2    4}
+    MN3  {nmos   4.88   4.1    2}
+    MN6  {nmos   4.88   4.1    2}
+    MN4  {nmos   4.84   4.1    2}
+    MN5  {nmos   4.84   4.1    2}
     MRN  {nmos   1.0    0.13   1}
     MRP  {pmos   2.0    0.13   1}
+    MSN  {nmos   4.0    0.13   1}
+    MSP  {pmos   6.0    0.13   1}
 }
 
 # R1 and C1 units (um)
@@ -515,13 +517,13 @@ hwire metal6 [expr {[lindex $n_columns 0] + 2.5}] [expr {$sumn_x + 1.0}] $bus_tm
 # ----------------------------------------------------------------------------
 
 # Transmission gates, PMOS in the OTA PMOS row and NMOS in its NMOS row,
-# joined on Metal2 across the channel
-lassign $size(MRP) kind width length fingers
-set switch_p [fet $kind $fingers $width $length]
-lassign $size(MRN) kind width length fingers
-set switch_n [fet $kind $fingers $width $length]
+# joined on Metal2 across the channel. The summing-node gate is the wider one.
 set reset_x [expr {$ota_right + 4.0}]
-foreach name {out sum} drain {outp sump} source {outn sumn} {
+foreach name {out sum} drain {outp sump} source {outn sumn} pmos {MRP MSP} nmos {MRN MSN} {
+    lassign $size($pmos) kind width length fingers
+    set switch_p [fet $kind $fingers $width $length]
+    lassign $size($nmos) kind width length fingers
+    set switch_n [fet $kind $fingers $width $length]
     set x $reset_x
     place [dict get $switch_p cell] mrp_$name [expr {$x - [dict get $switch_p first]}] \
         [expr {$gate_y(pmos) - [dict get $switch_p gate]}]

@@ -60,12 +60,12 @@ xota      gp gn outp outn vdd vss  ota
 * charge but keeps its common-mode charge, so the outputs sit at their
 * open-loop common mode during reset and do not relax after release. The
 * summing-node gate carries the DAC1 and input currents at mid-rail, so it is
-* four times wider than the output gate to keep C1's leftover charge small.
+* three to four times wider than the output gate to keep C1's leftover charge small.
 xrstinv   rstb    rst     vdd  vss  sg13g2_inv_1
 
 xmron     outp    rst     outn vss  sg13_lv_nmos  w=1u l=0.13u ng=1 m=1
 xmrop     outp    rstb    outn vdd  sg13_lv_pmos  w=2u l=0.13u ng=1 m=1
-xmrsn     sump    rst     sumn vss  sg13_lv_nmos  w=4u l=0.13u ng=2 m=1
-xmrsp     sump    rstb    sumn vdd  sg13_lv_pmos  w=8u l=0.13u ng=4 m=1
+xmrsn     sump    rst     sumn vss  sg13_lv_nmos  w=4u l=0.13u ng=1 m=1
+xmrsp     sump    rstb    sumn vdd  sg13_lv_pmos  w=6u l=0.13u ng=1 m=1
 
 .ends integrator1
