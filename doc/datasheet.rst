@@ -18,10 +18,11 @@ the rising clock edge, and a flip-flop retimes the decision on the falling edge,
 is exactly half a period. A third DAC path, one period later and of opposite sign into the second
 integrator, compensates it, and the sampled loop equals NTF(z) = (1 - z^-1)^2.
 
-Every figure in this datasheet comes from simulation of the schematic in ngspice with the kit's models,
-junction areas and estimated wire loads, through ``signoff run signoff/matin.toml``. No block is drawn
-and extracted yet, the Python model and the sinc3 decimator are not built, and ``signoff/pending`` lists
-every row that is not met.
+Every figure in this datasheet comes from simulation in ngspice with the kit's models, through ``signoff
+run signoff/matin.toml`` unless another run is named. The first integrator is drawn in Magic and simulated
+as its capacitance-only extraction, and every other block as its schematic with junction areas and
+estimated wire loads. Each figure says which. The Python model and the sinc3 decimator are not built, and
+``signoff/pending`` lists every row that is not met.
 
 2. Pins
 -------
@@ -40,13 +41,13 @@ The modulator has the following ports.
      - differential analog input, 0.6 V common mode, +-0.6 V full scale
    * - ``vrefh``, ``vrefl``
      - input
-     - DAC references, 0.9 V and 0.3 V from a low-impedance source
+     - DAC references, 0.9 V and 0.3 V from a low-impedance source, never more than 0.3 V above VDD
    * - ``clk``
      - input
      - 10.24 MHz clock, 50 +- 5 % duty, because the duty sets the loop delay
    * - ``rst_n``
      - input
-     - active-low reset, to be released at a falling clock edge
+     - active-low reset, timed as in the table below
    * - ``bs``
      - output
      - bitstream, valid at the rising clock edge
@@ -54,11 +55,35 @@ The modulator has the following ports.
      - supply
      - 1.2 V +- 5 % and ground
 
+Reset must be held low for at least 1 us, and at power-up through the supply ramp and 1 us after it. It
+must be released away from both clock edges, because FF1 takes the falling edge and FF2, the comparator and
+the decimator take the rising one. The testbenches release it a quarter period after a falling edge, as
+the following table lists (T = 97.66 ns, times between the VDD/2 crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Parameter
+     - Value
+   * - rst_n low time
+     - at least 1 us
+   * - release after the last falling clock edge
+     - T/4 = 24.4 ns (the measures accept T/8 to 3T/8)
+   * - setup of the release to the next rising edge
+     - T/4 = 24.4 ns
+   * - setup of the release to the next falling edge
+     - 3T/4 = 73.2 ns
+
+The first rising edge after release carries ``d`` in its reset state, and rising edge k carries the
+decision taken at edge k - 1.
+
 3. Operation
 ------------
 
-While ``rst_n`` is low, transmission gates short both integrating capacitors and the flip-flops are
-cleared, so the loop starts from zero state with each OTA in unity feedback. At each rising clock edge the
+While ``rst_n`` is low, transmission gates join each integrator's outputs and its summing nodes, and the
+flip-flops are cleared. The integrating capacitors lose their differential charge and keep their common-mode
+charge, so the loop starts from zero state with each OTA at its own output common mode. At each rising clock edge the
 comparator evaluates x2 and the SR latch holds the decision through the precharge phase. At the falling
 edge FF1 takes the decision to ``d``, which switches DAC1 and DAC2 within 0.5 ns and drives ``bs``. At the
 next rising edge FF2 copies ``d`` to ``d3``, which drives DAC3. A 1 in the bitstream stands for +0.6 V, and
@@ -108,8 +133,8 @@ and must be compensated in R22 and R23 once the model exists.
 
 Both integrators use the same OTA, six inverters with no common-mode feedback. INV1 and INV2 carry the
 signal, INV4 and INV5 are diode loads, and INV3 and INV6 are cross-coupled loads whose excess over the diode
-loads cancels part of the drain conductance. The following table lists the devices, with the currents at
-a 0.6 V gate bias at tt, slow and fast.
+loads cancels part of the drain conductance. The following table lists the devices, with the currents in
+integrator1 at tt, slow and fast (schematic, operating point of ``ota_ac``).
 
 .. list-table::
    :header-rows: 1
@@ -121,47 +146,46 @@ a 0.6 V gate bias at tt, slow and fast.
      - Current (uA)
      - Gate area (um2)
    * - INV1, INV2 PMOS
-     - 60/3
-     - 10
-     - 55, 19, 111
-     - 180
+     - 72.96/2.75
+     - 12
+     - 73, 25, 146
+     - 201
    * - INV1, INV2 NMOS
-     - 13/3.5
-     - 2
-     - 103, 87, 108
-     - 45.5
+     - 23.72/5.2
+     - 4
+     - 131, 113, 135
+     - 123
    * - INV4, INV5 diode PMOS
-     - 18.75/2
-     - 2
-     - 40, 39, 34
-     - 37.5
+     - 21.44/1.67
+     - 4
+     - 50, 49, 41
+     - 36
    * - INV4, INV5 diode NMOS
-     - 4.8/4.8
-     - 1
-     - 19, 6.5, 38
-     - 23
-   * - INV3, INV6 cross PMOS
-     - 20.16/2
+     - 4.84/4.1
      - 2
-     - 43, 41, 37
-     - 40
+     - 23, 7.3, 48
+     - 20
+   * - INV3, INV6 cross PMOS
+     - 22.8/1.67
+     - 4
+     - 53, 52, 43
+     - 38
    * - INV3, INV6 cross NMOS
-     - 4.415/4.8
-     - 1
-     - 17, 5.8, 35
-     - 21
+     - 4.88/4.1
+     - 2
+     - 23, 7.3, 48
+     - 20
 
-The cross-coupled PMOS devices are 7.5 % stronger than the diode PMOS devices and the cross-coupled NMOS
-devices 8 % weaker than the diode NMOS devices. The net differential output conductance G_net then rises
-with VDD at the slow corner and tracks the rise of gm1, which keeps the loaded gain, and the input error
-that it sets at a nonzero x1, nearly independent of the supply. The transconductance gm1 is 0.91, 0.73 and
-0.97 mS at tt, slow and fast, and G_net of the unloaded OTA is 16.1, 9.7 and 21.5 uS (bench ``ota_dc``,
-schematic). The loaded gain gm1/(G_net + 1/R21) from these figures agrees with the ``ota_ac`` gain within
-about 1 dB.
+The cross-coupled PMOS devices are 6.3 % and the cross-coupled NMOS devices 0.8 % stronger than the diode
+loads. INV1's NMOS sits near its zero-temperature-coefficient point at 0.6 V, so gm1 is 1.17, 0.94 and
+1.25 mS at tt, slow and fast, and the loaded gain stays at 36.7 dB or more at every corner. The unloaded
+net output conductance G_net is about 8, 5 and 14 uS, positive with 3 sigma margin over 20 samples (row
+``ota_gnet``). The INV1 NMOS area holds the in-place offset of 20 samples within 1.35 mV at every corner.
 
 The output common mode is set by the load inverters while the resistor network holds the gates at 0.6 V,
-so it follows the inverter trip point and sits at 529, 429 and 674 mV at tt, slow and fast. The linear
-range is measured at that bias (bench ``ota_dc``), and it does not yet reach the 125 mV swing budget.
+so it follows the inverters' trip points. x1 sits near 547, 441 and 700 mV and x2 near 570, 504 and 655 mV
+at tt, slow and fast. The linear range, measured at integrator1's and integrator2's own gate bias (bench
+``ota_dc``), stays below the 125 mV swing budget. The design notes give the three designs and the cause.
 
 4.2 Quantizer
 ~~~~~~~~~~~~~

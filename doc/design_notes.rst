@@ -107,9 +107,35 @@ is in the design now.
      - d_delay was 0.586 ns at slow with 60 fF estimated loads on d and dn.
      - With the real DAC switch (about 7 fF per d pin) the plain flip-flop outputs give 0.441 ns.
 
-Reset is released on the falling clock edge, which is FF1's active edge, so the first FF1 capture after
-reset is a recovery race. It is harmless because the counted window starts 32 cycles later, and the
-quantizer bench starts its checks one period after release.
+1.4 Reset and common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Bench
+     - Failure and cause
+     - Fix
+   * - every transient bench
+     - Reset was released on the falling clock edge, FF1's active edge, so the first FF1 capture after
+       reset was a recovery race.
+     - rst_n is released a quarter period after a falling edge, and the measures refuse a release within
+       an eighth of a period of either edge.
+   * - ``startup``
+     - The old reset shorted each capacitor, which parked every OTA at its trip point, and x1's common
+       mode relaxed from 519 to 429 mV after release at slow.
+     - Reset joins outp to outn and sump to sumn, so C1 keeps its common-mode charge. The common mode no
+       longer steps at release.
+   * - ``startup``
+     - ``cm_settle`` still reads 46 to 54 cycles against 32. Once the loop swings, the mean output common
+       mode moves by 10 to 17 mV (even-order terms of the inverters), and it follows with the 1.5 us time
+       constant of the R1 network. A longer reset cannot remove a shift that only operation causes.
+     - Not fixed. The row stands in ``signoff/pending``.
+   * - ``startup``
+     - The references were present before the supply ramp, which forward-biases the DAC switches' PMOS
+       drain junctions.
+     - The references ramp with the supply in the modulator benches.
 
 2. Design attempts on the OTA
 -----------------------------
@@ -133,11 +159,39 @@ supply rejection of 20 samples and the linear range, at tt, slow and fast.
      - INV1 PMOS 60/3 um, loads 18.75/2 um PMOS, cross PMOS 7.5 % over and cross NMOS 8 % under
      - 46.0, 42.0, 42.3
      - 121.4, 101.3, 107.7
+   * - 3
+     - INV1 PMOS 72.96/2.75 um and NMOS 23.72/5.2 um, loads 21.44/1.67 um PMOS and 4.84/4.1 um NMOS, cross
+       PMOS 6.3 % and cross NMOS 0.8 % over the diode loads
+     - see 2.1
+     - 99.5, 86.0, 93.7
 
 Between the two, shorter experiments covered PMOS-only loads (noise 57.8 uV), loads 1.5 times stronger
 (linear range 98, 104 and 80 mV), a wider INV1 PMOS of 80/3 um (slow rejection unchanged), other cross
 ratios (either the fast gain fell to 30.1 dB or the linear range to 88 mV at slow), and longer load PMOS
 devices (unity-gain frequency down to 34 MHz).
+
+2.1 Third design
+~~~~~~~~~~~~~~~~
+
+The third design aimed at the common mode, the cause that the second design had left. It was sized by a
+search over the six inverters on the in-place integrator, with the loaded gain of at least 36 dB at every
+corner, the gain at 50 MHz, the offset and the supply rejection as bounds, and the linear range as the
+figure to raise. Every design that kept the gain at 36 dB or more at every corner gave 90 mV or less of
+linear range at its worst corner. The cause is structural. The gates are held at 0.6 V while the PMOS
+drive follows VDD, so the inverters' trip points spread over the corners, and the common-mode gain of
+about 1.2 amplifies the spread. The output common mode sat between about 420 and 720 mV in every design
+of the search, and scaled-copy loads spread it further. At the low end the NMOS devices near triode
+raise the output conductance, and at the high end the cross-coupled loads lose gm, so the gain of 36 dB
+falls by 3 dB well before 125 mV. Stronger loads lower the common-mode gain but cost more power and noise
+than the budget holds. The row stays open with these three records.
+
+The search also met two limits that bound every later design. A large INV1 adds transcapacitance from
+gate to drain, and above about 300 um2 per input device the in-place gain no longer falls through unity
+at any frequency, so the unity-gain frequency is undefined. The supply rejection under mismatch follows
+the offset, because each sample's offset moves with VDD by a few mV per volt (2 Vos at the integrator
+input). In the kit's mismatch model the length and mobility terms add to the threshold term, and the
+rejection of 20 samples spreads from about 40 to 60 dB. The worst sample on the extracted integrator1 is
+41.0 dB at slow. ``make psr-200`` records the tail.
 
 3. Range crossings
 ------------------

@@ -131,3 +131,118 @@ The following table lists two cases found by a second reading of the plan and th
        common mode stays at 0.6 V. The linear range is measured at that bias, and the output common-mode
        shift is printed beside it.
      - ``ota_ac``, ``psr``, ``stability``, ``ota_dc``
+
+4. Review of the first circuit
+------------------------------
+
+The first circuit was reviewed on its schematic from a clean sign-off run, by reading its netlists,
+testbenches and waveforms. The following table lists the cases found and what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run
+   * - 13
+     - The first OTA's offset enters the DC error twice, as 2 Vos/0.6 V of full scale, and the plan held
+       only 0.05 % for it. Six mismatch samples of ``dc_accuracy`` at slow gave 0.05 to 0.91 % at -0.5 of
+       full scale, on top of a gain share of 0.53 % at fast (31.5 dB).
+     - may break dc_error under mismatch
+     - The OTA was resized: loaded gain of at least 36 dB at every corner, offset share at most 0.45 %
+       (1.35 mV worst of 20 samples), 0.96 % in all.
+     - ``offset`` (own row ``int1_offset``, 20 samples at every corner, extracted integrator1);
+       ``ota_ac``; ``make dc-mismatch`` outside CI
+   * - 14
+     - At slow the in-place gain was 0.87 dB at 50 MHz above a feed-forward floor of -1.4 dB, so a few
+       hundred fF on the drawn outputs would break ``ota_ugf``. The crossover estimate of ``stability``
+       (66 MHz) disagreed with its own measured crossover (32 MHz).
+     - may break ota_ugf once drawn
+     - The gain at 50 MHz is a figure with its own row (at least 2 dB). The estimate read the gain of a
+       run in which the summing node floats, so it was removed.
+     - ``ota_ac`` (own row ``ota_ugf_margin``) on the extracted integrator1
+   * - 15
+     - Without CMFB the output common mode follows the corner (x1 at 429, 529 and 674 mV), the linear
+       range was judged only at integrator1's gate bias and the quantizer only at 0.6 V.
+     - degrades margin; ota_linear_range open
+     - A third OTA design aimed at the common mode (recorded in the design notes). Integrator2's OTA is
+       judged at its own gate bias and the quantizer over 0.47 to 0.69 V.
+     - ``ota_dc`` (rows ``ota_linear_range`` and ``ota2_linear_range``); ``quantizer`` and
+       ``quantizer_offset`` over the input common mode
+   * - 16
+     - The common mode is held by a loop through the load inverters and C1 that no bench excited, and the
+       old reset parked each OTA at its trip point, so x1's common mode relaxed by 90 mV after release.
+     - degrades margin
+     - Common-mode loop margins by symmetric injection, and a reset that joins the outputs and the
+       summing nodes, which keeps C1's common-mode charge.
+     - ``stability`` (own rows ``stability_cm1``, ``stability_cm2``); ``startup`` (own row
+       ``cm_settle``)
+   * - 17
+     - Reset was released on a falling clock edge, FF1's active edge.
+     - a silicon hazard
+     - Every testbench releases rst_n a quarter period after a falling edge, and the measures refuse a
+       release within an eighth of a period of either edge. The datasheet gives the timing.
+     - every transient bench; ``tests/test_measure.py``
+   * - 18
+     - ``noise`` summed noise by schematic device names, which extraction renames.
+     - breaks ota_noise once drawn
+     - The shares are collected by hierarchy and device type from the noise vectors.
+     - ``noise`` on the extracted integrator1; ``tests/cases/integrator1_flat.spice``
+
+5. Review of the reset change
+-----------------------------
+
+The new reset (outputs joined, summing nodes joined) changes the plan, so it was reviewed in the same way
+from the specification and the amended plan alone. The following table lists the cases found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run
+   * - 19
+     - The joins carry no common-mode current, so after a supply ramp the summing-node common mode still
+       charges through the R1 network with a time constant near 1.8 us at slow, and the new settling
+       row would see it.
+     - breaks cm_settle
+     - Not fixed by the reset. The run showed a second cause that no reset can remove: the mean output
+       common mode moves by 10 to 17 mV once the loop swings. The row stays open in ``signoff/pending``.
+     - ``startup`` (own row ``cm_settle``)
+   * - 20
+     - With d cleared, DAC1 drives 1.2 uA per side through the summing-node gate at mid-rail, so a
+       6 to 20 kohm gate leaves 27 to 54 mV of differential charge on C1 at release.
+     - degrades margin
+     - The summing-node gate is wider (NMOS 4/0.13 um, PMOS 6/0.13 um).
+     - ``startup`` at -0.5 and +0.5 of full scale
+   * - 21
+     - A reference present before VDD forward-biases the DAC switches' PMOS drain junctions into the
+       n-well during the supply ramp.
+     - a silicon hazard
+     - The references must not exceed VDD by more than 0.3 V. The modulator benches ramp them with the
+       supply, and the datasheet states the rule.
+     - ``startup``; datasheet pin table
+   * - 22
+     - A common-mode loop may stay below 0 dB at every frequency, so a phase margin at the last
+       crossing cannot be computed.
+     - row not well defined
+     - The figure is the disk margin 2 atan(min |1+T|/|1-T|), defined with or without a crossing, and a
+       loop that never reaches -40 dB fails as a broken injection.
+     - ``stability``; ``tests/test_measure.py``
+   * - 23
+     - Integrator2's gate bias (x1_cm + 2 x 0.6 V)/3 holds only for T-networks with 100 kohm arms.
+     - row not well defined
+     - R22 and R23 are T-networks of 100 kohm arms, so the bias holds. A change of their arms must change
+       ``ota_dc`` with them.
+     - ``ota_dc`` (prints ``gate2_cm_mv``)
+
+The same review checked and found sound the charge injection of the reset gates at release (about 2 fC,
+1 mV on 2 pF), the leakage of the off gates at 85 C (fA against 0.6 nA for 0.1 % of full scale), the
+release timing against the flip-flops and the comparator (24 ns and 73 ns to the next edges), the
+differential reset time (15 to 50 ns against a 1 us hold) and the absence of a latch during reset.
