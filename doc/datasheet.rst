@@ -239,6 +239,24 @@ Each DAC side is a pair of transmission gates to the references. Because the out
 inside the cell. The worst on-resistance is 352 ohm at slow against the 500 ohm share of the DC error, and
 the output follows ``d`` within 0.24 ns (bench ``dac_path``, schematic).
 
+4.4 Layout of integrator1
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+integrator1 is drawn by ``layout/integrator1.tcl`` in Magic, from the kit's device generators, and takes
+224 x 103 um (23 034 um2). The OTA sits in one PMOS row and one NMOS row, with INV1 and INV2, the diode
+loads and the cross-coupled loads each drawn as common-centroid pairs of halves (A B B A). C1 is a row of
+ten 18.22 um cap_cmim units, four per side interleaved as p n n p p n n p with a dummy at each end, and R1
+is an array of twenty 100 kohm rppd units, the input and DAC1 paths interleaved, with a dummy row at
+each edge. The reset gates and the kit inverter sit beside the OTA. ``signoff run
+signoff/integrator1.toml`` shows zero DRC errors, an LVS match and a capacitance-only extraction, and its
+own row, R1 C1 from the response at 50 kHz, reads 0.90, 1.07 and 1.27 us at fast, tt and slow against
+0.7 to 1.3 us (bench ``int1_rc``, extracted).
+
+.. figure:: plots/integrator1_layout.png
+
+   Layout of integrator1 (``make layout-plot``). R1 is at the bottom, C1 in the middle and the OTA with
+   the reset gates at the top.
+
 5. Characteristics
 ------------------
 
@@ -249,23 +267,33 @@ the same run.
 .. figure:: plots/modulator_tt.png
 
    Integrator states and bitstream at +0.5 of full scale, tt, from reset (bench ``dc_accuracy``,
-   schematic).
+   integrator1 extracted).
 
 .. figure:: plots/ota_gain.png
 
-   OTA gain in place in integrator1, with integrator2 as its load (bench ``ota_ac``, schematic).
+   OTA gain in place in integrator1, with integrator2 as its load (bench ``ota_ac``, integrator1
+   extracted).
 
 .. figure:: plots/loop_gain.png
 
    Loop gains of both integrators at the sum-to-gate break, by double injection (bench ``stability``,
-   schematic). The low-frequency rise comes from the input resistors, which load the summing node, and
+   integrator1 extracted, integrator2 schematic). The low-frequency rise comes from the input resistors, which load the summing node, and
    phase margin is taken at the last 0 dB crossing.
 
 6. Verification
 ---------------
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, slow resistors and capacitors) and fast (ff,
-1.26 V, 85 C, fast resistors and capacitors). Mismatch runs use 20 fixed seeds. The OTA, integrator, quantizer and DAC benches and
-the modulator were also run once outside CI at some of the range crossings, and the design notes list
-those runs and the ones that were not made. The following were not run: the 200-sample supply rejection
-run, any layout, extraction or model run, and any logic run. Noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis.
+1.26 V, 85 C, fast resistors and capacitors). Mismatch runs use 20 fixed seeds. Every row that names
+integrator1 runs on its extraction, and the whole schematic is judged at tt by ``dc_schematic``.
+
+Three longer runs were made once outside CI on this design, and the design notes give their results:
+``make psr-200`` (supply rejection at slow with 200 samples), ``make dc-mismatch`` (the DC error with 6
+mismatch samples at +-0.5 of full scale at slow and fast) and ``make crossings`` (the block benches and the
+modulator at the range crossings). The supply rejection of 200 samples at slow had 4 samples below 40 dB
+(worst 38.0 dB, mean 44.9 dB), so the row is met on its 20 fixed samples with a yield near 98 % per
+sample at slow.
+
+The following were not run: the Python model and everything that rests on it (SNDR, model agreement, the
+path-delay tuning of R22 and R23), the decimator and its flow, the supply-ripple spur, and any resistance
+extraction. Noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis.

@@ -35,9 +35,13 @@ second integrator with the opposite sign, compensates it.
 
 The following table lists every row of the specification and the project's own rows, with the worst value
 over the corners (tt = 1.2 V/27 C, slow = ss/1.14 V/0 C with slow passives, fast = ff/1.26 V/85 C with fast
-passives) and over 20 fixed-seed mismatch samples where the row has them. Every figure comes from the
-schematic, because no block is drawn yet, and was made by `signoff run signoff/matin.toml` through the
-bench in the last column. The sinc3 decimator and the Python model are not built yet. The table is written
+passives) and over 20 fixed-seed mismatch samples where the row has them. Each figure was made by
+`signoff run signoff/matin.toml` through the bench in the last column. integrator1 is drawn in Magic
+(`layout/integrator1.tcl`) and passes its own configuration, `signoff/integrator1.toml`, with zero DRC
+errors and an LVS match. Every bench that holds integrator1 runs on its capacitance-only extraction,
+except `dc_schematic`, which holds every block as its schematic. The other blocks are schematics, and the
+From column reads schematic wherever a block of the run is still a schematic. The sinc3 decimator and the
+Python model are not built yet. The table is written
 by `make results` from the report of the last run.
 
 <!-- results: made by make results from the last signoff run -->
@@ -90,23 +94,27 @@ The project is judged by `signoff`, which must be installed on the machine. Only
 
 ## Set-up
 
-The tools are ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with NumPy, GNU make and
-`signoff`. On a fresh machine the first command runs the modulator at typical and prints the three DC
-points, and the second passes the tests:
+The tools are ngspice, xschem, Magic, KLayout (with its Python module in `$PYTHON_EXE`), the IHP SG13G2
+PDK under `$PDK_ROOT`, Python 3 with NumPy, GNU make and `signoff`. On a fresh machine the first command
+draws integrator1 and runs the modulator at typical with it extracted, printing the DC error, and the
+second passes the tests:
 
 ```
 make tt
 make test
 ```
 
-One `dc_accuracy` run (160 cycles after a 1 us reset, 16.7 us of transient) took 2 min 44 s on one thread
-at typical. The whole `signoff run`, with the planted fault, took 9 min 48 s on 8 cores. `.ci/run` does
-everything that CI does. After a run, `make results` rewrites the table above and `make plots` the
-datasheet curves (it needs matplotlib).
+One `dc_accuracy` run (160 cycles after a 1 us reset, 16.8 us of transient) takes 3 min 45 s to 4 min 15 s
+on one thread with integrator1 extracted, and 3 min with every block as its schematic. The whole
+`signoff run signoff/matin.toml`, with the planted fault, took 12 min 40 s on 8 cores, and
+`signoff run signoff/integrator1.toml` (layout, DRC, LVS, extraction, its row and the layout fault) 10 s.
+`.ci/run` does everything that CI does. After a run, `make results` rewrites the table above, `make plots`
+the datasheet curves (it needs matplotlib) and `make layout-plot` the picture of the layout.
 
 Three longer runs stay outside CI and are made once on the final design. Each writes a summary to
 `build/runs/NAME.txt` and fails if any run gave no value. Their configurations in `benches/long/` include
-`signoff/matin.toml` and add their own corners and rows. The times below are estimates from single runs.
+`signoff/matin.toml` and add their own corners and rows. The times below were measured on the final
+design, and the design notes record the results.
 
 | Target | Runs | Time on 8 cores |
 |---|---|---|
@@ -124,9 +132,10 @@ The repository is laid out as follows.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: `ota`, `comparator`, `sr_latch`, `dac_switch` |
+| `layout/` | Magic Tcl script of integrator1, its EXTBlock step and its picture |
 | `spice/` | `integrator1`, `integrator2`, `quantizer`, `dac`, `modulator` |
 | `benches/` | ngspice testbenches, one per sign-off bench, with shared fragments in `include/` and the long-run configurations in `long/` |
 | `matin/` | Python measures that the benches call, the netlist reader that finds integrator1's devices by connection, the long-run summaries and the plot script |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `signoff/` | sign-off configurations of the modulator and of the drawn integrator1, locked limits and the pending list |
 | `tests/` | unit tests of the measures, planted faults in `faults/`, and in `cases/` a flat, renamed integrator1 with the configuration that runs the benches on it |
 | `doc/` | datasheet, review table, design notes and plots |
