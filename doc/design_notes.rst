@@ -193,63 +193,86 @@ input). In the kit's mismatch model the length and mobility terms add to the thr
 rejection of 20 samples spreads from about 40 to 60 dB. The worst sample on the extracted integrator1 is
 41.0 dB at slow. ``make psr-200`` records the tail.
 
-3. Range crossings
+3. Runs outside CI
 ------------------
 
-The block benches were run once outside CI at the crossings that the ranges allow. Slow and cold is the
-slow corner itself (0 C). Fast and hot at low supply was run with ``signoff sim signoff/matin.toml BENCH
---corner fast --at vdd=1.14 --samples 0`` for ``ota_ac``, ``stability``, ``ota_dc``, ``noise``,
-``quantizer`` and ``dac_path``. The passives crossings were run by hand in ngspice, on the decks of the
-sign-off run with only the resistor and capacitor model sections exchanged, and read with the same
-Python measures. The following table lists the results on the schematic.
+The three long runs were made once on the present design, with integrator1 extracted, through the make
+targets that the README lists. Their summaries were written to ``build/runs/`` and are not committed.
+
+3.1 Range crossings
+~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` (575 s on 8 cores) ran each block's bench without mismatch at the crossings that the
+ranges allow: slow and cold (the slow corner), ff at 85 C and 1.14 V, and ss transistors with fast
+passives and ff transistors with slow passives, each at 1.14 V and 0 C and at 1.26 V and 85 C. The
+following table lists the worst figure of each row over the six crossings.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - Figure
+   * - Row
+     - Worst figure
+     - Where
+     - Limit
+   * - ``ota_gain`` (dB)
+     - 36.78
      - ff, 85 C, 1.14 V
-     - ss transistors, fast passives, 0 C, 1.14 V
-     - ff transistors, slow passives, 85 C, 1.26 V
-   * - ``ota_ac`` gain (dB) and unity-gain frequency (MHz)
-     - 31.5, 79.1
-     - 34.3, 72.5
-     - 31.8, 90.0
-   * - ``stability`` phase margins (deg)
-     - 86.7, 87.5
-     - 85.9, 87.0
-     - 85.3, 85.6
-   * - ``ota_dc`` linear range (mV) and output common mode (mV)
-     - 88.1, 519
-     - 104.3, 429
-     - 106.4, 674
-   * - ``dc_accuracy`` error at +0.5 and -0.5 (% of FS)
-     - not run
-     - 0.38, 0.48
-     - 0.58, 0.48
-   * - ``dc_accuracy`` peak x1 in the window (mV, single-ended)
-     - not run
-     - 92
-     - 57
-   * - ``noise`` OTA share (uV)
-     - 23.5
-     - not run
-     - not run
-   * - ``quantizer`` decision time, d delay (ns)
-     - 0.45, 0.28
-     - not run
-     - not run
-   * - ``dac_path`` on-resistance (ohm), delay (ns)
-     - 223, 0.14
-     - not run
-     - not run
+     - at least 30
+   * - ``ota_ugf`` (MHz) and ``ota_ugf_margin`` (dB)
+     - 114.2 and 2.14
+     - slow
+     - at least 50 and 2
+   * - ``stability_int1``, ``stability_int2`` (deg)
+     - 83.7, 82.8
+     - slow
+     - at least 45
+   * - ``stability_cm1``, ``stability_cm2`` (deg)
+     - 65.8, 64.7
+     - ff with slow passives, 85 C
+     - at least 45
+   * - ``ota_noise`` (uV)
+     - 21.7
+     - ff, 85 C, 1.14 V
+     - at most 25
+   * - ``psr`` without mismatch (dB)
+     - 44.6
+     - ff, 85 C, 1.14 V
+     - at least 40
+   * - ``dc_accuracy`` at -0.5 and +0.5 (% of FS)
+     - 0.29
+     - ff with slow passives, 0 C
+     - at most 1
+   * - ``quantizer_delay``, ``quantizer_d_delay`` (ns)
+     - 1.12, 0.44
+     - slow, 0.47 V input common mode
+     - at most 10 and 0.5
+   * - ``dac_ron`` (ohm), ``dac_glitch`` (mV)
+     - 378, 10.6
+     - ss with fast passives, 85 C; ff with slow passives, 85 C
+     - at most 500 and 20
+   * - ``ota_linear_range``, ``ota2_linear_range`` (mV)
+     - 77.4, 69.3
+     - ff, 85 C, 1.14 V
+     - at least 125 and 90
 
-``make crossings`` now runs all of these through signoff, with the passives crossings as corners of
-``benches/long/crossings.toml``, so no deck is edited by hand. Every row that is met at the corners is also
-met at these crossings. The linear range falls to 88 mV at
-fast transistors with a low supply, which adds to the miss that ``signoff/pending`` already lists. With
-slow transistors and fast passives the largest x1 in the window (92 mV) stays inside the 104 mV linear
-range measured at that crossing.
+Every row that is met at the corners is also met at the crossings. The two linear ranges, already open in
+``signoff/pending``, are narrowest with fast transistors at a low supply.
+
+3.2 Supply rejection over 200 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make psr-200`` (104 s) ran ``psr`` at slow with 200 mismatch samples. The mean is 44.9 dB with a sigma of
+2.3 dB, the 1st, 5th and 50th percentiles are 39.9, 41.0 and 45.1 dB, and the worst sample (76) gives
+38.0 dB. Four of the 200 samples fall below 40 dB, so the row is met on its 20 fixed samples (worst 41.0 dB
+at slow) with a yield near 98 % per sample, and a different draw of 20 can miss it.
+
+3.3 DC error with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make dc-mismatch`` (922 s) ran ``dc_accuracy`` with 6 mismatch samples at -0.5 and +0.5 of full scale at
+slow and fast. The worst error is 0.58 % of full scale (fast, +0.5, sample 5), against 0.34 % without
+mismatch, and no sample exceeds 1 %.
 
 4. Testbench fixes
 ------------------
@@ -259,3 +282,16 @@ from the modulator's own supply source, so ``power`` counted it (about 0.4 uW). 
 own that follows vdd. The loaded sweep of ``ota_dc`` was widened from +-8 mV to +-20 mV, so that the
 linear-range walk can never stop at the end of the sweep at a low-gain corner. Neither change moved a
 figure by more than 0.1 %.
+
+The ``stability`` bench printed a crossover estimate of 66 MHz against a measured 32 MHz. It read the gain
+of the voltage-injection run, in which the summing node floats and C1 barely loads the output. Corrected
+estimates still missed the measured crossover by 25 %, so the estimate was removed. The noise bench summed
+the noise of integrator1's devices by schematic name, which the extraction renames. It now writes the noise
+vectors to a file, and a Python step sums every MOS and every rppd inside integrator1 by device type, which
+holds on both views (``tests/cases/integrator1_flat.spice`` stands in for an extraction in the tests). The
+supply-rejection pair shares find the OTA devices by their gate and drain nets for the same reason. The
+comparator offset moved to its own bench, with the flip-flops replaced by their pin capacitance, because
+the flip-flops took five sixths of each run and cannot move the threshold. That bench repeats the four
+instance lines of the quantizer's decision path, so a change of ``spice/quantizer.spice`` must be made
+there too.
+

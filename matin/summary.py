@@ -171,19 +171,23 @@ def crossings_report(rows, values, benches, corners, at):
     missing = []
     for row in sorted(chosen, key=lambda row: (benches.index(row["figure"].split(".")[0]), row["name"])):
         name = row["name"]
+        # A row with settings of its own in the configuration (the quantizer's input
+        # common modes) is read at whichever of them the run gave.
+        own = bool(row.get("at")) and not (at and at.partition("=")[0] in row["at"])
         wanted = settings_list(at) if at and at.partition("=")[0] in row.get("at", {}) else [()]
         cells, worst = [], None
         for corner in corners:
             found = []
             for setting in wanted:
-                match = [value for label, place, given, sample, value in values
-                         if label == name and place == corner and given == setting and sample is None]
+                match = [(value, given) for label, place, given, sample, value in values
+                         if label == name and place == corner and sample is None and (own or given == setting)]
                 if not match:
                     missing.append(f"{name} at {describe(corner, setting)}")
                     continue
-                found.append(match[0])
-                if worst is None or shortfall(row, match[0]) > shortfall(row, worst[0]):
-                    worst = (match[0], describe(corner, setting))
+                for value, given in match:
+                    found.append(value)
+                    if worst is None or shortfall(row, value) > shortfall(row, worst[0]):
+                        worst = (value, describe(corner, given))
             cells.append(", ".join(f"{value:.4g}" for value in found) if found else "no value")
         text = f"{worst[0]:.4g} at {worst[1]}" if worst else "none"
         lines.append(f"| `{name}` | {limit_text(row)} | " + " | ".join(cells) + f" | {text} |")

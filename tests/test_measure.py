@@ -872,6 +872,20 @@ def test_crossings_report_worst_place_and_missing_value(tmp_path):
     assert not any("`psr`" in line for line in lines)
 
 
+def test_crossings_report_reads_a_row_at_its_own_settings(tmp_path):
+    delay = {"name": "delay", "figure": "quantizer.delay_ns", "max": 10, "unit": "ns",
+             "at": {"vin_cm": ["$low", "$high"]}}
+    for order in ((0.8, 1.1), (1.1, 0.8)):
+        write_values(tmp_path, [("delay", "slow vin_cm=0.47", order[0]), ("delay", "slow vin_cm=0.69", order[1])])
+        lines, missing = summary.crossings_report({"delay": delay}, summary.read_values(tmp_path), ["quantizer"],
+                                                  ["slow"], "vin_fs=-0.5,0.5")
+        assert "1.1 at slow" in lines[-1] and missing == []
+    write_values(tmp_path, [("delay", "fast vin_cm=0.47", 0.5)])
+    lines, missing = summary.crossings_report({"delay": delay}, summary.read_values(tmp_path), ["quantizer"],
+                                              ["slow"], "-")
+    assert missing == ["delay at slow"]
+
+
 def test_summary_fails_on_missing_or_garbled_values(tmp_path):
     with pytest.raises(summary.SummaryError):
         summary.read_values(tmp_path)
