@@ -51,7 +51,7 @@ The following table lists the cases of the first review.
      - R1, R21, R22 and R23 scaled together (500 k, 200 k, 546 k, 1.17 M), which keeps 1 : 3.75 : -1.75
        and gives a worst case of 117 mV and 73 mV.
      - ``ota_dc`` linear range at slow and at the passives-against-transistors crossing; model sweep of
-       RC and duty (not built); a modulator run at ss with fast passives (not run); ``dc_accuracy`` at
+       RC and duty (not built); a modulator run at ss with fast passives (``make crossings``); ``dc_accuracy`` at
        the slow corner
    * - 4
      - Without DC feedback the transient starts with both OTAs railed, and recovery took up to 62 cycles,
@@ -65,7 +65,7 @@ The following table lists the cases of the first review.
      - breaks psr
      - Rejection is sized on the gm-weighted mismatch of all three PMOS pairs, sigma at most 0.36 %,
        with at least 50 um2 per input PMOS and load shares no larger.
-     - ``psr`` with 20 samples at every corner; a 200-sample run at slow outside CI and each pair's share (not built)
+     - ``psr`` with 20 samples at every corner; each pair's share printed by ``psr``; ``make psr-200`` outside CI
    * - 6
      - Small input devices gave OTA flicker noise above its share, and equal-size loads raised the total
        to 70.9 dB.
