@@ -20,6 +20,23 @@ def rows(configuration):
     return [(row["name"], row["figure"], row.get("stretch", False)) for row in locked + text.get("spec", [])]
 
 
+def drawn_benches(configuration, runs):
+    """Benches whose runs held the extracted integrator1.
+
+    signoff's values.csv calls a run schematic while any block of it is a schematic, so the run folders'
+    cell netlists are read instead. A command bench writes its own deck, and dc_schematic reads every
+    schematic ahead of the configured netlist, so a command bench never counts.
+    """
+    text = tomllib.loads(Path(configuration).read_text())
+    commands = {bench["name"] for bench in text.get("bench", []) if "command" in bench}
+    drawn = set()
+    for cells in Path(runs).glob("*/*/cells.spice"):
+        bench = cells.parent.parent.name
+        if bench not in commands and "extracted by Magic" in cells.read_text():
+            drawn.add(bench)
+    return drawn
+
+
 def pending(path):
     keys = set()
     for line in Path(path).read_text().splitlines():
@@ -37,6 +54,7 @@ def table(report, configuration, open_items):
             stretch[match[1]] = (match[2], match[3])
     with open(Path(report).parent / "spec" / "values.csv", newline="") as stream:
         views = {line["row"]: line["netlist"] for line in csv.DictReader(stream)}
+    drawn = drawn_benches(configuration, Path(report).parent / "spec")
     lines = ["| Row | Worst value and where | Status | From | Bench |", "|---|---|---|---|---|"]
     for name, figure, is_stretch in rows(configuration):
         bench = figure.split(".")[0]
@@ -51,6 +69,8 @@ def table(report, configuration, open_items):
         if "there is no [[bench]]" in text:
             text, status = "", "not built"
         view = {"schematic": "schematic", "layout": "extracted layout", "configured": "configured netlist"}.get(views.get(name), "")
+        if view == "schematic" and bench in drawn:
+            view = "integrator1 extracted, other blocks schematic"
         lines.append(f"| `{name}` | {text} | {status} | {view} | `{bench}` |")
     return "\n".join(lines)
 

@@ -40,24 +40,24 @@ passives) and over 20 fixed-seed mismatch samples where the row has them. Each f
 (`layout/integrator1.tcl`) and passes its own configuration, `signoff/integrator1.toml`, with zero DRC
 errors and an LVS match. Every bench that holds integrator1 runs on its capacitance-only extraction,
 except `dc_schematic`, which holds every block as its schematic. The other blocks are schematics, and the
-From column reads schematic wherever a block of the run is still a schematic. The sinc3 decimator and the
-Python model are not built yet. The table is written
+From column says which view each bench held. The table comes from the `.ci/run` on a clean clone that is
+described under Set-up. The sinc3 decimator and the Python model are not built yet. The table is written
 by `make results` from the report of the last run.
 
 <!-- results: made by make results from the last signoff run -->
 
 | Row | Worst value and where | Status | From | Bench |
 |---|---|---|---|---|
-| `dc_error` | 0.5288 % of FS (at most 1) at fast vin_fs=-0.5; 9 values from 0 to 0.5288 | met | schematic | `dc_accuracy` |
-| `dc_error_schematic` | 0.4327 % of FS (at most 1) at tt vin_fs=0.5; 3 values from 0 to 0.4327 | met | schematic | `dc_schematic` |
-| `startup` | 12 cycles (at most 32) at slow vin_fs=-0.5; 9 values from 1 to 12 | met | schematic | `startup` |
-| `ota_gain` | 31.522 dB (at least 30) at fast; 3 values from 31.522 to 34.812 | met | schematic | `ota_ac` |
-| `ota_ugf` | 67.342 MHz (at least 50) at slow; 3 values from 67.342 to 96.838 | met | schematic | `ota_ac` |
-| `psr` | 42.046 dB (at least 40) at slow sample 6; 60 values from 42.046 to 62.391 | met | schematic | `psr` |
-| `psr_stretch` | 42.046 dB (at least 55) at slow sample 6; 60 values from 42.046 to 62.391, 55 outside | stretch, missed on the schematic | schematic | `psr` |
-| `stability_int1` | 84.74 deg (at least 45) at slow; 3 values from 84.74 to 86.53 | met | schematic | `stability` |
-| `stability_int2` | 85.5 deg (at least 45) at slow; 3 values from 85.5 to 87.11 | met | schematic | `stability` |
-| `power` | 0.660031 mW (at most 1) at tt | met | schematic | `power` |
+| `dc_error` | 0.3365 % of FS (at most 1) at fast vin_fs=-0.5; 9 values from 0.0481 to 0.3365 | met | integrator1 extracted, other blocks schematic | `dc_accuracy` |
+| `dc_error_schematic` | 0.2404 % of FS (at most 1) at tt vin_fs=-0.5; 3 values from 0 to 0.2404 | met | schematic | `dc_schematic` |
+| `startup` | 14 cycles (at most 32) at fast vin_fs=-0.5; 9 values from 9 to 14 | met | integrator1 extracted, other blocks schematic | `startup` |
+| `ota_gain` | 36.718 dB (at least 30) at fast; 3 values from 36.718 to 40.671 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
+| `ota_ugf` | 114.172 MHz (at least 50) at slow; 3 values from 114.17 to 182.76 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
+| `psr` | 41.033 dB (at least 40) at slow sample 19; 60 values from 41.033 to 58.725 | met | integrator1 extracted, other blocks schematic | `psr` |
+| `psr_stretch` | 41.033 dB (at least 55) at slow sample 19; 60 values from 41.033 to 58.725, 52 outside | stretch, missed on the schematic | integrator1 extracted, other blocks schematic | `psr` |
+| `stability_int1` | 83.71 deg (at least 45) at slow; 3 values from 83.71 to 85.53 | met | integrator1 extracted, other blocks schematic | `stability` |
+| `stability_int2` | 82.81 deg (at least 45) at slow; 3 values from 82.81 to 84.63 | met | integrator1 extracted, other blocks schematic | `stability` |
+| `power` | 0.839387 mW (at most 1) at tt | met | integrator1 extracted, other blocks schematic | `power` |
 | `sndr` |  | not built |  | `model` |
 | `sndr_stretch` |  | not built |  | `model` |
 | `model_agreement` |  | not built |  | `agreement` |
@@ -66,20 +66,26 @@ by `make results` from the report of the last run.
 | `logic_setup_slack` |  | not built |  | `flow` |
 | `logic_hold_slack` |  | not built |  | `flow` |
 | `logic_route` |  | not built |  | `flow` |
-| `ota_hysteresis` | 1.4593e-05 mV (at most 1) at slow sample 11; 60 values from 2.4e-06 to 1.4593e-05 | met | schematic | `ota_dc` |
-| `ota_gnet` | 8.11354 uS (at least 0) at slow, 3sigma of 20 samples; 6 values from 8.1135 to 22.591 | met | schematic | `ota_dc` |
-| `ota_linear_range` | 101.3379 mV (at least 125) at slow; 3 values from 101.34 to 121.39, 3 outside | open | schematic | `ota_dc` |
-| `ota_noise` | 23.43443 uV (at most 25) at slow; 3 values from 20.852 to 23.434 | met | schematic | `noise` |
-| `dac_ron` | 351.949 ohm (at most 500) at slow; 3 values from 234.17 to 351.95 | met | schematic | `dac_path` |
-| `dac_delay` | 0.241 ns (at most 0.5) at slow; 3 values from 0.117 to 0.241 | met | schematic | `dac_path` |
-| `dac_glitch` | 10.3298 mV (at most 20) at fast; 3 values from 5.9878 to 10.33 | met | schematic | `dac_path` |
-| `quantizer_delay` | 0.821 ns (at most 10) at slow; 3 values from 0.391 to 0.821 | met | schematic | `quantizer` |
-| `quantizer_d_delay` | 0.441 ns (at most 0.5) at slow; 3 values from 0.237 to 0.441 | met | schematic | `quantizer` |
-| `quantizer_sign` | 0 decisions (at most 0) at tt; 3 values from 0 to 0 | met | schematic | `quantizer` |
-| `quantizer_reset` | 0 outputs (at most 0) at tt; 3 values from 0 to 0 | met | schematic | `quantizer` |
-| `quantizer_power` | 2.60248 uW (at most 60) at tt | met | schematic | `quantizer` |
-| `quantizer_offset` | 9.73808 mV (at least -15, at most 15) at tt sample 11; 20 values from -8.2311 to 9.7381 | met | schematic | `quantizer` |
-| `quantizer_kickback` | 1.31073 mV (at most 5) at fast; 3 values from 0.96487 to 1.3107 | met | schematic | `quantizer` |
+| `ota_hysteresis` | 0.000587 mV (at most 1) at slow sample 20; 60 values from 1.67e-05 to 0.000587 | met | schematic | `ota_dc` |
+| `ota_gnet` | 3.195404 uS (at least 0) at slow, 3sigma of 20 samples; 6 values from 3.1954 to 15.245 | met | schematic | `ota_dc` |
+| `ota_linear_range` | 86.02543 mV (at least 125) at slow; 3 values from 86.025 to 99.53, 3 outside | open | schematic | `ota_dc` |
+| `int1_offset` | 1.2368 mV (at least -1.35, at most 1.35) at fast sample 9; 60 values from -0.82178 to 1.2368 | met | integrator1 extracted, other blocks schematic | `offset` |
+| `ota_ugf_margin` | 2.137 dB (at least 2) at slow; 3 values from 2.137 to 4.067 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
+| `ota2_linear_range` | 73.43395 mV (at least 90) at fast; 3 values from 73.434 to 84.539, 3 outside | open | schematic | `ota_dc` |
+| `ota_noise` | 21.4248 uV (at most 25) at slow; 3 values from 18.916 to 21.425 | met | integrator1 extracted, other blocks schematic | `noise` |
+| `stability_cm1` | 66.43 deg (at least 45) at tt; 3 values from 66.43 to 66.84 | met | integrator1 extracted, other blocks schematic | `stability` |
+| `stability_cm2` | 64.97 deg (at least 45) at slow; 3 values from 64.97 to 65.73 | met | integrator1 extracted, other blocks schematic | `stability` |
+| `cm_settle` | 53 cycles (at most 32) at tt vin_fs=-0.5; 9 values from 51 to 53, 9 outside | open | integrator1 extracted, other blocks schematic | `startup` |
+| `dac_ron` | 351.949 ohm (at most 500) at slow; 3 values from 234.17 to 351.95 | met | integrator1 extracted, other blocks schematic | `dac_path` |
+| `dac_delay` | 0.242 ns (at most 0.5) at slow; 3 values from 0.117 to 0.242 | met | integrator1 extracted, other blocks schematic | `dac_path` |
+| `dac_glitch` | 10.4348 mV (at most 20) at fast; 3 values from 6.0455 to 10.435 | met | integrator1 extracted, other blocks schematic | `dac_path` |
+| `quantizer_delay` | 1.121 ns (at most 10) at slow vin_cm=0.47; 9 values from 0.373 to 1.121 | met | schematic | `quantizer` |
+| `quantizer_d_delay` | 0.441 ns (at most 0.5) at slow vin_cm=0.47; 9 values from 0.237 to 0.441 | met | schematic | `quantizer` |
+| `quantizer_sign` | 0 decisions (at most 0) at tt vin_cm=0.47; 9 values from 0 to 0 | met | schematic | `quantizer` |
+| `quantizer_reset` | 0 outputs (at most 0) at tt vin_cm=0.47; 9 values from 0 to 0 | met | schematic | `quantizer` |
+| `quantizer_power` | 2.66938 uW (at most 60) at tt vin_cm=0.69; 3 values from 2.5247 to 2.6694 | met | schematic | `quantizer` |
+| `quantizer_offset` | 10.7308 mV (at least -15, at most 15) at fast vin_cm=0.69 sample 11; 120 values from -10.353 to 10.731 | met | schematic | `quantizer_offset` |
+| `quantizer_kickback` | 1.70268 mV (at most 5) at fast vin_cm=0.47; 9 values from 0.70848 to 1.7027 | met | schematic | `quantizer` |
 
 <!-- end of results -->
 
@@ -108,7 +114,7 @@ One `dc_accuracy` run (160 cycles after a 1 us reset, 16.8 us of transient) take
 on one thread with integrator1 extracted, and 3 min with every block as its schematic. The whole
 `signoff run signoff/matin.toml`, with the planted fault, took 12 min 40 s on 8 cores, and
 `signoff run signoff/integrator1.toml` (layout, DRC, LVS, extraction, its row and the layout fault) 10 s.
-`.ci/run` does everything that CI does. After a run, `make results` rewrites the table above, `make plots`
+`.ci/run` does everything that CI does, and took 19 min 28 s on a clean clone with an empty HOME on 8 cores. After a run, `make results` rewrites the table above, `make plots`
 the datasheet curves (it needs matplotlib) and `make layout-plot` the picture of the layout.
 
 Three longer runs stay outside CI and are made once on the final design. Each writes a summary to
