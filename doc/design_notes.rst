@@ -162,8 +162,8 @@ supply rejection of 20 samples and the linear range, at tt, slow and fast.
    * - 3
      - INV1 PMOS 72.96/2.75 um and NMOS 23.72/5.2 um, loads 21.44/1.67 um PMOS and 4.84/4.1 um NMOS, cross
        PMOS 6.3 % and cross NMOS 0.8 % over the diode loads
-     - see 2.1
-     - 99.5, 86.0, 93.7
+     - 47.0, 41.0, 42.9 (integrator1 extracted)
+     - 99.5, 86.0, 86.3
 
 Between the two, shorter experiments covered PMOS-only loads (noise 57.8 uV), loads 1.5 times stronger
 (linear range 98, 104 and 80 mV), a wider INV1 PMOS of 80/3 um (slow rejection unchanged), other cross
