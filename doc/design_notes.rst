@@ -191,7 +191,9 @@ at any frequency, so the unity-gain frequency is undefined. The supply rejection
 the offset, because each sample's offset moves with VDD by a few mV per volt (2 Vos at the integrator
 input). In the kit's mismatch model the length and mobility terms add to the threshold term, and the
 rejection of 20 samples spreads from about 40 to 60 dB. The worst sample on the extracted integrator1 is
-41.0 dB at slow. ``make psr-200`` records the tail.
+41.0 dB at slow. ``make psr-200`` records the tail. The second design's 42.0 dB was a matter of its samples
+as well: once the netlist order changed with the reset gates and the C1 units, its 20 samples gave 37.1 dB
+at slow.
 
 3. Runs outside CI
 ------------------
