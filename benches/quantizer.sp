@@ -91,14 +91,14 @@ xdec   bs bsn clk d rst_n vddl 0  sg13g2_dfrbp_1
 * ----------------------------------------------------------------------------
 
 .control
-save v(clk) v(d) v(dn) v(d3) v(d3n) v(xq.outp) v(xq.outn) v(x2p) v(x2n) i(vq)
+save v(clk) v(d) v(dn) v(d3) v(d3n) v(xq.xdecide.outp) v(xq.xdecide.outn) v(x2p) v(x2n) i(vq)
 tran 1n $&tstop
 
 * Intermediate measures print to /dev/null. Each is preset to -1, and one still
 * at -1 afterwards counts as a missing event, which withholds its own figure.
 let x2d = v(x2p) - v(x2n)
 let x2c = (v(x2p) + v(x2n))/2
-let outlow = (v(xq.outp) + v(xq.outn) - abs(v(xq.outp) - v(xq.outn)))/2
+let outlow = (v(xq.xdecide.outp) + v(xq.xdecide.outn) - abs(v(xq.xdecide.outp) - v(xq.xdecide.outn)))/2
 
 * ----------------------------------------------------------------------------
 * Reset state

@@ -5,6 +5,7 @@ quantizer input offset from two slow ramps
 
 .param vin_cm = {vcm}
 
+.include ../spice/quantizer.spice
 .include include/quantizer_input.inc
 
 * The ramps run over +-range in ncycles decisions each, the falling one half a
@@ -37,14 +38,11 @@ vdiff  diff   0      PWL(
 * Comparator, latch and clock buffers
 * ----------------------------------------------------------------------------
 
-* The quantizer's decision path as in spice/quantizer.spice, with its two
-* flip-flops replaced by their pin capacitance from the kit's typical
-* Liberty. The flip-flops take five sixths of the simulation time and cannot
-* move the threshold, so the offset is read from q rather than d.
-xclkbuf  clkc  clk  vddq 0  sg13g2_buf_1
-xclkinv  clkb  clk  vddq 0  sg13g2_inv_1
-xcmp     clkc  x2p  x2n  outp  outn  vddq 0  comparator
-xlatch   outn  outp q    qn    vddq  0       sr_latch
+* The quantizer's decision path, with its two flip-flops replaced by their
+* pin capacitance from the kit's typical Liberty. The flip-flops take five
+* sixths of the simulation time and cannot move the threshold, so the offset
+* is read from q rather than d.
+xdecide  clk  x2p  x2n  q  qn  clkb  clkc  vddq 0  quantizer_decision
 
 cff1clk  clkb  0    2.8f
 cff2clk  clkc  0    2.8f

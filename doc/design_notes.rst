@@ -293,7 +293,6 @@ vectors to a file, and a Python step sums every MOS and every rppd inside integr
 holds on both views (``tests/cases/integrator1_flat.spice`` stands in for an extraction in the tests). The
 supply-rejection pair shares find the OTA devices by their gate and drain nets for the same reason. The
 comparator offset moved to its own bench, with the flip-flops replaced by their pin capacitance, because
-the flip-flops took five sixths of each run and cannot move the threshold. That bench repeats the four
-instance lines of the quantizer's decision path, so a change of ``spice/quantizer.spice`` must be made
-there too.
+the flip-flops took five sixths of each run and cannot move the threshold. Both benches use the same
+decision-path subcircuit of ``spice/quantizer.spice``.
 

@@ -2,7 +2,10 @@
 * quantizer.spice          StrongARM quantizer with retiming flip-flops
 * ----------------------------------------------------------------------------
 
-.subckt quantizer clk rst_n inp inn d dn d3 d3n vdd vss
+* The decision path is a subcircuit of its own, because the offset bench
+* simulates it without the flip-flops.
+
+.subckt quantizer_decision clk inp inn q qn clkb clkc vdd vss
 
 * ----------------------------------------------------------------------------
 * Clock buffers
@@ -20,6 +23,12 @@ xclkinv  clkb  clk  vdd vss  sg13g2_inv_1
 
 xcmp     clkc  inp  inn  outp  outn  vdd vss  comparator
 xlatch   outn  outp q    qn    vdd   vss      sr_latch
+
+.ends quantizer_decision
+
+.subckt quantizer clk rst_n inp inn d dn d3 d3n vdd vss
+
+xdecide  clk  inp  inn  q  qn  clkb  clkc  vdd vss  quantizer_decision
 
 * ----------------------------------------------------------------------------
 * Retiming
