@@ -142,7 +142,7 @@ print ron_ohm
 * Transient
 * ----------------------------------------------------------------------------
 
-save v(d) v(d3) v(dac1p) v(dac1n) v(dac2p) v(dac2n) v(dac3p) v(dac3n) v(refh) v(refl) i(vsum1p) i(vsum1n) i(vsum2p) i(vsum2n) i(vdac)
+save v(clk) v(d) v(d3) v(dac1p) v(dac1n) v(dac2p) v(dac2n) v(dac3p) v(dac3n) v(refh) v(refl) i(vsum1p) i(vsum1n) i(vsum2p) i(vsum2n) i(vdac)
 tran 0.1n $&tstop 0 0.5n
 
 let t = tclk
@@ -274,6 +274,21 @@ echo "current delay, falling and rising d3: DAC3 $&moment3_fall $&moment3_rise s
 print dac1_delay_ns
 print dac2_delay_ns
 print dac3_delay_ns
+
+* Clock edges to d and d3
+* FF1 takes the falling edge through the clock inverter, FF2 the rising one.
+let clk_from_dfall  = dfall - 2n
+let clk_from_drise  = drise - 2n
+let clk_from_d3fall = d3fall - 2n
+let clk_from_d3rise = d3rise - 2n
+meas tran clk_dfall  when v(clk)=$&vhalf fall=1 from=$&clk_from_dfall  to=$&dfall_to > /dev/null
+meas tran clk_drise  when v(clk)=$&vhalf fall=1 from=$&clk_from_drise  to=$&drise_to > /dev/null
+meas tran clk_d3fall when v(clk)=$&vhalf rise=1 from=$&clk_from_d3fall to=$&d3fall_to > /dev/null
+meas tran clk_d3rise when v(clk)=$&vhalf rise=1 from=$&clk_from_d3rise to=$&d3rise_to > /dev/null
+let ff1_delay_ns = 0.5e9*(edge_dfall - clk_dfall + edge_drise - clk_drise)
+let ff2_delay_ns = 0.5e9*(edge_d3fall - clk_d3fall + edge_d3rise - clk_d3rise)
+print ff1_delay_ns
+print ff2_delay_ns
 
 * ----------------------------------------------------------------------------
 * Reference glitch

@@ -115,6 +115,7 @@ alter vdiff dc = 0
 dc vdiff2 -20m 20m 0.02m
 let out_p = v(lp)
 let out_n = v(ln)
+wrdata ota_dc_curve1.txt out_p out_n
 .include include/linear_range.inc
 let linear_mv = 1000*linear
 let linear_up_mv = 1000*reach_up
@@ -137,6 +138,7 @@ alter vgatecm2 dc = gate2_cm
 dc vdiff3 -20m 20m 0.01m
 let out_p = v(sp)
 let out_n = v(sn)
+wrdata ota_dc_curve2.txt out_p out_n
 .include include/linear_range.inc
 let gate2_cm_mv = 1000*$gate2_value
 let linear2_mv = 1000*linear

@@ -3,7 +3,12 @@
 * ----------------------------------------------------------------------------
 
 * Parameters set by the deck before this file: vin_dc (differential input),
-* x1_target, x2_target, ac_in (differential input AC) and ac_vdd.
+* x1_target, x2_target, ac_in (differential input AC) and ac_vdd. The model's
+* path bench also moves ac_ref (reference span AC) and d3_level, which
+* default here to a quiet reference and d3 high.
+
+.param ac_ref   = 0
+.param d3_level = {vdd}
 
 .include ../../spice/dac.spice
 .include ../../spice/integrator1.spice
@@ -17,9 +22,9 @@
 vsupply   vdd       0   dc {vdd} ac {ac_vdd}
 vground   vss       0   0
 
-vrefh     refh_src  0   {vrefh}
+vrefh     refh_src  0   dc {vrefh} ac {ac_ref/2}
 rrefh     refh_src  refh  10
-vrefl     refl_src  0   {vrefl}
+vrefl     refl_src  0   dc {vrefl} ac {ac_ref/2} 180
 rrefl     refl_src  refl  10
 
 vrst      rst_src   0   0
@@ -43,10 +48,14 @@ vdata     data_src  0   {vdd}
 rdata     data_src  data  50
 vdatan    datan_src 0   0
 rdatan    datan_src datan 50
+vdata3    data3_src  0  {d3_level}
+rdata3    data3_src  data3  50
+vdata3n   data3n_src 0  {vdd - d3_level}
+rdata3n   data3n_src data3n 50
 
 xdac1     data datan refh refl dac1p dac1n vdd vss  dac
 xdac2     data datan refh refl dac2p dac2n vdd vss  dac
-xdac3     data datan refh refl dac3p dac3n vdd vss  dac
+xdac3     data3 data3n refh refl dac3p dac3n vdd vss  dac
 
 * ----------------------------------------------------------------------------
 * Integrators

@@ -1,0 +1,372 @@
+# ----------------------------------------------------------------------------
+# extract.py               Model parameters from the block benches
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from matin import measure, model, spectrum
+from matin.measure import BadData, Void
+
+ROOT       = Path(__file__).resolve().parent.parent
+BENCHES    = ROOT / "benches"
+STDCELLS   = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+PATH_FREQUENCY = 10e3      # Hz, model_paths' AC point
+SNDR_LEVEL     = 0.5       # of full scale, -6 dBFS
+SNDR_TONE      = 5e3       # Hz, nearest odd bin is taken
+SNDR_CYCLES    = 1 << 16
+SNDR_SEED      = 1
+ERRORS         = re.compile(r"^(Error|ERROR)|Timestep too small|simulation\(s\) aborted", re.M)
+
+
+# ----------------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------------
+
+class Runner:
+    """Runs project decks at the corner with the configured netlist, one folder each."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BadData(f"{path} is missing")
+
+    def deck(self, name, params=None):
+        """Write benches/NAME.sp with the corner's header and netlist ahead of its body."""
+        source = BENCHES / f"{name}.sp"
+        if not source.is_file():
+            raise BadData(f"{source} is missing")
+        lines = source.read_text().splitlines()
+        body = []
+        for line in lines[1:]:
+            if line.strip().lower() == ".end":
+                continue
+            match = re.match(r"(\s*\.include\s+)(\S+)", line, re.I)
+            if match and not os.path.isabs(match.group(2)):
+                line = match.group(1) + str((source.parent / match.group(2)).resolve())
+            body.append(line)
+
+        # ngspice keeps the first definition of a subcircuit, so the configured
+        # netlist goes ahead of the deck's own includes of the same cells.
+        text = [lines[0], f".include {self.header}", ".include cells.spice", f".include {STDCELLS}"]
+        text += body
+        text += [f".param {key} = {value}" for key, value in (params or {}).items()]
+        text.append(".end")
+        return "\n".join(text) + "\n"
+
+    def run(self, name, params=None, label=None):
+        """Simulate a deck in its own folder and return the folder and log."""
+        where = self.folder / (label or name)
+        if where.exists():
+            shutil.rmtree(where)
+        where.mkdir(parents=True)
+        shutil.copy(self.netlist, where / "cells.spice")
+        init = self.folder / ".spiceinit"
+        if not init.is_file():
+            init = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
+        shutil.copy(init, where / ".spiceinit")
+        # signoff fills in $ROOT in its own decks, so it is filled in here too
+        text = self.deck(name, params).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+        (where / "run.sp").write_text(text.replace("$ROOT", str(ROOT)))
+        environment = dict(os.environ, ROOT=str(ROOT), PDK="ihp-sg13g2")
+        with open(where / "ngspice.log", "w") as log:
+            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT,
+                                    env=environment).returncode
+        text = (where / "ngspice.log").read_text(errors="replace")
+        if status != 0 or ERRORS.search(text):
+            tail = "\n".join(text.splitlines()[-15:])
+            raise BadData(f"{name} failed in {where}:\n{tail}")
+        return where, text
+
+
+def printed(log, name):
+    """A value that ngspice printed as 'name = value', once."""
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    if len(values) != 1:
+        raise BadData(f"the log prints {name} {len(values)} times where once was expected")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise BadData(f"{name} = {values[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise BadData(f"{name} is {value}")
+    return value
+
+
+def transfer_curve(path):
+    """(input, x) of an ota_dc sweep written as input, out_p, input, out_n."""
+    table = measure.read_table(path, 4)
+    if not np.array_equal(table[:, 0], table[:, 2]):
+        raise BadData(f"{path} holds two sweeps on different inputs")
+    return table[:, 0], table[:, 1] - table[:, 3]
+
+
+def residual_table(drive, output, points=201):
+    """The OTA's static curve as (start, step, values) of the gate voltage beyond x/gain.
+
+    Returns the table and the centre gain. The curve is kept from its zero crossing out to where it
+    flattens into the rails, and is taken with a positive gain, because the signs of the loop come
+    from the path gains.
+    """
+    order = np.argsort(drive)
+    drive, output = drive[order], output[order]
+    if output[-1] < output[0]:
+        drive, output = -drive[::-1], output[::-1]
+    crossing = np.nonzero((output[:-1] < 0) & (output[1:] >= 0))[0]
+    if len(crossing) != 1:
+        raise BadData(f"the OTA transfer curve crosses zero {len(crossing)} times")
+    slope = np.diff(output) / np.diff(drive)
+    centre = crossing[0]
+    steep = slope > 0.02 * slope[centre]
+    upper = centre
+    while upper < len(steep) - 1 and steep[upper + 1]:
+        upper += 1
+    lower = centre
+    while lower > 0 and steep[lower - 1]:
+        lower -= 1
+    drive, output = drive[lower:upper + 2], output[lower:upper + 2]
+    if not output[0] < 0 < output[-1] or len(output) < 5:
+        raise BadData("the OTA transfer curve does not reach both sides of zero")
+    reach = min(-output[0], output[-1])
+    grid = np.linspace(-reach, reach, points)
+    gate = np.interp(grid, output, drive)
+    centre = np.interp(0.0, output, drive)
+    middle = points // 2
+    slope = (gate[middle + 1] - gate[middle - 1]) / (grid[middle + 1] - grid[middle - 1])
+    values = gate - centre - slope * grid
+    return (float(grid[0]), float(grid[1] - grid[0]), tuple(float(v) for v in values)), 1 / slope
+
+
+def integrator_fit(response, omega):
+    """(k, pole) of k/(j omega + pole) from one complex response."""
+    if response == 0 or not np.isfinite(response):
+        raise BadData(f"integrator response {response}")
+    inverse = 1 / response
+    k = omega / inverse.imag
+    return k, inverse.real * k
+
+
+def read_paths(path, span, gain1, gain2):
+    """Path gains and leaks from model_paths' three AC cases."""
+    cases = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise BadData(f"{path}:{number} is not a case and four numbers") from None
+        if len(values) != 4 or words[0] in cases or not all(map(math.isfinite, values)):
+            raise BadData(f"{path}:{number} is garbled or repeated")
+        cases[words[0]] = (complex(values[0], values[1]), complex(values[2], values[3]))
+    if set(cases) != {"input", "span_d3_high", "span_d3_low"}:
+        raise BadData(f"{path} holds the cases {sorted(cases)}")
+
+    omega = 2 * math.pi * PATH_FREQUENCY
+    x1, x2 = cases["input"]
+    k_in, pole1 = integrator_fit(x1, omega)
+    k_21, pole2 = integrator_fit(x2 / x1, omega)
+    x1_high, x2_high = cases["span_d3_high"]
+    _, x2_low = cases["span_d3_low"]
+    k_ref1, _ = integrator_fit(x1_high, omega)
+    both = x2_high * (1j * omega + pole2) - k_21 * x1_high
+    apart = x2_low * (1j * omega + pole2) - k_21 * cases["span_d3_low"][0]
+
+    # The fit sees x = z gain/(gain + 1), so the slopes are scaled back
+    scale1, scale2 = 1 + 1 / gain1, 1 + 1 / gain2
+    return {
+        "k_in": k_in * scale1,
+        "k_dac1": k_ref1 * span * scale1,
+        "k_21": k_21 * scale2,
+        "k_dac2": 0.5 * (both + apart).real * span * scale2,
+        "k_dac3": 0.5 * (both - apart).real * span * scale2,
+        "leak1": pole1 * gain1 * scale1,
+        "leak2": pole2 * gain2 * scale2,
+    }
+
+
+def parameters(runner, corner):
+    """Model parameters from the block benches at one corner; corner holds vrefh, vrefl and fclk."""
+    span = corner["vrefh"] - corner["vrefl"]
+    notes = {}
+
+    # OTA static curves and centre gains
+    where, log = runner.run("ota_dc")
+    curve1, _ = residual_table(*transfer_curve(where / "ota_dc_curve1.txt"))
+    curve2, gain2 = residual_table(*transfer_curve(where / "ota_dc_curve2.txt"))
+
+    # OTA gain and bandwidth in place
+    where, log = runner.run("ota_ac")
+    measure.check_operating_points(where / "oppoint.txt")
+    frequency, response = measure.read_complex(where / "ota_ac.txt")
+    gain1_db, ugf1 = measure.gain_and_ugf(frequency, response)
+    frequency, response = measure.read_complex(where / "ota_ac2.txt")
+    _, ugf2 = measure.gain_and_ugf(frequency, response)
+    gain1 = 10 ** (gain1_db / 20)
+
+    # Path gains, signs and leaks
+    where, log = runner.run("model_paths")
+    measure.check_operating_points(where / "oppoint.txt")
+    paths = read_paths(where / "paths.txt", span, gain1, gain2)
+
+    # Edges and DAC current delays
+    where, log = runner.run("dac_path")
+    delays = {name: printed(log, f"{name}_ns") * 1e-9
+              for name in ("dac1_delay", "dac2_delay", "dac3_delay", "ff1_delay", "ff2_delay")}
+
+    # Offsets
+    where, log = runner.run("offset")
+    point = measure.check_operating_points(where / "oppoint.txt")
+    offset1, offset2 = point[0, 4], point[0, 5]
+    where, log = runner.run("quantizer_offset")
+    offset_q = -printed(log, "offset_mv") * 1e-3
+
+    # Supply coupling at x1 = 0
+    where, log = runner.run("psr")
+    rows = [row for row in measure.read_table(where / "psr.txt", 6) if row[0] == 0]
+    if len(rows) != 1:
+        raise BadData("psr.txt has no single row at x1 = 0")
+    supply_gain = rows[0][5] / rows[0][4]
+
+    # Input-referred noise
+    where, log = runner.run("noise")
+    names, values = measure.read_raw(where / "noise_spectra.raw")
+    for wanted in ("frequency", "inoise_spectrum"):
+        if names.count(wanted) != 1:
+            raise BadData(f"the noise vectors hold {wanted} {names.count(wanted)} times")
+    noise_frequency = values[:, names.index("frequency")]
+    noise_density = values[:, names.index("inoise_spectrum")]
+
+    p = model.Parameters(
+        fclk=corner["fclk"], vref=span, gain1=gain1, gain2=gain2, curve1=curve1, curve2=curve2,
+        tau_ota1=1 / (2 * math.pi * ugf1), tau_ota2=1 / (2 * math.pi * ugf2),
+        tau_dac1=delays["dac1_delay"], tau_dac2=delays["dac2_delay"], tau_dac3=delays["dac3_delay"],
+        t_ff1=delays["ff1_delay"], t_ff2=delays["ff2_delay"],
+        offset1=float(offset1), offset2=float(offset2), offset_q=offset_q,
+        supply_gain=float(supply_gain),
+        noise_frequency=tuple(map(float, noise_frequency)), noise_density=tuple(map(float, noise_density)),
+        source={"corner": corner.get("name", "")}, **paths)
+    model.check(p)
+    return p
+
+
+def describe(p):
+    """Parameter lines for the log, in the loop's own units, not as figures."""
+    ts = p.period
+    lines = [
+        f"path gains per period: input {p.k_in * ts:.5f}, DAC1 {p.k_dac1 * ts:.5f} V, x1 to x2 {p.k_21 * ts:.5f}, "
+        f"DAC2 {p.k_dac2 * ts:.5f} V, DAC3 {p.k_dac3 * ts:.5f} V",
+        f"OTA gains {20 * math.log10(p.gain1):.2f} and {20 * math.log10(p.gain2):.2f} dB, lags "
+        f"{p.tau_ota1 * 1e9:.3f} and {p.tau_ota2 * 1e9:.3f} ns, leaks {p.leak1:.4g} and {p.leak2:.4g} 1/s",
+        f"DAC current delays {p.tau_dac1 * 1e9:.2f}, {p.tau_dac2 * 1e9:.2f} and {p.tau_dac3 * 1e9:.2f} ns, "
+        f"flip-flops {p.t_ff1 * 1e9:.3f} and {p.t_ff2 * 1e9:.3f} ns",
+        f"offsets: OTA1 {p.offset1 * 1e3:.4f} mV, OTA2 {p.offset2 * 1e3:.4f} mV, comparator {p.offset_q * 1e3:.4f} mV",
+        f"supply gain {p.supply_gain:.4g} ({-20 * math.log10(p.supply_gain):.1f} dB rejection at 10 kHz)",
+        f"input noise in 20 kHz from .noise: {in_band_noise(p) * 1e6:.2f} uV",
+    ]
+    return lines
+
+
+def in_band_noise(p, band=20e3):
+    frequency = np.asarray(p.noise_frequency)
+    density = np.asarray(p.noise_density)
+    grid = np.geomspace(frequency[0], band, 400)
+    values = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(density))) ** 2
+    return math.sqrt(np.trapezoid(values, grid))
+
+
+# ----------------------------------------------------------------------------
+# Bench entry points
+# ----------------------------------------------------------------------------
+
+def _corner():
+    corner = {name: measure._setting(name) for name in ("vrefh", "vrefl", "vcm", "fclk", "vdd")}
+    corner["name"] = os.environ.get("SIGNOFF_CORNER", "")
+    return corner
+
+
+def _runner():
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise BadData(f"{name} is not set")
+    return Runner(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+
+def run_model():
+    corner, runner = _corner(), _runner()
+    p = parameters(runner, corner)
+    for line in describe(p):
+        print(line)
+    _, tone = spectrum.tone_bin(SNDR_TONE, SNDR_CYCLES, p.fclk)
+    result = model.simulate(p, SNDR_LEVEL, tone, model.SETTLE + SNDR_CYCLES, seed=SNDR_SEED)
+    bits = result.bits[model.SETTLE:]
+    figure, level, _ = spectrum.sndr(bits, tone, rate=p.fclk, decisions=True)
+    np.savetxt(runner.folder / "model_bits.txt", bits, fmt="%d")
+    print(f"model peak swings: x1 {result.x1_peak.max() * 500:.1f} mV, x2 {result.x2_peak.max() * 500:.1f} mV "
+          f"single-ended, tone {tone:.1f} Hz at {level:.2f} dBFS")
+    print(f"sndr_db = {figure:.2f}")
+
+
+def run_agreement():
+    corner, runner = _corner(), _runner()
+    p = parameters(runner, corner)
+    for line in describe(p):
+        print(line)
+
+    # Transistors at mid-scale
+    where, log = runner.run("dc_accuracy", {"vin_fs": 0})
+    table = measure.read_table(where / "modulator.txt", 14)
+    if not np.array_equal(table[:, 0], table[:, 12]):
+        raise BadData("modulator.txt holds vectors on different time points")
+    time, clock, reset_n, bitstream, x1p, x1n, x2p, x2n = [table[:, 0]] + [table[:, c] for c in range(1, 14, 2)]
+    edges, levels = measure.cycle_samples(time, clock, reset_n, bitstream, corner["vdd"])
+    bits = measure.bits_from_levels(levels, corner["vdd"])
+    first, count = measure.FIRST_CYCLE - 1, measure.WINDOW_CYCLES
+    if len(edges) < first + count + 1:
+        raise BadData(f"the run has {len(edges)} cycles, too few for the window")
+    x1, x2 = x1p - x1n, x2p - x2n
+    start, end = edges[first], edges[first + count]
+    inside = (time >= start) & (time <= end)
+    transistor_peak = float(np.max(np.abs(x1[inside])))
+
+    # Model from the same state, offsets as measured, no noise
+    state = (float(np.interp(start, time, x1)), float(np.interp(start, time, x2)),
+             int(bits[first]), int(bits[first - 1]))
+    result = model.simulate(p, 0.0, 0.0, count, noise=False, start=state)
+    model_peak = float(np.max(result.x1_peak))
+    same = int(np.sum(result.bits == bits[first + 1:first + 1 + count]))
+    print(f"start at cycle {first + 1}: x1 {state[0] * 1e3:.2f} mV, x2 {state[1] * 1e3:.2f} mV, d {state[2]}, "
+          f"d3 {state[3]}")
+    print(f"bits equal in {same} of {count} cycles")
+    print(f"x1 peak: transistors {transistor_peak * 1e3:.2f} mV, model {model_peak * 1e3:.2f} mV differential")
+    print(f"swing_error_pct = {100 * abs(model_peak - transistor_peak) / transistor_peak:.2f}")
+
+
+ENTRIES = {"model": run_model, "agreement": run_agreement}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ENTRIES:
+        print(f"usage: python3 -m matin.extract {{{','.join(ENTRIES)}}}", file=sys.stderr)
+        return 2
+    try:
+        ENTRIES[argv[1]]()
+    except (BadData, Void, model.ModelError) as reason:
+        print(f"error: {reason}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

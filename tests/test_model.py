@@ -1,0 +1,201 @@
+# ----------------------------------------------------------------------------
+# test_model.py            Known answers for the modulator model
+# ----------------------------------------------------------------------------
+
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from matin import extract, model, spectrum
+from matin.measure import BadData
+
+CYCLES = 1 << 15
+
+
+def sndr_of(params, level=0.5, cycles=CYCLES, **options):
+    _, tone = spectrum.tone_bin(5e3, cycles, params.fclk)
+    result = model.simulate(params, level, tone, model.SETTLE + cycles, **options)
+    return spectrum.sndr(result.bits[model.SETTLE:], tone, rate=params.fclk, decisions=True), result
+
+
+# ----------------------------------------------------------------------------
+# Loop
+# ----------------------------------------------------------------------------
+
+def test_ideal_loop_is_second_order():
+    (figure, level, _), result = sndr_of(model.ideal_parameters())
+    assert figure > 90
+    assert level == pytest.approx(-6.02, abs=0.1)
+    assert result.x1_peak.max() / 2 == pytest.approx(0.080, abs=0.01)
+
+
+def test_dac3_without_its_inversion_costs_resolution():
+    p = model.ideal_parameters()
+    (good, _, _), _ = sndr_of(p)
+    (bad, _, _), _ = sndr_of(replace(p, k_dac3=-p.k_dac3))
+    assert bad < good - 10
+
+
+def test_dac2_at_dac3_value_makes_the_loop_unstable():
+    p = model.ideal_parameters()
+    (bad, _, _), result = sndr_of(replace(p, k_dac2=p.k_dac2 * 546e3 / 1.166e6))
+    assert bad < 20
+    assert result.x2_peak.max() > 1
+
+
+@pytest.mark.parametrize("level", [0.25, -0.25, 0.5])
+def test_dc_input_sets_the_bit_mean(level):
+    result = model.simulate(model.ideal_parameters(), level, 0.0, 4096, noise=False)
+    mean = 2 * result.bits[256:].mean() - 1
+    assert mean == pytest.approx(level, abs=0.005)
+
+
+def test_finite_gain_leaks_the_dc_level():
+    p = model.ideal_parameters()
+    gain, level = 10.0, 0.5
+    leaky = replace(p, gain1=gain, leak1=2 * p.k_in, gain2=1e6, leak2=1.0, tau_ota1=1e-9, tau_ota2=1e-9)
+    result = model.simulate(leaky, level, 0.0, 8192, noise=False)
+    mean = 2 * result.bits[512:].mean() - 1
+
+    # Integrator2 balances only at a mean x1 of -(k_dac2 + k_dac3) b/k_21.
+    # That x1 sits on integrator1's gate as x1/gain and leaks through both R1.
+    x1_mean = -(p.k_dac2 + p.k_dac3) * level / p.k_21
+    expected = 2 * p.k_in * x1_mean / gain / -p.k_dac1
+    assert level - mean == pytest.approx(expected, rel=0.1)
+
+
+def test_start_state_is_taken():
+    p = replace(model.ideal_parameters(), tau_ota1=1e-9, tau_ota2=1e-9)
+    result = model.simulate(p, 0.0, 0.0, 8, noise=False, start=(0.05, -0.02, 1, 0))
+    assert result.x1[0] == pytest.approx(0.05)
+    assert result.x2[0] == pytest.approx(-0.02)
+    assert result.bits[0] == 0
+
+
+def test_discretisation_is_exact_for_a_dac_lag():
+    p = replace(model.ideal_parameters(), tau_dac1=5e-9)
+    a, b = model.loop_matrices(p)
+    phi, gamma = model.discretise(a, b, 12e-9)
+    assert phi[4, 4] == pytest.approx(math.exp(-12 / 5), rel=1e-9)
+    assert gamma[4, 1] == pytest.approx(1 - math.exp(-12 / 5), rel=1e-9)
+
+
+def test_residual_table_interpolates_and_runs_on():
+    table = (-1.0, 1.0, (2.0, 0.0, 1.0))
+    assert model.residual(table, -0.5) == pytest.approx(1.0)
+    assert model.residual(table, 0.5) == pytest.approx(0.5)
+    assert model.residual(table, 3.0) == pytest.approx(3.0)
+    assert model.residual(table, -2.0) == pytest.approx(4.0)
+    assert model.residual((), 5.0) == 0.0
+
+
+def test_noise_follows_its_density():
+    p = replace(model.ideal_parameters(), noise_frequency=(10.0, 1e6), noise_density=(1e-6, 1e-6))
+    once = model.noise_sequence(p, 1 << 16, seed=3)
+    assert np.var(once) == pytest.approx(1e-12 * p.fclk / 2, rel=0.05)
+    twice = model.noise_sequence(replace(p, noise_density=(2e-6, 2e-6)), 1 << 16, seed=3)
+    assert np.var(twice) / np.var(once) == pytest.approx(4, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [{"k_in": 0.0}, {"k_dac2": math.nan}, {"polarity": 0}, {"gain1": 0.5},
+                                    {"t_ff1": 60e-9}, {"duty": 0.7}, {"tau_dac1": -1.0},
+                                    {"noise_density": (1e-6,)}])
+def test_bad_parameters_fail(change):
+    with pytest.raises(model.ModelError):
+        model.simulate(replace(model.ideal_parameters(), **change), 0.5, 5e3, 16)
+
+
+# ----------------------------------------------------------------------------
+# Parameter extraction
+# ----------------------------------------------------------------------------
+
+def test_integrator_fit_known_answer():
+    omega = 2 * math.pi * 1e4
+    k, pole = -3e5, 2e4
+    assert extract.integrator_fit(k / (1j * omega + pole), omega) == pytest.approx((k, pole))
+
+
+def test_paths_known_answer(tmp_path):
+    omega = 2 * math.pi * extract.PATH_FREQUENCY
+    k_in, k_ref1, k_21, k_ref2, k_ref3 = 9e5, -9e5, 2.3e6, -8e5, 4e5
+    pole1, pole2 = 2e4, 1.5e5
+    x1_in = k_in / (1j * omega + pole1)
+    x1_ref = k_ref1 / (1j * omega + pole1)
+    lines = []
+    for label, x1, dacs in (("input", x1_in, 0), ("span_d3_high", x1_ref, k_ref2 + k_ref3),
+                            ("span_d3_low", x1_ref, k_ref2 - k_ref3)):
+        x2 = (k_21 * x1 + dacs) / (1j * omega + pole2)
+        lines.append(f"{label} {x1.real} {x1.imag} {x2.real} {x2.imag}")
+    (tmp_path / "paths.txt").write_text("\n".join(lines) + "\n")
+    # The fit sees x = z gain/(gain + 1)
+    paths = extract.read_paths(tmp_path / "paths.txt", 0.6, 100.0, 50.0)
+    assert paths["k_in"] == pytest.approx(k_in * 1.01)
+    assert paths["k_dac1"] == pytest.approx(0.6 * k_ref1 * 1.01)
+    assert paths["k_21"] == pytest.approx(k_21 * 1.02)
+    assert paths["k_dac2"] == pytest.approx(0.6 * k_ref2 * 1.02)
+    assert paths["k_dac3"] == pytest.approx(0.6 * k_ref3 * 1.02)
+    assert paths["leak1"] == pytest.approx(pole1 * 101)
+    assert paths["leak2"] == pytest.approx(pole2 * 51)
+
+
+@pytest.mark.parametrize("text", ["", "input 1 2 3\n", "input 1 2 3 4\ninput 1 2 3 4\n", "input a b c d\n",
+                                  "input 1 2 3 4\nspan_d3_high 1 2 3 4\n"])
+def test_garbled_paths_fail(tmp_path, text):
+    (tmp_path / "paths.txt").write_text(text)
+    with pytest.raises(BadData):
+        extract.read_paths(tmp_path / "paths.txt", 0.6, 100.0, 100.0)
+
+
+def test_residual_table_from_a_curve():
+    drive = np.linspace(-0.02, 0.02, 401)
+    output = 0.3 * np.tanh(100 * drive / 0.3)
+    table, gain = extract.residual_table(drive, output)
+    assert gain == pytest.approx(100, rel=1e-3)
+    assert model.residual(table, 0.0) == pytest.approx(0.0, abs=1e-9)
+    assert model.residual(table, 0.2) > 0 > model.residual(table, -0.2)
+
+    # An inverting curve gives the same table
+    flipped, flipped_gain = extract.residual_table(drive, -output)
+    assert flipped_gain == pytest.approx(gain)
+    assert model.residual(flipped, 0.2) == pytest.approx(model.residual(table, 0.2))
+
+
+def test_curve_without_a_single_crossing_fails():
+    drive = np.linspace(-0.02, 0.02, 101)
+    with pytest.raises(BadData):
+        extract.residual_table(drive, np.abs(drive))
+    with pytest.raises(BadData):
+        extract.residual_table(drive, drive + 1.0)
+
+
+def test_printed_values():
+    log = "x = 1\ngain_db = 3.5e+01\ntwice = 1\ntwice = 2\nword = abc\n"
+    assert extract.printed(log, "gain_db") == 35.0
+    for name in ("missing", "twice", "word"):
+        with pytest.raises(BadData):
+            extract.printed(log, name)
+
+
+def test_deck_puts_the_netlist_first(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(".subckt ota a b\n.ends\n")
+    text = extract.Runner(tmp_path, header, netlist).deck("offset", {"vin_dc": 0.3}).splitlines()
+    assert text[0].startswith("MATIN")
+    assert text[1] == f".include {header}"
+    assert text[2] == ".include cells.spice"
+    include = [line for line in text if "int_chain.inc" in line]
+    assert include and include[0].split()[1].startswith("/")
+    assert text[-2:] == [".param vin_dc = 0.3", ".end"]
+
+
+def test_missing_deck_or_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    with pytest.raises(BadData):
+        extract.Runner(tmp_path, header, tmp_path / "none.spice")
+    runner = extract.Runner(tmp_path, header, header)
+    with pytest.raises(BadData):
+        runner.deck("no_such_bench")
