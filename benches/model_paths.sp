@@ -8,6 +8,7 @@ MATIN loop path gains for the model
 .param x2_target = 0
 .param ac_in     = 0
 .param ac_vdd    = 0
+.csparam vdd_level = {vdd}
 
 .include include/int_chain.inc
 
@@ -44,6 +45,34 @@ foreach case 1 2 3
   let x2_re = real(v(o2p) - v(o2n))
   let x2_im = imag(v(o2p) - v(o2n))
   echo "$label $&x1_re $&x1_im $&x2_re $&x2_im" >> paths.txt
+end
+
+* Integrator delay
+* A current into each summing node at 1 MHz, where the integrators' own
+* delay shows as excess phase. The summing node's gate capacitance must
+* charge before the output moves, so the delay is longer than the OTA's
+* open-loop unity-gain frequency suggests.
+alterparam ac_ref = 0
+alterparam d3_level = $&vdd_level
+reset
+foreach stage 1 2
+  if $stage = 1
+    alter iinject1p acmag = 0.5
+    alter iinject1n acmag = 0.5
+    alter iinject1n acphase = 180
+  else
+    alter iinject1p acmag = 0
+    alter iinject1n acmag = 0
+    alter iinject2p acmag = 0.5
+    alter iinject2n acmag = 0.5
+    alter iinject2n acphase = 180
+  end
+  ac lin 1 1meg 1meg
+  let x1_re = real(v(o1p) - v(o1n))
+  let x1_im = imag(v(o1p) - v(o1n))
+  let x2_re = real(v(o2p) - v(o2n))
+  let x2_im = imag(v(o2p) - v(o2n))
+  echo "inject$stage $&x1_re $&x1_im $&x2_re $&x2_im" >> paths.txt
 end
 .endc
 

@@ -29,8 +29,6 @@ echo "$&x1 $&x2 $&x1_target $&x2_target $&gate1 $&gate2" > oppoint.txt
 ac dec 20 1k 2g
 let a1 = (v(o1p) - v(o1n))/(v(g1p) - v(g1n))
 wrdata ota_ac.txt a1
-let a2 = (v(o2p) - v(o2n))/(v(g2p) - v(g2n))
-wrdata ota_ac2.txt a2
 let gain_first_db = db(a1[0])
 print gain_first_db
 .endc

@@ -18,7 +18,8 @@ from matin.measure import BadData, Void
 ROOT       = Path(__file__).resolve().parent.parent
 BENCHES    = ROOT / "benches"
 STDCELLS   = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-PATH_FREQUENCY = 10e3      # Hz, model_paths' AC point
+PATH_FREQUENCY = 10e3      # Hz, model_paths' path gain point
+DELAY_FREQUENCY = 1e6      # Hz, model_paths' integrator delay point
 SNDR_LEVEL     = 0.5       # of full scale, -6 dBFS
 SNDR_TONE      = 5e3       # Hz, nearest odd bin is taken
 SNDR_CYCLES    = 1 << 16
@@ -170,7 +171,7 @@ def read_paths(path, span, gain1, gain2):
         if len(values) != 4 or words[0] in cases or not all(map(math.isfinite, values)):
             raise BadData(f"{path}:{number} is garbled or repeated")
         cases[words[0]] = (complex(values[0], values[1]), complex(values[2], values[3]))
-    if set(cases) != {"input", "span_d3_high", "span_d3_low"}:
+    if set(cases) != {"input", "span_d3_high", "span_d3_low", "inject1", "inject2"}:
         raise BadData(f"{path} holds the cases {sorted(cases)}")
 
     omega = 2 * math.pi * PATH_FREQUENCY
@@ -183,6 +184,16 @@ def read_paths(path, span, gain1, gain2):
     both = x2_high * (1j * omega + pole2) - k_21 * x1_high
     apart = x2_low * (1j * omega + pole2) - k_21 * cases["span_d3_low"][0]
 
+    # Integrator delays as excess phase of the summing-node current response
+    delays = []
+    for response, pole in ((cases["inject1"][0], pole1), (cases["inject2"][1], pole2)):
+        omega_delay = 2 * math.pi * DELAY_FREQUENCY
+        rotated = response * (1j * omega_delay + pole)
+        delay = -np.angle(rotated * np.sign(rotated.real)) / omega_delay
+        if not 0 < delay < 0.1 / DELAY_FREQUENCY:
+            raise BadData(f"an integrator delay of {delay * 1e9:.2f} ns is outside any sense")
+        delays.append(float(delay))
+
     # The fit sees x = z gain/(gain + 1), so the slopes are scaled back
     scale1, scale2 = 1 + 1 / gain1, 1 + 1 / gain2
     return {
@@ -193,6 +204,8 @@ def read_paths(path, span, gain1, gain2):
         "k_dac3": 0.5 * (both - apart).real * span * scale2,
         "leak1": pole1 * gain1 * scale1,
         "leak2": pole2 * gain2 * scale2,
+        "tau_ota1": delays[0],
+        "tau_ota2": delays[1],
     }
 
 
@@ -206,16 +219,14 @@ def parameters(runner, corner):
     curve1, _ = residual_table(*transfer_curve(where / "ota_dc_curve1.txt"))
     curve2, gain2 = residual_table(*transfer_curve(where / "ota_dc_curve2.txt"))
 
-    # OTA gain and bandwidth in place
+    # OTA gain in place
     where, log = runner.run("ota_ac")
     measure.check_operating_points(where / "oppoint.txt")
     frequency, response = measure.read_complex(where / "ota_ac.txt")
-    gain1_db, ugf1 = measure.gain_and_ugf(frequency, response)
-    frequency, response = measure.read_complex(where / "ota_ac2.txt")
-    _, ugf2 = measure.gain_and_ugf(frequency, response)
+    gain1_db, _ = measure.gain_and_ugf(frequency, response)
     gain1 = 10 ** (gain1_db / 20)
 
-    # Path gains, signs and leaks
+    # Path gains, signs, leaks and integrator delays
     where, log = runner.run("model_paths")
     measure.check_operating_points(where / "oppoint.txt")
     paths = read_paths(where / "paths.txt", span, gain1, gain2)
@@ -250,7 +261,6 @@ def parameters(runner, corner):
 
     p = model.Parameters(
         fclk=corner["fclk"], vref=span, gain1=gain1, gain2=gain2, curve1=curve1, curve2=curve2,
-        tau_ota1=1 / (2 * math.pi * ugf1), tau_ota2=1 / (2 * math.pi * ugf2),
         tau_dac1=delays["dac1_delay"], tau_dac2=delays["dac2_delay"], tau_dac3=delays["dac3_delay"],
         t_ff1=delays["ff1_delay"], t_ff2=delays["ff2_delay"],
         offset1=float(offset1), offset2=float(offset2), offset_q=offset_q,
@@ -267,7 +277,7 @@ def describe(p):
     lines = [
         f"path gains per period: input {p.k_in * ts:.5f}, DAC1 {p.k_dac1 * ts:.5f} V, x1 to x2 {p.k_21 * ts:.5f}, "
         f"DAC2 {p.k_dac2 * ts:.5f} V, DAC3 {p.k_dac3 * ts:.5f} V",
-        f"OTA gains {20 * math.log10(p.gain1):.2f} and {20 * math.log10(p.gain2):.2f} dB, lags "
+        f"OTA gains {20 * math.log10(p.gain1):.2f} and {20 * math.log10(p.gain2):.2f} dB, integrator delays "
         f"{p.tau_ota1 * 1e9:.3f} and {p.tau_ota2 * 1e9:.3f} ns, leaks {p.leak1:.4g} and {p.leak2:.4g} 1/s",
         f"DAC current delays {p.tau_dac1 * 1e9:.2f}, {p.tau_dac2 * 1e9:.2f} and {p.tau_dac3 * 1e9:.2f} ns, "
         f"flip-flops {p.t_ff1 * 1e9:.3f} and {p.t_ff2 * 1e9:.3f} ns",

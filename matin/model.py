@@ -48,7 +48,7 @@ class Parameters:
     leak2:     float = 0.0
     curve1:    tuple = ()           # static-curve residual, (start, step, values) in V
     curve2:    tuple = ()
-    tau_ota1:  float = 0.0          # s, OTA output lag
+    tau_ota1:  float = 0.0          # s, integrator delay, summing-node current to output
     tau_ota2:  float = 0.0
 
     tau_dac1:  float = 0.0          # s, DAC current lag from the edge of d or d3
@@ -82,8 +82,8 @@ def ideal_parameters(fclk=FCLK):
         k_21=1 / (r21 * C_INT),
         k_dac2=-VREF / (r22 * C_INT),
         k_dac3=+VREF / (r23 * C_INT),
-        tau_ota1=1e-12, tau_ota2=1e-12,
-        tau_dac1=1e-12, tau_dac2=1e-12, tau_dac3=1e-12,
+        tau_ota1=0.1e-9, tau_ota2=0.1e-9,
+        tau_dac1=0.1e-9, tau_dac2=0.1e-9, tau_dac3=0.1e-9,
         source={"view": "ideal"},
     )
 
@@ -116,25 +116,36 @@ def check(params):
 # Loop equations
 # ----------------------------------------------------------------------------
 
-# State s = (z1, x1, z2, x2, c1, c2, c3). z is the charge on C over C, x the
-# OTA output, e the summing-node voltage that the OTA needs to hold x, and c
-# each DAC path's current in units of the decision. Between DAC edges
+# State s = (z1, x1, z2, x2, c1, c2, c3, r1, r2, r3). z is the charge on C
+# over C, x the OTA output, e the summing-node voltage that the OTA needs to
+# hold x, c each DAC path's current in units of the decision and r its rate
+# times its delay.
+# Between DAC edges
 #
 #   dz1/dt = k_in u + k_dac1 c1 - leak1 e1
 #   dx1/dt = (z1 - e1 - x1)/tau_ota1
 #   dz2/dt = k_21 x1 + k_dac2 c2 + k_dac3 c3 - leak2 e2
 #   dx2/dt = (z2 - e2 - x2)/tau_ota2
-#   dc/dt  = (b - c)/tau_dac
+#   dc/dt  = r/tau_dac
+#   dr/dt  = (b - c - r)/(0.3 tau_dac)
 #
 # with e = x/gain + residual(x) + offset. The residual is the OTA's static
 # curve less its centre slope, held over each step. Input w = (u, b, b3,
 # residual1 + offset1, residual2 + offset2).
-STATES = 7
+#
+# A DAC path is a chain of resistor units with their distributed capacitance,
+# an RC line whose current answers a step as 1/(1 + s tau + 0.3 (s tau)^2)
+# to second order, with tau its first moment. A plain lag would round the
+# integrator's turning points too much and a pure delay too little.
+STATES = 10
 INPUTS = 5
+RC_LINE = 0.3
 
 
-def _lag(tau):
-    return 1.0 / tau if tau > 0 else None
+def _rate(tau, what):
+    if not tau > 0:
+        raise ModelError(f"a {what} of zero is solved as a fast pole, give it a value")
+    return 1.0 / tau
 
 
 def loop_matrices(p):
@@ -148,23 +159,21 @@ def loop_matrices(p):
     a[2, 3] = -p.leak2 / p.gain2
     b[2, 4] = -p.leak2
 
-    # Integrator outputs, or the ideal z - e where the OTA has no lag
+    # Integrator outputs
     for z, x, tau, gain, w in ((0, 1, p.tau_ota1, p.gain1, 3), (2, 3, p.tau_ota2, p.gain2, 4)):
-        rate = _lag(tau)
-        if rate is None:
-            raise ModelError("an OTA lag of zero is solved as a fast pole, give it a value")
+        rate = _rate(tau, "integrator delay")
         a[x, z] = rate
         a[x, x] = -rate * (1 + 1 / gain)
         b[x, w] = -rate
 
     # DAC currents
-    for c, tau, k, row, w in ((4, p.tau_dac1, p.k_dac1, 0, 1), (5, p.tau_dac2, p.k_dac2, 2, 1),
-                              (6, p.tau_dac3, p.k_dac3, 2, 2)):
-        rate = _lag(tau)
-        if rate is None:
-            raise ModelError("a DAC lag of zero is solved as a fast pole, give it a value")
-        a[c, c] = -rate
-        b[c, w] = rate
+    for c, r, tau, k, row, w in ((4, 7, p.tau_dac1, p.k_dac1, 0, 1), (5, 8, p.tau_dac2, p.k_dac2, 2, 1),
+                                 (6, 9, p.tau_dac3, p.k_dac3, 2, 2)):
+        rate = _rate(tau, "DAC delay")
+        a[c, r] = rate
+        a[r, c] = -rate / RC_LINE
+        a[r, r] = -rate / RC_LINE
+        b[r, w] = rate / RC_LINE
         a[row, c] = k
     return a, b
 
@@ -288,9 +297,15 @@ def simulate(params, amplitude=0.5, frequency=0.0, cycles=4096, seed=1, noise=Tr
         x1, x2, d, d3 = start
         e1 = x1 / p.gain1 + residual(p.curve1, x1) + p.offset1
         e2 = x2 / p.gain2 + residual(p.curve2, x2) + p.offset2
-        state[:] = (x1 + e1, x1, x2 + e2, x2, 2 * d - 1, 2 * d - 1, 2 * d3 - 1)
+        state[:7] = (x1 + e1, x1, x2 + e2, x2, 2 * d - 1, 2 * d - 1, 2 * d3 - 1)
+
+        # A running integrator's output trails z by its delay times its slope
+        w0 = np.array((u_at(0.0, 0), 2 * d - 1, 2 * d3 - 1, e1 - x1 / p.gain1, e2 - x2 / p.gain2))
+        slope = a @ state + b @ w0
+        state[0] += p.tau_ota1 * slope[0]
+        state[2] += p.tau_ota2 * slope[2]
     else:
-        state[4:] = -1.0
+        state[4:7] = -1.0
 
     bits = np.zeros(cycles, dtype=np.int64)
     x1_edge = np.zeros(cycles)

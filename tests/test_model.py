@@ -74,12 +74,30 @@ def test_start_state_is_taken():
     assert result.bits[0] == 0
 
 
-def test_discretisation_is_exact_for_a_dac_lag():
-    p = replace(model.ideal_parameters(), tau_dac1=5e-9)
+def test_discretisation_is_exact_for_an_integrator_lag():
+    p = replace(model.ideal_parameters(), tau_ota1=5e-9)
     a, b = model.loop_matrices(p)
     phi, gamma = model.discretise(a, b, 12e-9)
-    assert phi[4, 4] == pytest.approx(math.exp(-12 / 5), rel=1e-9)
-    assert gamma[4, 1] == pytest.approx(1 - math.exp(-12 / 5), rel=1e-9)
+    assert phi[1, 1] == pytest.approx(math.exp(-12 / 5), rel=1e-9)
+    assert gamma[1, 3] == pytest.approx(math.exp(-12 / 5) - 1, rel=1e-9)
+
+
+def test_dac_path_current_keeps_its_first_moment():
+    tau = 8e-9
+    p = replace(model.ideal_parameters(), tau_dac1=tau)
+    a, b = model.loop_matrices(p)
+    step = 0.5e-9
+    phi, gamma = model.discretise(a, b, step)
+    state = np.zeros(model.STATES)
+    state[4] = -1.0
+    w = np.array((0.0, 1.0, 0.0, 0.0, 0.0))
+    moment = 0.0
+    for index in range(2000):
+        before = state[4]
+        state = phi @ state + gamma @ w
+        moment += (1.0 - 0.5 * (before + state[4])) / 2 * step
+    assert state[4] == pytest.approx(1.0, abs=1e-6)
+    assert moment == pytest.approx(tau, rel=1e-3)
 
 
 def test_residual_table_interpolates_and_runs_on():
@@ -128,6 +146,11 @@ def test_paths_known_answer(tmp_path):
                             ("span_d3_low", x1_ref, k_ref2 - k_ref3)):
         x2 = (k_21 * x1 + dacs) / (1j * omega + pole2)
         lines.append(f"{label} {x1.real} {x1.imag} {x2.real} {x2.imag}")
+    omega = 2 * math.pi * extract.DELAY_FREQUENCY
+    x1 = -5e11 / (1j * omega + pole1) * np.exp(-1j * omega * 6e-9)
+    x2 = 4e11 / (1j * omega + pole2) * np.exp(-1j * omega * 5e-9)
+    lines.append(f"inject1 {x1.real} {x1.imag} 0 0")
+    lines.append(f"inject2 0 0 {x2.real} {x2.imag}")
     (tmp_path / "paths.txt").write_text("\n".join(lines) + "\n")
     # The fit sees x = z gain/(gain + 1)
     paths = extract.read_paths(tmp_path / "paths.txt", 0.6, 100.0, 50.0)
@@ -138,10 +161,13 @@ def test_paths_known_answer(tmp_path):
     assert paths["k_dac3"] == pytest.approx(0.6 * k_ref3 * 1.02)
     assert paths["leak1"] == pytest.approx(pole1 * 101)
     assert paths["leak2"] == pytest.approx(pole2 * 51)
+    assert paths["tau_ota1"] == pytest.approx(6e-9)
+    assert paths["tau_ota2"] == pytest.approx(5e-9)
 
 
 @pytest.mark.parametrize("text", ["", "input 1 2 3\n", "input 1 2 3 4\ninput 1 2 3 4\n", "input a b c d\n",
-                                  "input 1 2 3 4\nspan_d3_high 1 2 3 4\n"])
+                                  "input 1 2 3 4\nspan_d3_high 1 2 3 4\n",
+                                  "input 1 2 3 4\nspan_d3_high 1 2 3 4\nspan_d3_low 1 2 3 4\ninject1 1 0 0 0\n"])
 def test_garbled_paths_fail(tmp_path, text):
     (tmp_path / "paths.txt").write_text(text)
     with pytest.raises(BadData):
