@@ -14,7 +14,7 @@ PYTHON_EXE ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout layout-plot tt test results plots signoff clean dc-mismatch psr-200 crossings
+.PHONY: all netlists layout layout-plot tt test results plots signoff clean dc-mismatch psr-200 crossings model-long
 
 all: netlists layout
 
@@ -64,7 +64,7 @@ results:
 
 # Datasheet curves from the last sign-off run
 plots:
-	$(PYTHON) -m matin.plots build/signoff/matin/spec doc/plots
+	$(PYTHON) -m matin.plots build/signoff/matin/spec doc/plots $(LONG)/model/spec
 
 signoff: netlists layout
 	signoff run $(CONFIG)
@@ -121,3 +121,20 @@ crossings: netlists layout
 
 clean:
 	rm -rf build
+
+# SNDR against input level, a 2^18-cycle spectrum and the R22 and R23 scan,
+# each from the model with the block parameters of one corner
+MODEL_CORNERS ?= tt,slow,fast
+
+model-long: netlists layout
+	@mkdir -p build/runs
+	-signoff sim benches/long/model.toml model_levels model_tune model_sweep --corner $(MODEL_CORNERS) -j $(JOBS) \
+	    --out $(LONG)/model > build/runs/model-long.log 2>&1
+	@for corner in $(subst $(comma),$(space),$(MODEL_CORNERS)); do \
+	    for bench in model_levels model_tune model_sweep; do \
+	        log=$(LONG)/model/spec/$$bench/$$corner/command.log; \
+	        echo "$$bench at $$corner"; grep -v '^Warning' $$log 2>/dev/null; \
+	        grep -Eq '^(peak_sndr_db|tune_gain_db|sweep_worst_sndr_db) = ' $$log 2>/dev/null || { echo "$$bench at $$corner gave no figure"; exit 1; }; \
+	    done; \
+	done > build/runs/model-long.txt || { cat build/runs/model-long.txt; exit 1; }
+	@cat build/runs/model-long.txt

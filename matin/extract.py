@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -360,10 +361,111 @@ def run_agreement():
           f"d3 {state[3]}")
     print(f"bits equal in {same} of {count} cycles")
     print(f"x1 peak: transistors {transistor_peak * 1e3:.2f} mV, model {model_peak * 1e3:.2f} mV differential")
+
+    # Sensitivity to the start state and the offset
+    for label, start_change, offset_change in (("x1 start +30 mV", 0.03, 0.0), ("x1 start -30 mV", -0.03, 0.0),
+                                               ("offset +0.5 mV", 0.0, 5e-4), ("offset -0.5 mV", 0.0, -5e-4)):
+        moved = replace(p, offset1=p.offset1 + offset_change)
+        shifted = (state[0] + start_change,) + state[1:]
+        peak = float(np.max(model.simulate(moved, 0.0, 0.0, count, noise=False, start=shifted).x1_peak))
+        print(f"with {label}: model x1 peak {peak * 1e3:.2f} mV, "
+              f"{100 * abs(peak - transistor_peak) / transistor_peak:.2f} % from the transistors")
     print(f"swing_error_pct = {100 * abs(model_peak - transistor_peak) / transistor_peak:.2f}")
 
 
-ENTRIES = {"model": run_model, "agreement": run_agreement}
+# ----------------------------------------------------------------------------
+# Long model runs
+# ----------------------------------------------------------------------------
+
+LEVELS_DBFS    = (-100, -90, -80, -70, -60, -50, -40, -30, -20, -12, -9, -6, -4, -3, -2, -1)
+LONG_CYCLES    = 1 << 18
+TUNE_SCALES    = (0.8, 0.9, 0.95, 1.0, 1.05, 1.1, 1.2)
+
+
+def _sndr(p, level, cycles, seed=SNDR_SEED, noise=True, **changes):
+    if changes:
+        p = replace(p, **changes)
+    _, tone = spectrum.tone_bin(SNDR_TONE, cycles, p.fclk)
+    result = model.simulate(p, level, tone, model.SETTLE + cycles, seed=seed, noise=noise)
+    bits = result.bits[model.SETTLE:]
+    try:
+        figure, _, _ = spectrum.sndr(bits, tone, rate=p.fclk, decisions=True)
+    except BadData:
+        figure = -math.inf
+    return figure, bits, result
+
+
+def run_levels():
+    """SNDR against input level, and one long spectrum at -6 dBFS."""
+    p = parameters(_runner(), _corner())
+    for line in describe(p):
+        print(line)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    rows = []
+    for level_dbfs in LEVELS_DBFS:
+        figure, _, result = _sndr(p, 10 ** (level_dbfs / 20), SNDR_CYCLES)
+        rows.append((level_dbfs, figure, result.x1_peak.max() / 2, result.x2_peak.max() / 2))
+        print(f"level {level_dbfs:6.1f} dBFS: SNDR {figure:7.2f} dB, peak x1 {rows[-1][2] * 1e3:6.1f} mV, "
+              f"x2 {rows[-1][3] * 1e3:6.1f} mV single-ended")
+    np.savetxt(folder / "levels.txt", rows, fmt="%.4f", header="level_dbfs sndr_db x1_peak_v x2_peak_v")
+    peak = max(rows, key=lambda row: row[1])
+    print(f"peak_sndr_db = {peak[1]:.2f}")
+    print(f"peak_level_dbfs = {peak[0]:.1f}")
+
+    figure, bits, _ = _sndr(p, SNDR_LEVEL, LONG_CYCLES)
+    frequency = np.fft.rfftfreq(LONG_CYCLES, p.period)
+    power = spectrum.power_spectrum(spectrum.bipolar(bits))
+    np.savetxt(folder / "long_spectrum.txt", np.column_stack([frequency, 10 * np.log10(power + 1e-30)]),
+               fmt="%.6g", header="frequency_hz power_dbfs")
+    print(f"long_sndr_db = {figure:.2f}")
+
+
+def run_tune():
+    """SNDR without noise over R22 and R23 scalings, for the measured delays."""
+    p = parameters(_runner(), _corner())
+    for line in describe(p):
+        print(line)
+    best = None
+    for scale2 in TUNE_SCALES:
+        for scale3 in TUNE_SCALES:
+            figure, _, _ = _sndr(p, SNDR_LEVEL, SNDR_CYCLES, noise=False,
+                                 k_dac2=p.k_dac2 / scale2, k_dac3=p.k_dac3 / scale3)
+            print(f"R22 x {scale2:.2f}, R23 x {scale3:.2f}: SNDR without noise {figure:.2f} dB")
+            if best is None or figure > best[0]:
+                best = (figure, scale2, scale3)
+    as_built, _, _ = _sndr(p, SNDR_LEVEL, SNDR_CYCLES, noise=False)
+    with_noise, _, _ = _sndr(p, SNDR_LEVEL, SNDR_CYCLES)
+    tuned, _, _ = _sndr(p, SNDR_LEVEL, SNDR_CYCLES, k_dac2=p.k_dac2 / best[1], k_dac3=p.k_dac3 / best[2])
+    print(f"as built: {as_built:.2f} dB without noise, {with_noise:.2f} dB with noise")
+    print(f"best: R22 x {best[1]:.2f}, R23 x {best[2]:.2f}, {best[0]:.2f} dB without noise, {tuned:.2f} dB with noise")
+    print(f"tune_gain_db = {tuned - with_noise:.2f}")
+
+
+SWEEP_RC   = (0.8, 0.9, 1.0, 1.1, 1.2)
+SWEEP_DUTY = (0.45, 0.5, 0.55)
+
+
+def run_sweep():
+    """Swings and SNDR with every R C scaled and over the clock duty."""
+    p = parameters(_runner(), _corner())
+    for line in describe(p):
+        print(line)
+    worst = None
+    for scale in SWEEP_RC:
+        for duty in SWEEP_DUTY:
+            figure, _, result = _sndr(p, SNDR_LEVEL, SNDR_CYCLES, duty=duty,
+                                      **{name: getattr(p, name) / scale
+                                         for name in ("k_in", "k_dac1", "k_21", "k_dac2", "k_dac3")})
+            x1, x2 = result.x1_peak.max() / 2, result.x2_peak.max() / 2
+            print(f"R C x {scale:.2f}, duty {duty:.2f}: SNDR {figure:.2f} dB, peak x1 {x1 * 1e3:.1f} mV, "
+                  f"x2 {x2 * 1e3:.1f} mV single-ended")
+            if worst is None or figure < worst:
+                worst = figure
+    print(f"sweep_worst_sndr_db = {worst:.2f}")
+
+
+ENTRIES = {"model": run_model, "agreement": run_agreement, "levels": run_levels, "tune": run_tune,
+           "sweep": run_sweep}
 
 
 def main(argv):

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 

@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from matin import measure  # noqa: E402
+from matin import measure, spectrum  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 STYLE   = {"tt": "C0", "slow": "C3", "fast": "C2"}
@@ -68,6 +68,45 @@ def modulator(runs, target):
     figure.savefig(target, dpi=90)
 
 
+def _model_sndr(runs, corner):
+    log = (runs / "model" / corner / "command.log").read_text()
+    values = [line.split("=")[1] for line in log.splitlines() if line.startswith("sndr_db =")]
+    if len(values) != 1:
+        raise measure.BadData(f"the model log at {corner} prints sndr_db {len(values)} times")
+    return float(values[0])
+
+
+def model_spectrum(runs, target):
+    worst = min(CORNERS, key=lambda corner: _model_sndr(runs, corner))
+    bits = np.loadtxt(runs / "model" / worst / "model_bits.txt")
+    power = spectrum.power_spectrum(spectrum.bipolar(bits))
+    frequency = np.arange(len(power)) * spectrum.RATE / len(bits)
+    figure, axis = plt.subplots(figsize=(6, 3.8))
+    axis.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-30), "k", linewidth=0.5)
+    axis.axvline(spectrum.BAND, color="C3", linewidth=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("power per bin (dBFS)")
+    axis.set_ylim(-160, 5)
+    axis.set_title(f"Model spectrum at -6 dBFS, {worst} corner, {_model_sndr(runs, worst):.1f} dB SNDR (bench model)",
+                   fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def sndr_levels(long_runs, target):
+    figure, axis = plt.subplots(figsize=(6, 3.8))
+    for corner in CORNERS:
+        table = np.loadtxt(long_runs / "model_levels" / corner / "levels.txt")
+        axis.plot(table[:, 0], table[:, 1], STYLE[corner], marker="o", markersize=3, label=corner)
+    axis.axhline(70, color="grey", linewidth=0.5)
+    axis.set_xlabel("input level (dBFS)")
+    axis.set_ylabel("SNDR in 20 kHz (dB)")
+    axis.set_title("Model SNDR against input level (make model-long)", fontsize=9)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 def main(argv):
     runs = Path(argv[0] if argv else "build/signoff/matin/spec")
     folder = Path(argv[1] if len(argv) > 1 else "doc/plots")
@@ -75,6 +114,9 @@ def main(argv):
     ota_gain(runs, folder / "ota_gain.png")
     loop_gain(runs, folder / "loop_gain.png")
     modulator(runs, folder / "modulator_tt.png")
+    model_spectrum(runs, folder / "model_spectrum.png")
+    if len(argv) > 2:
+        sndr_levels(Path(argv[2]), folder / "sndr_levels.png")
     return 0
 
 
