@@ -21,8 +21,9 @@ integrator, compensates it, and the sampled loop equals NTF(z) = (1 - z^-1)^2.
 Every figure in this datasheet comes from simulation in ngspice with the kit's models, through ``signoff
 run signoff/matin.toml`` unless another run is named. The first integrator is drawn in Magic and simulated
 as its capacitance-only extraction, and every other block as its schematic with junction areas and
-estimated wire loads. Each figure says which. The Python model and the sinc3 decimator are not built, and
-``signoff/pending`` lists every row that is not met.
+estimated wire loads. Each figure says which. The SNDR comes from a Python model of the loop whose
+parameters are taken from block simulations at each corner, and its in-band noise is an estimate from
+``.noise``. ``signoff/pending`` lists every row that is not met.
 
 2. Pins
 -------
@@ -122,8 +123,9 @@ The loop coefficients are set by resistor ratios against C1 = C2 = 2 pF, as the 
 
 The T-networks carry the DAC2 and DAC3 currents through 100 kohm arms, so their delay is that of one arm
 rather than of the whole resistance. The measured current delays are 7.7 ns for DAC1, 0.58 ns for DAC2 and
-0.29 ns for DAC3 at tt (bench ``dac_path``, schematic). The DAC1 delay adds to the half-period loop delay
-and must be compensated in R22 and R23 once the model exists.
+0.28 ns for DAC3 at tt (bench ``dac_path``, integrator1 extracted). The DAC1 delay adds to the
+half-period loop delay. The model takes every measured delay, and a scan of R22 and R23 on the model
+(section 5) decides whether they should move.
 
 4. Blocks
 ---------
@@ -257,7 +259,115 @@ own row, R1 C1 from the response at 50 kHz, reads 0.90, 1.07 and 1.27 us at fast
    Layout of integrator1 (``make layout-plot``). R1 is at the bottom, C1 in the middle and the OTA with
    the reset gates at the top.
 
-5. Characteristics
+5. Modulator model
+------------------
+
+The model (``matin/model.py``) advances both integrators exactly over each interval between clock and
+DAC edges, with four steps in each half period for the OTA curves. Each integrator is the charge on its
+capacitor, fed by its resistor paths and drained by the summing-node voltage that the OTA needs to hold
+its output, and the output follows that charge through the integrator's own delay. The summing-node
+voltage follows the OTA's static transfer curve, so finite gain and compression are both in the loop.
+Each DAC path is an RC line whose current answers a DAC edge with its measured first moment. The
+comparator decides at the rising edge with its measured offset, ``d`` moves a flip-flop delay after the
+falling edge and ``d3`` a flip-flop delay after the next rising edge. Input-referred noise is played in
+as a seeded sequence shaped to the density of ``.noise``, and the supply reaches the input through the
+coupling that ``psr`` measures.
+
+The bench ``model`` simulates the blocks that the model needs at the corner, with integrator1 extracted,
+and takes the parameters from them as the following table lists. The path gains and signs come from the
+AC response of the held integrators, so a wiring slip moves the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Bench
+     - Read as
+   * - path gains, signs and leaks of both integrators
+     - ``model_paths``
+     - response at 10 kHz to the input and to the reference span with ``d3`` high and low
+   * - integrator delays
+     - ``model_paths``
+     - excess phase of the response to a summing-node current at 1 MHz
+   * - OTA centre gain of integrator1
+     - ``ota_ac``
+     - in place, extracted
+   * - OTA static curves
+     - ``ota_dc``
+     - integrator1's OTA with R21 as load, integrator2's OTA at its own gate bias
+   * - DAC current delays and flip-flop delays
+     - ``dac_path``
+     - first moment of each path current, clock edge to ``d`` and ``d3``
+   * - OTA and comparator offsets
+     - ``offset``, ``quantizer_offset``
+     - nominal devices, so a few hundred uV at most
+   * - supply coupling
+     - ``psr``
+     - gain from VDD over gain from the input at 10 kHz, x1 at zero
+   * - input-referred noise density
+     - ``noise``
+     - 10 Hz to 20 kHz, flat beyond
+
+The parameters and results at each corner are listed below (``signoff sim signoff/matin.toml model`` and
+``agreement``, integrator1 extracted, other blocks schematic). The gains are per clock period and, for the
+DAC paths, per unit of the decision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - input, DAC1 path gain
+     - 0.0915, -0.0549 V
+     - 0.0765, -0.0459 V
+     - 0.1099, -0.0660 V
+   * - x1 to x2, DAC2, DAC3 path gain
+     - 0.230, -0.0505 V, 0.0237 V
+     - 0.192, -0.0422 V, 0.0197 V
+     - 0.277, -0.0609 V, 0.0285 V
+   * - OTA gains, integrator1 and integrator2
+     - 39.6, 42.7 dB
+     - 40.7, 45.2 dB
+     - 36.7, 40.3 dB
+   * - integrator delays
+     - 6.4, 5.9 ns
+     - 7.6, 7.0 ns
+     - 6.1, 5.8 ns
+   * - DAC1, DAC2, DAC3 current delays
+     - 8.0, 0.57, 0.28 ns
+     - 8.8, 0.68, 0.37 ns
+     - 7.2, 0.49, 0.23 ns
+   * - input noise in 20 kHz (from ``.noise``)
+     - 32.0 uV
+     - 33.5 uV
+     - 33.1 uV
+   * - peak x1, x2 at -6 dBFS, single-ended
+     - 80, 37 mV
+     - 69, 30 mV
+     - 105, 57 mV
+   * - SNDR at -6 dBFS (row ``sndr``)
+     - 77.4 dB
+     - 77.2 dB
+     - 76.9 dB
+   * - peak x1 swing against the transistors (row ``model_agreement``)
+     - 2.8 %
+     - 6.3 %
+     - 1.8 %
+
+The SNDR is taken from 65 536 cycles after 1 024 settling cycles, with a 4.84 kHz tone on an odd bin, a
+Blackman window, and noise and distortion from 470 Hz to 20 kHz. The in-band noise is an estimate from
+``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient, so
+the SNDR is set mostly by the R1 resistors and the first OTA. The agreement run starts the model from the
+transistors' x1, x2, ``d`` and ``d3`` at cycle 33 of a mid-scale run, with their offsets and no noise, and
+compares the peak of x1 over cycles 33 to 160. The model's one-period steps of x1 and x2 agree with the
+transistors' within about 0.5 mV, and the bit patterns part after 60 to 90 cycles, as an idle pattern
+at mid-scale does.
+
+6. Characteristics
 ------------------
 
 The results table in the README lists every row of the specification and the project's own rows, with
@@ -280,7 +390,7 @@ the same run.
    integrator1 extracted, integrator2 schematic). The low-frequency rise comes from the input resistors, which load the summing node, and
    phase margin is taken at the last 0 dB crossing.
 
-6. Verification
+7. Verification
 ---------------
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, slow resistors and capacitors) and fast (ff,

@@ -137,6 +137,45 @@ is in the design now.
        drain junctions.
      - The references ramp with the supply in the modulator benches.
 
+1.5 Model
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Bench
+     - Failure and cause
+     - Fix
+   * - ``agreement``
+     - With the integrator delay taken from the OTA's in-place unity-gain frequency (about 1 ns), a DAC
+       edge moved x1 by 9.7 mV in the model against 16.5 mV in the transistors at tt, and only 67 of 128
+       bits matched. The summing node carries about as much gate capacitance as C1, which must charge
+       before the output moves.
+     - The integrator delay is the excess phase of the response to a summing-node current at 1 MHz
+       (``model_paths``), 6.4 ns at tt.
+   * - ``agreement``
+     - A model started with its output exactly on its charge read each full-period step 3.5 mV short,
+       because a running integrator's output trails the charge by its delay times its slope.
+     - The start state adds that trail. The one-period steps of x1 and x2 then agree within about 0.5 mV.
+   * - ``agreement``
+     - With each DAC path as a plain lag the peak of x1 read 4 % low, because a lag rounds the turning
+       points that follow each DAC edge.
+     - Each DAC path is an RC line, 1/(1 + s tau + 0.3 (s tau)^2), which keeps the first moment and
+       matches the second of a uniform line. The error fell to 2.8 % at tt.
+   * - ``model``
+     - The three cases of ``model_paths`` printed the same numbers, because an ngspice ``if`` on a string
+       variable compares nothing and the excitations were never switched.
+     - The cases are numbered, and the parser refuses a file that lacks a case or repeats one.
+   * - ``model``
+     - ``psr`` failed inside the model bench, because ``$ROOT`` in its control block is filled in by
+       signoff for its own decks only.
+     - The model bench fills in ``$ROOT`` as signoff does.
+   * - ``tests``
+     - Ideal parameters with 1 ps delays made the exact step lose four digits, because scaling the stiff
+       matrix for its exponential left the slow terms below the precision of its unit entries.
+     - The DAC path states are scaled by their delay, and the ideal loop uses 0.1 ns delays.
+
 2. Design attempts on the OTA
 -----------------------------
 
@@ -275,6 +314,57 @@ at slow) with a yield near 98 % per sample, and a different draw of 20 can miss 
 ``make dc-mismatch`` (922 s) ran ``dc_accuracy`` with 6 mismatch samples at -0.5 and +0.5 of full scale at
 slow and fast. The worst error is 0.58 % of full scale (fast, +0.5, sample 5), against 0.34 % without
 mismatch, and no sample exceeds 1 %.
+
+3.4 Model over level, R22 and R23, R C and duty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make model-long`` (about 16 min with 5 jobs) ran three command benches of ``benches/long/model.toml``
+at tt, slow and fast, each with the block parameters of its corner. The following table lists their
+figures (model, integrator1 extracted in the block benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - peak SNDR over level, and its level
+     - 81.3 dB at -2 dBFS
+     - 81.1 dB at -1 dBFS
+     - 78.9 dB at -3 dBFS
+   * - SNDR at -6 dBFS over 262 144 cycles
+     - 76.6 dB
+     - 76.3 dB
+     - 76.2 dB
+   * - SNDR without noise, R22 and R23 as built
+     - 92.2 dB
+     - 91.1 dB
+     - 87.6 dB
+   * - best R22 and R23 scaling without noise
+     - x 1.10, x 0.80
+     - x 1.20, x 0.90
+     - x 0.95, x 0.80
+   * - SNDR with noise, as built and at that scaling
+     - 77.36, 77.63 dB
+     - 77.17, 77.26 dB
+     - 76.89, 77.34 dB
+   * - worst SNDR over R C x 0.8 to x 1.2 and duty 45 to 55 %
+     - 76.99 dB
+     - 77.05 dB
+     - 69.68 dB
+
+R22 and R23 were left as built. The measured path delays (DAC1 8.0 ns at tt, the integrators about 6 ns)
+cost 5 to 9 dB of quantization noise, which a scaling of R22 and R23 wins back, but the SNDR is set by the
+thermal noise of R1 and the first OTA, so no scaling gains more than 0.45 dB with noise, and the best
+scaling differs from corner to corner. The longer record reads about 0.5 dB lower than the 65 536-cycle
+one because its band starts at 117 Hz instead of 470 Hz and takes in more of the OTA's flicker noise.
+
+The 69.68 dB of the sweep is at the fast corner with R C a further 20 % low and a 55 % duty, where x1
+reaches 185 mV single-ended and the OTA compresses. The fast corner already carries the kit's fast
+passives, so this point lies outside the specified range. Within the fast corner's own R C the worst is
+76.3 dB at 55 % duty.
 
 4. Testbench fixes
 ------------------

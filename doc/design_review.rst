@@ -50,8 +50,8 @@ The following table lists the cases of the first review.
      - breaks the linear-swing requirement
      - R1, R21, R22 and R23 scaled together (500 k, 200 k, 546 k, 1.17 M), which keeps 1 : 3.75 : -1.75
        and gives a worst case of 117 mV and 73 mV.
-     - ``ota_dc`` linear range at slow and at the passives-against-transistors crossing; model sweep of
-       RC and duty (not built); a modulator run at ss with fast passives (``make crossings``); ``dc_accuracy`` at
+     - ``ota_dc`` linear range at slow and at the passives-against-transistors crossing; the model sweep of
+       R C by 0.8 to 1.2 and duty 45 to 55 % at every corner (``make model-long``); a modulator run at ss with fast passives (``make crossings``); ``dc_accuracy`` at
        the slow corner
    * - 4
      - Without DC feedback the transient starts with both OTAs railed, and recovery took up to 62 cycles,
@@ -77,7 +77,8 @@ The following table lists the cases of the first review.
        from the transistors by a factor of 3.
      - breaks model_agreement
      - The model starts from the transistors' state and measured offset, with no model noise.
-     - agreement bench (not built)
+     - ``agreement`` at every corner, which also prints the model's figure with x1 started 30 mV off
+       either way and with 0.5 mV of offset either way
    * - 8
      - With static DACs integrator2 rails, so the AC benches measure the wrong load and find no
        crossover, and the loop gain also crosses 0 dB while rising at a few kHz.
@@ -98,7 +99,8 @@ The following table lists the cases of the first review.
      - may break sndr
      - R22 and R23 may be T-networks of unit resistors, each path's delay is measured at the corner and
        given to the model, and R22 and R23 are tuned on the model.
-     - ``dac_path`` (path delays); model sndr at every corner (not built)
+     - ``dac_path`` (path delays, read by ``model`` at every corner); ``model`` (sndr at every corner);
+       the R22 and R23 scan of ``make model-long``
 
 3. Second review
 ----------------

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# results.py               README results table from a sign-off run
+# results.py               Results tables from a sign-off run
 # ----------------------------------------------------------------------------
 
 import csv
@@ -11,13 +11,36 @@ from pathlib import Path
 
 START = "<!-- results: made by make results from the last signoff run -->"
 END   = "<!-- end of results -->"
+SHEET_START = ".. results: made by make results from the last signoff run"
+SHEET_END   = ".. end of results"
+
+
+def specs(configuration):
+    """Every row, locked ones first, from the configuration and what it includes."""
+    text = tomllib.loads(Path(configuration).read_text())
+    locked = tomllib.loads(Path(text["include"]).read_text()).get("spec", [])
+    return locked + text.get("spec", [])
 
 
 def rows(configuration):
     """(name, figure) of every row, locked ones first, from the configuration and what it includes."""
-    text = tomllib.loads(Path(configuration).read_text())
-    locked = tomllib.loads(Path(text["include"]).read_text()).get("spec", [])
-    return [(row["name"], row["figure"], row.get("stretch", False)) for row in locked + text.get("spec", [])]
+    return [(row["name"], row["figure"], row.get("stretch", False)) for row in specs(configuration)]
+
+
+def margin(value, low=None, high=None):
+    """Distance of a value inside its limits, negative outside."""
+    if low is None and high is None:
+        raise ValueError("a row has neither limit")
+    distances = [value - low] if low is not None else []
+    distances += [high - value] if high is not None else []
+    return min(distances)
+
+
+def worst(values, low=None, high=None):
+    """(value, place) with the least margin from [(value, place), ...]."""
+    if not values:
+        raise ValueError("a row has no values")
+    return min(values, key=lambda item: margin(item[0], low, high))
 
 
 def drawn_benches(configuration, runs):
@@ -75,15 +98,54 @@ def table(report, configuration, open_items):
     return "\n".join(lines)
 
 
+def sheet_table(report, configuration):
+    """Datasheet list-table of every row that has values: worst figure, limit, margin, place and view."""
+    with open(Path(report).parent / "spec" / "values.csv", newline="") as stream:
+        lines = list(csv.DictReader(stream))
+    drawn = drawn_benches(configuration, Path(report).parent / "spec")
+    out = [".. list-table::", "   :header-rows: 1", "   :widths: 22 14 14 12 22 16", "",
+           "   * - Row", "     - Worst", "     - Limit", "     - Margin", "     - Where", "     - From"]
+    for row in specs(configuration):
+        values = [(float(line["value"]), line["where"]) for line in lines
+                  if line["row"] == row["name"] and line["value"] not in ("", "void")]
+        if not values:
+            continue
+        low, high = row.get("min"), row.get("max")
+        value, where = worst(values, low, high)
+        if row.get("statistic"):
+            where = f"{where}, {row['statistic']}"
+        limit = " to ".join(f"{bound:g}" for bound in (low, high) if bound is not None)
+        limit = limit if low is not None and high is not None else (f">= {low:g}" if low is not None else f"<= {high:g}")
+        view = {line["row"]: line["netlist"] for line in lines}.get(row["name"], "")
+        view = "extracted" if view == "layout" else view
+        bench = row["figure"].split(".")[0]
+        if bench in ("model", "agreement"):
+            view = "model" if bench == "model" else "model and extracted"
+        elif view == "schematic" and bench in drawn:
+            view = "extracted"
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        out += [f"   * - ``{name}``", f"     - {value:.4g} {row.get('unit', '')}", f"     - {limit}",
+                f"     - {margin(value, low, high):.3g}", f"     - {where}", f"     - {view}"]
+    return "\n".join(out)
+
+
+def _replace(path, start, end, made):
+    text = Path(path).read_text()
+    if start not in text or end not in text:
+        raise ValueError(f"{path} has no results markers")
+    head, rest = text.split(start, 1)
+    Path(path).write_text(head + start + "\n\n" + made + "\n\n" + end + rest.split(end, 1)[1])
+
+
 def main(argv):
-    report, configuration, readme = argv if argv else ("build/signoff/matin/report.json", "signoff/matin.toml", "README.md")
-    text = Path(readme).read_text()
-    if START not in text or END not in text:
-        print(f"{readme} has no results markers", file=sys.stderr)
+    report, configuration, readme, sheet = argv if argv else (
+        "build/signoff/matin/report.json", "signoff/matin.toml", "README.md", "doc/datasheet.rst")
+    try:
+        _replace(readme, START, END, table(report, configuration, pending("signoff/pending")))
+        _replace(sheet, SHEET_START, SHEET_END, sheet_table(report, configuration))
+    except (ValueError, OSError) as reason:
+        print(reason, file=sys.stderr)
         return 1
-    made = table(report, configuration, pending("signoff/pending"))
-    head, rest = text.split(START, 1)
-    Path(readme).write_text(head + START + "\n\n" + made + "\n\n" + END + rest.split(END, 1)[1])
     return 0
 
 

@@ -928,3 +928,29 @@ def test_entry_prints_time_constant(tmp_path, monkeypatch, capsys):
     assert "tau_us = 1.00" in capsys.readouterr().out
     (tmp_path / "int1_rc.txt").write_text("1e4 3 x\n")
     assert measure.main(["int1_rc"]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Results tables
+# ----------------------------------------------------------------------------
+
+def test_margin_known_answers():
+    from matin import results
+    assert results.margin(36.7, low=30) == pytest.approx(6.7)
+    assert results.margin(0.34, high=1.0) == pytest.approx(0.66)
+    assert results.margin(1.24, low=-1.35, high=1.35) == pytest.approx(0.11)
+    assert results.margin(-1.5, low=-1.35, high=1.35) == pytest.approx(-0.15)
+    with pytest.raises(ValueError):
+        results.margin(1.0)
+
+
+def test_worst_in_both_orders():
+    from matin import results
+    values = [(40.2, "tt"), (41.0, "slow"), (39.5, "fast")]
+    assert results.worst(values, low=30) == (39.5, "fast")
+    assert results.worst(values[::-1], low=30) == (39.5, "fast")
+    offsets = [(-1.2, "a"), (1.3, "b"), (0.1, "c")]
+    assert results.worst(offsets, low=-1.35, high=1.35) == (1.3, "b")
+    assert results.worst(offsets[::-1], low=-1.35, high=1.35) == (1.3, "b")
+    with pytest.raises(ValueError):
+        results.worst([], high=1)
