@@ -180,29 +180,36 @@ is in the design now.
 -----------------------------
 
 The following table records the OTA designs that were simulated in full on the schematic, with the worst
-supply rejection of 20 samples and the linear range, at tt, slow and fast.
+supply rejection of 20 samples and the linear ranges of integrator1's and integrator2's OTA, at tt, slow
+and fast. Integrator2's figures of designs 1 and 2 were simulated later, with the ``ota_dc`` bench of the
+third design and each design's own ``xschem/ota.sch`` from the history (``signoff sim signoff/matin.toml
+ota_dc --corner tt,slow,fast``).
 
 .. list-table::
    :header-rows: 1
-   :widths: 8 42 25 25
+   :widths: 8 38 18 18 18
 
    * - No.
      - Sizing
      - ``psr`` (dB)
      - ``ota_dc`` linear range (mV)
+     - ``ota_dc`` integrator2's OTA (mV)
    * - 1
      - INV1 PMOS 60/2 um, loads 15/1.6 um PMOS, cross-coupled loads 4 % over the diode loads
      - 40.6, 35.1, 37.0
      - 119.8, 119.2, 89.9
+     - 107.0, 114.1, 87.2
    * - 2
      - INV1 PMOS 60/3 um, loads 18.75/2 um PMOS, cross PMOS 7.5 % over and cross NMOS 8 % under
      - 46.0, 42.0, 42.3
      - 121.4, 101.3, 107.7
+     - 117.8, 114.4, 97.1
    * - 3
      - INV1 PMOS 72.96/2.75 um and NMOS 23.72/5.2 um, loads 21.44/1.67 um PMOS and 4.84/4.1 um NMOS, cross
        PMOS 6.3 % and cross NMOS 0.8 % over the diode loads
      - 47.0, 41.0, 42.9 (integrator1 extracted)
      - 99.5, 86.0, 86.3
+     - 84.5, 73.5, 73.4
 
 Between the two, shorter experiments covered PMOS-only loads (noise 57.8 uV), loads 1.5 times stronger
 (linear range 98, 104 and 80 mV), a wider INV1 PMOS of 80/3 um (slow rejection unchanged), other cross
@@ -222,7 +229,9 @@ about 1.2 amplifies the spread. The output common mode sat between about 420 and
 of the search, and scaled-copy loads spread it further. At the low end the NMOS devices near triode
 raise the output conductance, and at the high end the cross-coupled loads lose gm, so the gain of 36 dB
 falls by 3 dB well before 125 mV. Stronger loads lower the common-mode gain but cost more power and noise
-than the budget holds. The row stays open with these three records.
+than the budget holds. The row stays open with these three records. Integrator2's OTA, which has no
+resistive load, met its 90 mV only in the second design, whose loaded gain fell to 31.5 dB at fast, so
+``ota2_linear_range`` stays open with the same three records.
 
 The search also met two limits that bound every later design. A large INV1 adds transcapacitance from
 gate to drain, and above about 300 um2 per input device the in-place gain no longer falls through unity

@@ -60,6 +60,19 @@ def drawn_benches(configuration, runs):
     return drawn
 
 
+def source(bench, netlist, drawn):
+    """What a figure comes from: the model, the RTL, the routed block, a schematic or an extraction."""
+    special = {"model": "model, block parameters with integrator1 extracted",
+               "agreement": "model against the modulator with integrator1 extracted",
+               "decimator": "RTL", "flow": "routed decimator"}
+    if bench in special:
+        return special[bench]
+    view = {"schematic": "schematic", "layout": "extracted layout", "configured": "configured netlist"}.get(netlist, "")
+    if view == "schematic" and bench in drawn:
+        view = "integrator1 extracted, other blocks schematic"
+    return view
+
+
 def pending(path):
     keys = set()
     for line in Path(path).read_text().splitlines():
@@ -91,9 +104,7 @@ def table(report, configuration, open_items):
             text, status = "", "not run"
         if "there is no [[bench]]" in text:
             text, status = "", "not built"
-        view = {"schematic": "schematic", "layout": "extracted layout", "configured": "configured netlist"}.get(views.get(name), "")
-        if view == "schematic" and bench in drawn:
-            view = "integrator1 extracted, other blocks schematic"
+        view = source(bench, views.get(name), drawn) if name in views else ""
         lines.append(f"| `{name}` | {text} | {status} | {view} | `{bench}` |")
     return "\n".join(lines)
 
@@ -116,13 +127,8 @@ def sheet_table(report, configuration):
             where = f"{where}, {row['statistic']}"
         limit = " to ".join(f"{bound:g}" for bound in (low, high) if bound is not None)
         limit = limit if low is not None and high is not None else (f">= {low:g}" if low is not None else f"<= {high:g}")
-        view = {line["row"]: line["netlist"] for line in lines}.get(row["name"], "")
-        view = "extracted" if view == "layout" else view
         bench = row["figure"].split(".")[0]
-        if bench in ("model", "agreement"):
-            view = "model" if bench == "model" else "model and extracted"
-        elif view == "schematic" and bench in drawn:
-            view = "extracted"
+        view = source(bench, {line["row"]: line["netlist"] for line in lines}.get(row["name"]), drawn)
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         out += [f"   * - ``{name}``", f"     - {value:.4g} {row.get('unit', '')}", f"     - {limit}",
                 f"     - {margin(value, low, high):.3g}", f"     - {where}", f"     - {view}"]

@@ -29,6 +29,7 @@ second integrator with the opposite sign, compensates it.
  DAC3 ─R23 (sign inverted)────────────┘                 │ d ──► DAC1, DAC2, bs
                                                       FF2 (rising edge)
  rst_n ─► integrator reset gates, FF reset              │ d3 ─► DAC3
+ bs ──► sinc3 decimator ÷256 ──► code[24:0], valid
 ```
 
 ## Results
@@ -41,8 +42,10 @@ passives) and over 20 fixed-seed mismatch samples where the row has them. Each f
 errors and an LVS match. Every bench that holds integrator1 runs on its capacitance-only extraction,
 except `dc_schematic`, which holds every block as its schematic. The other blocks are schematics, and the
 From column says which view each bench held. The table comes from the `.ci/run` on a clean clone that is
-described under Set-up. The sinc3 decimator and the Python model are not built yet. The table is written
-by `make results` from the report of the last run.
+described under Set-up. The SNDR rows come from the Python model of the loop (`matin/model.py`), whose
+parameters the `model` bench takes from block simulations at each corner, and the logic rows from the
+sinc3 decimator's RTL and its routed block. The table is written by `make results` from the report of the
+last run, which also writes the datasheet's table.
 
 <!-- results: made by make results from the last signoff run -->
 
