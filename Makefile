@@ -14,7 +14,8 @@ PYTHON_EXE ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout layout-plot tt test results plots signoff clean dc-mismatch psr-200 crossings
+.PHONY: all netlists layout layout-plot tt test decimator decimator-cases flow results plots signoff clean \
+        dc-mismatch psr-200 crossings
 
 all: netlists layout
 
@@ -57,6 +58,18 @@ tt: netlists layout
 test:
 	@$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet pytest numpy
 	$(PYTHON) -m pytest -q tests
+
+# Decimator testbench and reset test
+decimator:
+	bash benches/decimator.sh
+
+# Decimator test vectors from the modulator model
+decimator-cases:
+	$(PYTHON) -m matin.decimator_cases
+
+# Decimator through the OpenROAD flow, in build/flow
+flow:
+	bash benches/flow.sh
 
 # README results table from the last sign-off run
 results:

@@ -296,3 +296,130 @@ comparator offset moved to its own bench, with the flip-flops replaced by their 
 the flip-flops took five sixths of each run and cannot move the threshold. Both benches use the same
 decision-path subcircuit of ``spice/quantizer.spice``.
 
+
+5. Decimator
+------------
+
+The sinc3 decimator (``rtl/decimator.sv``) turns the bitstream into 25-bit codes at 40 kS/s. Three
+integrators run at 10.24 MHz and three combs with a differential delay of one word run at the output rate,
+all modulo 2^25. The integrator sums are chained within one clock, so word k holds the bits up to and
+including bit 256 k + 255 after reset release. An all-zeros input gives 0 and an all-ones input 2^24. The
+following table lists the ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 55
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk``
+     - in
+     - 1
+     - 10.24 MHz clock
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ``bs``
+     - in
+     - 1
+     - bitstream, sampled on the rising clock edge
+   * - ``code``
+     - out
+     - 25
+     - decimated output, 0 to 2^24, held between words
+   * - ``valid``
+     - out
+     - 1
+     - one-cycle strobe with each new code
+
+``valid`` stays low for words 0 to 2 after every reset. The 766-tap kernel already fits inside the 768 bits
+of word 2, so the third settling word is margin. Reset clears every register, so ``code`` is 0 and never
+unknown once reset has been asserted.
+
+5.1 Verification
+~~~~~~~~~~~~~~~~
+
+``matin/sinc3.py`` is the bit-true reference, and ``tests/test_sinc3.py`` checks it against hand-computed
+answers and against a direct convolution with the sinc3 kernel. ``python3 -m matin.decimator_cases``
+(``make decimator-cases``) writes the test vectors in ``tests/cases/decimator/`` from model bitstreams, with
+the codes of the reference. The following table lists the cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 15 15
+
+   * - Case
+     - Input
+     - Bits
+     - Valid words
+   * - ``sine_m6dbfs``
+     - -6 dBFS sine at 1.25 kHz
+     - 32768
+     - 125
+   * - ``sine_m1dbfs``
+     - -0.9 dBFS sine at 5 kHz
+     - 16384
+     - 61
+   * - ``dc_m050``, ``dc_000``, ``dc_p050``
+     - DC at -0.5, 0 and +0.5 of full scale
+     - 8192 each
+     - 29 each
+   * - ``ones_wrap``
+     - DC at +0.5, 20480 ones, 4096 zeros, DC at -0.5
+     - 32768
+     - 125
+
+Every model run uses ``ideal_parameters()`` and a seed of its own. Over ``ones_wrap`` the second integrator
+wraps 14 times and the third 14 452 times.
+
+``benches/decimator.sh`` runs two Icarus testbenches. ``decimator_tb.sv`` drives every case after a reset
+and counts each valid word that differs from the reference, plus each missing or extra word.
+``reset_tb.sv`` drives random bits and asserts reset at start, in the middle of a block, 1 ns ahead of the
+edge that ends a block, for less than a clock period and during settling. It counts every unknown output
+bit half a period after each rising edge once reset has been applied, and every ``valid`` during reset or
+within the first 768 edges after release. Both figures were 0 (``signoff sim signoff/matin.toml decimator
+--corner tt``). No design failure was met.
+
+The planted fault ``tests/faults/decimator_comb3_delay_two.patch`` gives the third comb a delay of two
+words, which doubles the DC gain modulo 2^25. The testbench then counts 384 failures over 398 words. The 14
+words that still agree are those of the run of zeros.
+
+5.2 Flow
+~~~~~~~~
+
+``flow/decimator.sh`` runs the stock OpenROAD-flow-scripts on the RTL for the ihp-sg13g2 platform, from
+synthesis to the final report, with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, a
+5 % derate on cell and net delays and the 97.66 ns clock. ``bs`` is budgeted from the falling clock edge,
+on which the modulator's retiming flip-flop launches it. ``make flow`` (``benches/flow.sh``) runs it in
+``build/flow`` and prints the figures. The following table lists the figures of
+``signoff sim signoff/matin.toml flow --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Figure
+     - Value
+     - Where
+   * - Setup slack
+     - 40.94 ns
+     - slow, ``bs`` to ``code[24]``
+   * - Hold slack
+     - 0.163 ns
+     - fast, ``phase[0]``
+   * - Detailed-route DRC errors
+     - 0
+     - after the last iteration
+   * - Standard cells (flip-flops)
+     - 1851 (186)
+     - 23 682 um2 without fill
+   * - Run time on 2 cores
+     - 5 min 0 s
+     - whole flow and figures
+
+Synthesis maps for area (``ABC_AREA = 1``). The speed mapping gave 1872 cells and 38.9 ns of setup slack,
+so it bought nothing at this clock. The per-scene slacks read with OpenSTA from ``6_final.odb`` and its
+SPEF agree with the flow's final report, which gives the worst of the two corners.
