@@ -77,7 +77,8 @@ the following table lists (T = 97.66 ns, times between the VDD/2 crossings).
      - 3T/4 = 73.2 ns
 
 The first rising edge after release carries ``d`` in its reset state, and rising edge k carries the
-decision taken at edge k - 1.
+decision taken at edge k - 1. The decimator takes ``clk``, ``rst_n`` and ``bs`` and gives ``code`` and
+``valid`` (section 4.5).
 
 3. Operation
 ------------
@@ -259,6 +260,56 @@ own row, R1 C1 from the response at 50 kHz, reads 0.90, 1.07 and 1.27 us at fast
    Layout of integrator1 (``make layout-plot``). R1 is at the bottom, C1 in the middle and the OTA with
    the reset gates at the top.
 
+4.5 Decimator
+~~~~~~~~~~~~~
+
+The sinc3 decimator (``rtl/decimator.sv``) turns the bitstream into 25-bit codes at 40 kS/s. Three
+integrators run at 10.24 MHz and three combs with a differential delay of one word run at the output rate,
+all modulo 2^25, which the output range of 0 to 2^24 allows. The integrator sums are chained within one
+clock, so word k holds the bits up to and including bit 256 k + 255 after reset release. An all-zeros
+input gives 0 and an all-ones input 2^24, so a code is 2^23 (1 + v/0.6 V) for a differential input v. The
+following table lists the ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 15 55
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - ``clk``
+     - in
+     - 1
+     - 10.24 MHz clock, the modulator's
+   * - ``rst_n``
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - ``bs``
+     - in
+     - 1
+     - bitstream, sampled on the rising clock edge
+   * - ``code``
+     - out
+     - 25
+     - decimated output, 0 to 2^24, held between words
+   * - ``valid``
+     - out
+     - 1
+     - one-cycle strobe with each new code
+
+``valid`` stays low for words 0 to 2 after every reset, which covers the filter's 766-bit kernel. Reset
+clears every register, so ``code`` is 0 and never unknown once reset has been asserted. The testbench
+compares 398 words of six model bitstreams with the model's own sinc3 and finds no difference, and the reset
+test finds no unknown output (bench ``decimator``, RTL).
+
+The decimator goes through the stock OpenROAD flow for ihp-sg13g2 (``flow/decimator.sh``) with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a 5 % derate. ``bs`` is budgeted from the
+falling clock edge, on which the modulator's retiming flip-flop launches it. The routed block has 1851
+cells (186 flip-flops) in 23 682 um2 without fill, 40.9 ns of setup slack at slow, 0.163 ns of hold slack
+at fast and no routing violation (bench ``flow``, routed netlist).
+
 5. Modulator model
 ------------------
 
@@ -370,9 +421,26 @@ at mid-scale does.
 6. Characteristics
 ------------------
 
-The results table in the README lists every row of the specification and the project's own rows, with
-the worst value over corners and mismatch and the bench that made it. The figures below were taken from
-the same run.
+The following table lists every row with values, with its worst figure over the corners, inputs and
+mismatch samples, its limit, the margin to that limit, where the worst figure was found and what it comes
+from (``signoff run signoff/matin.toml`` on a clean clone, written by ``make results``). A row marked
+stretch gates nothing, and a row with a negative margin stands in ``signoff/pending``.
+
+.. results: made by make results from the last signoff run
+
+.. end of results
+
+The figures below were taken from the same run, except the SNDR against level, which ``make model-long``
+made.
+
+.. figure:: plots/model_spectrum.png
+
+   Model spectrum at -6 dBFS at the corner with the lowest SNDR, 65 536 cycles, Blackman window (bench
+   ``model``, model with block parameters from integrator1 extracted).
+
+.. figure:: plots/sndr_levels.png
+
+   Model SNDR in 20 kHz against input level at each corner (``make model-long``, model).
 
 .. figure:: plots/modulator_tt.png
 
@@ -397,13 +465,22 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, slow resistors and capa
 1.26 V, 85 C, fast resistors and capacitors). Mismatch runs use 20 fixed seeds. Every row that names
 integrator1 runs on its extraction, and the whole schematic is judged at tt by ``dc_schematic``.
 
-Three longer runs were made once outside CI on this design, and the design notes give their results:
+Four longer runs were made once outside CI on this design, and the design notes give their results:
 ``make psr-200`` (supply rejection at slow with 200 samples), ``make dc-mismatch`` (the DC error with 6
-mismatch samples at +-0.5 of full scale at slow and fast) and ``make crossings`` (the block benches and the
-modulator at the range crossings). The supply rejection of 200 samples at slow had 4 samples below 40 dB
+mismatch samples at +-0.5 of full scale at slow and fast), ``make crossings`` (the block benches and the
+modulator at the range crossings) and ``make model-long`` (the model's SNDR against level, a 262 144-cycle
+spectrum, the R22 and R23 scan and the R C and duty sweep). The supply rejection of 200 samples at slow had 4 samples below 40 dB
 (worst 38.0 dB, mean 44.9 dB), so the row is met on its 20 fixed samples with a yield near 98 % per
 sample at slow.
 
-The following were not run: the Python model and everything that rests on it (SNDR, model agreement, the
-path-delay tuning of R22 and R23), the decimator and its flow, the supply-ripple spur, and any resistance
-extraction. Noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis.
+The SNDR rows are judged on the model, with every block parameter simulated at the corner and no
+transistor-level SNDR run, because a 65 536-cycle transient is far beyond the CI time. The model is held
+to the transistors on the peak x1 swing of a mid-scale run (``model_agreement``). Three planted faults
+are caught in CI: an OTA wiring slip (``dc_error_schematic``), an R22 T-network shunt at R23's length
+(``sndr``, 45 dB at tt) and a comb with two words of delay (``logic_bench``), and a layout fault is caught
+by LVS in ``signoff/integrator1.toml``.
+
+The following were not run: the supply-ripple spur on the whole loop, any resistance extraction, mismatch
+in the model's parameters, clock jitter, a gate-level simulation of the routed decimator, and the flow's
+DRC and LVS. Noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its
+devices are silent in transient.

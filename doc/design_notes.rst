@@ -399,44 +399,8 @@ decision-path subcircuit of ``spice/quantizer.spice``.
 5. Decimator
 ------------
 
-The sinc3 decimator (``rtl/decimator.sv``) turns the bitstream into 25-bit codes at 40 kS/s. Three
-integrators run at 10.24 MHz and three combs with a differential delay of one word run at the output rate,
-all modulo 2^25. The integrator sums are chained within one clock, so word k holds the bits up to and
-including bit 256 k + 255 after reset release. An all-zeros input gives 0 and an all-ones input 2^24. The
-following table lists the ports.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 15 15 15 55
-
-   * - Port
-     - Direction
-     - Width
-     - Function
-   * - ``clk``
-     - in
-     - 1
-     - 10.24 MHz clock
-   * - ``rst_n``
-     - in
-     - 1
-     - asynchronous reset, active low
-   * - ``bs``
-     - in
-     - 1
-     - bitstream, sampled on the rising clock edge
-   * - ``code``
-     - out
-     - 25
-     - decimated output, 0 to 2^24, held between words
-   * - ``valid``
-     - out
-     - 1
-     - one-cycle strobe with each new code
-
-``valid`` stays low for words 0 to 2 after every reset. The 766-tap kernel already fits inside the 768 bits
-of word 2, so the third settling word is margin. Reset clears every register, so ``code`` is 0 and never
-unknown once reset has been asserted.
+The decimator's design is described in the datasheet, section 4.5. No design failure was met in it. This
+section records how it was verified and how the flow was set up.
 
 5.1 Verification
 ~~~~~~~~~~~~~~~~

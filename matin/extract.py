@@ -314,11 +314,17 @@ def _runner():
     return Runner(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
 
-def run_model():
-    corner, runner = _corner(), _runner()
+def _parameters(runner, corner):
+    """Parameters at the bench's corner, printed for the log."""
     p = parameters(runner, corner)
     for line in describe(p):
         print(line)
+    return p
+
+
+def run_model():
+    runner = _runner()
+    p = _parameters(runner, _corner())
     _, tone = spectrum.tone_bin(SNDR_TONE, SNDR_CYCLES, p.fclk)
     result = model.simulate(p, SNDR_LEVEL, tone, model.SETTLE + SNDR_CYCLES, seed=SNDR_SEED)
     bits = result.bits[model.SETTLE:]
@@ -331,9 +337,7 @@ def run_model():
 
 def run_agreement():
     corner, runner = _corner(), _runner()
-    p = parameters(runner, corner)
-    for line in describe(p):
-        print(line)
+    p = _parameters(runner, corner)
 
     # Transistors at mid-scale
     where, log = runner.run("dc_accuracy", {"vin_fs": 0})
@@ -397,9 +401,7 @@ def _sndr(p, level, cycles, seed=SNDR_SEED, noise=True, **changes):
 
 def run_levels():
     """SNDR against input level, and one long spectrum at -6 dBFS."""
-    p = parameters(_runner(), _corner())
-    for line in describe(p):
-        print(line)
+    p = _parameters(_runner(), _corner())
     folder = Path(os.environ["SIGNOFF_DIR"])
     rows = []
     for level_dbfs in LEVELS_DBFS:
@@ -422,9 +424,7 @@ def run_levels():
 
 def run_tune():
     """SNDR without noise over R22 and R23 scalings, for the measured delays."""
-    p = parameters(_runner(), _corner())
-    for line in describe(p):
-        print(line)
+    p = _parameters(_runner(), _corner())
     best = None
     for scale2 in TUNE_SCALES:
         for scale3 in TUNE_SCALES:
@@ -447,9 +447,7 @@ SWEEP_DUTY = (0.45, 0.5, 0.55)
 
 def run_sweep():
     """Swings and SNDR with every R C scaled and over the clock duty."""
-    p = parameters(_runner(), _corner())
-    for line in describe(p):
-        print(line)
+    p = _parameters(_runner(), _corner())
     worst = None
     for scale in SWEEP_RC:
         for duty in SWEEP_DUTY:

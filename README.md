@@ -103,8 +103,9 @@ The project is judged by `signoff`, which must be installed on the machine. Only
 
 ## Set-up
 
-The tools are ngspice, xschem, Magic, KLayout (with its Python module in `$PYTHON_EXE`), the IHP SG13G2
-PDK under `$PDK_ROOT`, Python 3 with NumPy, GNU make and `signoff`. On a fresh machine the first command
+The tools are ngspice, xschem, Magic, KLayout (with its Python module in `$PYTHON_EXE`), Icarus Verilog,
+Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
+with NumPy, GNU make and `signoff`. On a fresh machine the first command
 draws integrator1 and runs the modulator at typical with it extracted, printing the DC error, and the
 second passes the tests:
 
@@ -120,7 +121,7 @@ on one thread with integrator1 extracted, and 3 min with every block as its sche
 `.ci/run` does everything that CI does, and took 19 min 28 s on a clean clone with an empty HOME on 8 cores. After a run, `make results` rewrites the table above, `make plots`
 the datasheet curves (it needs matplotlib) and `make layout-plot` the picture of the layout.
 
-Three longer runs stay outside CI and are made once on the final design. Each writes a summary to
+Four longer runs stay outside CI and are made once on the final design. Each writes a summary to
 `build/runs/NAME.txt` and fails if any run gave no value. Their configurations in `benches/long/` include
 `signoff/matin.toml` and add their own corners and rows. The times below were measured on the final
 design, and the design notes record the results.
@@ -130,6 +131,7 @@ design, and the design notes record the results.
 | `make dc-mismatch` | `dc_accuracy` at -0.5 and +0.5 of full scale, slow and fast, 6 mismatch samples and the nominal run | about 12 min |
 | `make psr-200` | `psr` at slow with 200 mismatch samples | about 2 min |
 | `make crossings` | `ota_ac`, `stability`, `ota_dc`, `noise`, `quantizer`, `dac_path`, `psr` and `dc_accuracy` (at +-0.5) without mismatch at the range crossings | about 10 min |
+| `make model-long` | the model at tt, slow and fast: SNDR against level, a 262 144-cycle spectrum, the R22 and R23 scan, and R C by 0.8 to 1.2 with 45 to 55 % duty | about 16 min with 5 jobs |
 
 The crossings are slow and cold (the slow corner), ff at 85 C and 1.14 V, and ss transistors with fast
 passives and ff transistors with slow passives, each at 1.14 V and 0 C and at 1.26 V and 85 C.
@@ -143,8 +145,10 @@ The repository is laid out as follows.
 | `xschem/` | leaf cells: `ota`, `comparator`, `sr_latch`, `dac_switch` |
 | `layout/` | Magic Tcl script of integrator1, its EXTBlock step and its picture |
 | `spice/` | `integrator1`, `integrator2`, `quantizer`, `dac`, `modulator` |
-| `benches/` | ngspice testbenches, one per sign-off bench, with shared fragments in `include/` and the long-run configurations in `long/` |
-| `matin/` | Python measures that the benches call, the netlist reader that finds integrator1's devices by connection, the long-run summaries and the plot script |
+| `benches/` | ngspice testbenches, one per sign-off bench, with shared fragments in `include/`, the decimator's SystemVerilog testbenches in `decimator/` and the long-run configurations in `long/` |
+| `rtl/` | the sinc3 decimator |
+| `flow/` | the decimator's OpenROAD-flow-scripts settings, constraints and run script |
+| `matin/` | the modulator model and the bench that takes its parameters from block simulations, the FFT and SNDR code, the decimator's bit-true reference and its case generator, the measures that the benches call, the netlist reader that finds integrator1's devices by connection, the long-run summaries, the results tables and the plot script |
 | `signoff/` | sign-off configurations of the modulator and of the drawn integrator1, locked limits and the pending list |
-| `tests/` | unit tests of the measures, planted faults in `faults/`, and in `cases/` a flat, renamed integrator1 with the configuration that runs the benches on it |
+| `tests/` | unit tests of the measures, the model, the spectrum code and the decimator reference, planted faults in `faults/`, and in `cases/` a flat, renamed integrator1 with the configuration that runs the benches on it and the decimator's test vectors, which `make decimator-cases` writes from model bitstreams |
 | `doc/` | datasheet, review table, design notes and plots |
