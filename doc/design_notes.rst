@@ -395,6 +395,18 @@ comparator offset moved to its own bench, with the flip-flops replaced by their 
 the flip-flops took five sixths of each run and cannot move the threshold. Both benches use the same
 decision-path subcircuit of ``spice/quantizer.spice``.
 
+Separate reference AC and a separate ``d3`` source were added to ``benches/include/int_chain.inc`` for the
+model's path bench. The changed node order sent two mismatch samples (``psr`` at tt sample 20 and
+``offset`` at fast sample 11) to a second operating point with x2 railed at -350 to -450 mV, so their
+figures had no value. A ``.nodeset`` of every held output at mid-supply and every summing node at the
+input common mode brings them back. The worst figures of both rows are those of the earlier runs
+(47.0 dB at tt and 1.24 mV at fast sample 9).
+
+The mid-scale agreement run also prints the model's peak x1 with its start moved by +-30 mV and its
+offset by +-0.5 mV. The peak then moves by up to 55 %, so the idle pattern at mid-scale is set by the start
+state and the offset, and the row compares like with like only because the model starts from the
+transistors' state.
+
 
 5. Decimator
 ------------

@@ -78,7 +78,10 @@ The following table lists the cases of the first review.
      - breaks model_agreement
      - The model starts from the transistors' state and measured offset, with no model noise.
      - ``agreement`` at every corner, which also prints the model's figure with x1 started 30 mV off
-       either way and with 0.5 mV of offset either way
+       either way and with 0.5 mV of offset either way. That rerun did not confirm the plan's "a few
+       percent at most": the model's peak moved by 0.5 to 55 % (tt), 7 to 32 % (slow) and 2 to 55 %
+       (fast), because the idle pattern at mid-scale follows the start state and the offset closely. The
+       row therefore holds only for the transistors' own start state and offset, which the bench uses.
    * - 8
      - With static DACs integrator2 rails, so the AC benches measure the wrong load and find no
        crossover, and the loop gain also crosses 0 dB while rising at a few kHz.

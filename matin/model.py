@@ -51,7 +51,7 @@ class Parameters:
     tau_ota1:  float = 0.0          # s, integrator delay, summing-node current to output
     tau_ota2:  float = 0.0
 
-    tau_dac1:  float = 0.0          # s, DAC current lag from the edge of d or d3
+    tau_dac1:  float = 0.0          # s, DAC current delay (first moment) from the edge of d or d3
     tau_dac2:  float = 0.0
     tau_dac3:  float = 0.0
     t_ff1:     float = 0.0          # s, falling clock edge to d
@@ -60,7 +60,7 @@ class Parameters:
     offset1:   float = 0.0          # V, OTA input offsets
     offset2:   float = 0.0
     offset_q:  float = 0.0          # V, comparator offset referred to x2
-    polarity:  int   = 1            # d is high when polarity * x2 > 0
+    polarity:  int   = 1            # d is high when polarity * x2 > 0, as quantizer_sign holds
 
     supply_gain: float = 0.0        # input-referred V per V of supply
     noise_frequency: tuple = ()     # Hz
@@ -73,7 +73,7 @@ class Parameters:
 
 
 def ideal_parameters(fclk=FCLK):
-    """The loop as designed: ideal OTAs, no delay but the half period, no noise."""
+    """The loop as designed: ideal OTAs, 0.1 ns path and integrator delays, no noise."""
     r1, r21, r22, r23 = 5 * R_UNIT, 2 * R_UNIT, 546e3, 1.166e6
     return Parameters(
         fclk=fclk,

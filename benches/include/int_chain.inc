@@ -77,3 +77,10 @@ iinject2n 0    s2n  dc 0 ac 0
 
 xhold1    o1p o1n s1p s1n  hold target={x1_target}
 xhold2    o2p o2n s2p s2n  hold target={x2_target}
+
+* Starting point of the operating point
+* A few mismatch samples otherwise converge on a second solution with x2
+* railed, which the hold cannot leave, so every output starts at mid-supply
+* and every summing node at the input common mode.
+.nodeset v(o1p)={vdd/2} v(o1n)={vdd/2} v(o2p)={vdd/2} v(o2n)={vdd/2}
+.nodeset v(s1p)={vcm} v(s1n)={vcm} v(s2p)={vcm} v(s2n)={vcm}
