@@ -123,10 +123,10 @@ The loop coefficients are set by resistor ratios against C1 = C2 = 2 pF, as the 
      - T-network, 100 kohm arms, 20.7 kohm shunt
 
 The T-networks carry the DAC2 and DAC3 currents through 100 kohm arms, so their delay is that of one arm
-rather than of the whole resistance. The measured current delays are 7.7 ns for DAC1, 0.58 ns for DAC2 and
+rather than of the whole resistance. The measured current delays are 8.0 ns for DAC1, 0.57 ns for DAC2 and
 0.28 ns for DAC3 at tt (bench ``dac_path``, integrator1 extracted). The DAC1 delay adds to the
-half-period loop delay. The model takes every measured delay, and a scan of R22 and R23 on the model
-(section 5) decides whether they should move.
+half-period loop delay. The model takes every measured delay. A scan of R22 and R23 on the model gained at
+most 0.45 dB of SNDR at any corner, so they were left as built (``make model-long``, model).
 
 4. Blocks
 ---------

@@ -327,7 +327,7 @@ mismatch, and no sample exceeds 1 %.
 3.4 Model over level, R22 and R23, R C and duty
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make model-long`` (about 16 min with 5 jobs) ran three command benches of ``benches/long/model.toml``
+``make model-long`` (6 min 40 s with 5 jobs) ran three command benches of ``benches/long/model.toml``
 at tt, slow and fast, each with the block parameters of its corner. The following table lists their
 figures (model, integrator1 extracted in the block benches).
 

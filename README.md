@@ -131,7 +131,7 @@ design, and the design notes record the results.
 | `make dc-mismatch` | `dc_accuracy` at -0.5 and +0.5 of full scale, slow and fast, 6 mismatch samples and the nominal run | about 12 min |
 | `make psr-200` | `psr` at slow with 200 mismatch samples | about 2 min |
 | `make crossings` | `ota_ac`, `stability`, `ota_dc`, `noise`, `quantizer`, `dac_path`, `psr` and `dc_accuracy` (at +-0.5) without mismatch at the range crossings | about 10 min |
-| `make model-long` | the model at tt, slow and fast: SNDR against level, a 262 144-cycle spectrum, the R22 and R23 scan, and R C by 0.8 to 1.2 with 45 to 55 % duty | about 16 min with 5 jobs |
+| `make model-long` | the model at tt, slow and fast: SNDR against level, a 262 144-cycle spectrum, the R22 and R23 scan, and R C by 0.8 to 1.2 with 45 to 55 % duty | about 7 min with 5 jobs |
 
 The crossings are slow and cold (the slow corner), ff at 85 C and 1.14 V, and ss transistors with fast
 passives and ff transistors with slow passives, each at 1.14 V and 0 C and at 1.26 V and 85 C.
