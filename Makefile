@@ -77,7 +77,7 @@ results:
 
 # Datasheet curves from the last sign-off run
 plots:
-	$(PYTHON) -m matin.plots build/signoff/matin/spec doc/plots $(LONG)/model/spec
+	$(PYTHON) -m matin.plots build/signoff/matin/spec doc/plots $(wildcard $(LONG)/model/spec)
 
 signoff: netlists layout
 	signoff run $(CONFIG)

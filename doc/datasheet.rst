@@ -360,8 +360,8 @@ AC response of the held integrators, so a wiring slip moves the model.
      - ``noise``
      - 10 Hz to 20 kHz, flat beyond
 
-The parameters and results at each corner are listed below (``signoff sim signoff/matin.toml model`` and
-``agreement``, integrator1 extracted, other blocks schematic). The gains are per clock period and, for the
+The parameters and results at each corner are listed below (benches ``model`` and ``agreement`` of the
+clean-clone ``signoff run signoff/matin.toml``, integrator1 extracted, other blocks schematic). The gains are per clock period and, for the
 DAC paths, per unit of the decision.
 
 .. list-table::
@@ -397,13 +397,13 @@ DAC paths, per unit of the decision.
      - 33.5 uV
      - 33.1 uV
    * - peak x1, x2 at -6 dBFS, single-ended
-     - 80, 37 mV
+     - 79, 36 mV
      - 69, 30 mV
-     - 105, 57 mV
+     - 105, 56 mV
    * - SNDR at -6 dBFS (row ``sndr``)
-     - 77.4 dB
+     - 77.6 dB
      - 77.2 dB
-     - 76.9 dB
+     - 77.0 dB
    * - peak x1 swing against the transistors (row ``model_agreement``)
      - 2.8 %
      - 6.3 %
@@ -412,9 +412,11 @@ DAC paths, per unit of the decision.
 The SNDR is taken from 65 536 cycles after 1 024 settling cycles, with a 4.84 kHz tone on an odd bin, a
 Blackman window, and noise and distortion from 470 Hz to 20 kHz. The in-band noise is an estimate from
 ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient, so
-the SNDR is set mostly by the R1 resistors and the first OTA. The agreement run starts the model from the
-transistors' x1, x2, ``d`` and ``d3`` at cycle 33 of a mid-scale run, with their offsets and no noise, and
-compares the peak of x1 over cycles 33 to 160. The model's one-period steps of x1 and x2 agree with the
+the SNDR is set mostly by the R1 resistors and the first OTA. One record carries about 0.2 dB of spread,
+because two runs whose parameters differed only in the fifth digit gave 77.36 and 77.58 dB at tt.
+
+The agreement run starts the model from the transistors' x1, x2, ``d`` and ``d3`` at cycle 33 of a
+mid-scale run, with their offsets and no noise, and compares the peak of x1 over cycles 33 to 160. The model's one-period steps of x1 and x2 agree with the
 transistors' within about 0.5 mV, and the bit patterns part after 60 to 90 cycles, as an idle pattern
 at mid-scale does.
 
@@ -424,9 +426,248 @@ at mid-scale does.
 The following table lists every row with values, with its worst figure over the corners, inputs and
 mismatch samples, its limit, the margin to that limit, where the worst figure was found and what it comes
 from (``signoff run signoff/matin.toml`` on a clean clone, written by ``make results``). A row marked
-stretch gates nothing, and a row with a negative margin stands in ``signoff/pending``.
+stretch gates nothing, and every other row with a negative margin stands in ``signoff/pending``.
 
 .. results: made by make results from the last signoff run
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 12 22 16
+
+   * - Row
+     - Worst
+     - Limit
+     - Margin
+     - Where
+     - From
+   * - ``dc_error``
+     - 0.3365 % of FS
+     - <= 1
+     - 0.663
+     - fast vin_fs=-0.5
+     - integrator1 extracted, other blocks schematic
+   * - ``dc_error_schematic``
+     - 0.2404 % of FS
+     - <= 1
+     - 0.76
+     - tt vin_fs=-0.5
+     - schematic
+   * - ``startup``
+     - 14 cycles
+     - <= 32
+     - 18
+     - fast vin_fs=-0.5
+     - integrator1 extracted, other blocks schematic
+   * - ``ota_gain``
+     - 36.72 dB
+     - >= 30
+     - 6.72
+     - fast
+     - integrator1 extracted, other blocks schematic
+   * - ``ota_ugf``
+     - 114.2 MHz
+     - >= 50
+     - 64.2
+     - slow
+     - integrator1 extracted, other blocks schematic
+   * - ``psr``
+     - 41.03 dB
+     - >= 40
+     - 1.03
+     - slow sample 19
+     - integrator1 extracted, other blocks schematic
+   * - ``psr_stretch``
+     - 41.03 dB
+     - >= 55 (stretch)
+     - -14
+     - slow sample 19
+     - integrator1 extracted, other blocks schematic
+   * - ``stability_int1``
+     - 83.71 deg
+     - >= 45
+     - 38.7
+     - slow
+     - integrator1 extracted, other blocks schematic
+   * - ``stability_int2``
+     - 82.81 deg
+     - >= 45
+     - 37.8
+     - slow
+     - integrator1 extracted, other blocks schematic
+   * - ``power``
+     - 0.8394 mW
+     - <= 1
+     - 0.161
+     - tt
+     - integrator1 extracted, other blocks schematic
+   * - ``sndr``
+     - 76.95 dB
+     - >= 70
+     - 6.95
+     - fast
+     - model, block parameters with integrator1 extracted
+   * - ``sndr_stretch``
+     - 76.95 dB
+     - >= 76 (stretch)
+     - 0.95
+     - fast
+     - model, block parameters with integrator1 extracted
+   * - ``model_agreement``
+     - 6.3 %
+     - <= 10
+     - 3.7
+     - slow
+     - model against the modulator with integrator1 extracted
+   * - ``logic_bench``
+     - 0 failures
+     - <= 0
+     - 0
+     - tt
+     - RTL
+   * - ``logic_reset``
+     - 0 outputs
+     - <= 0
+     - 0
+     - tt
+     - RTL
+   * - ``logic_setup_slack``
+     - 40.94 ns
+     - >= 0
+     - 40.9
+     - tt
+     - routed decimator
+   * - ``logic_hold_slack``
+     - 0.1632 ns
+     - >= 0
+     - 0.163
+     - tt
+     - routed decimator
+   * - ``logic_route``
+     - 0 violations
+     - <= 0
+     - 0
+     - tt
+     - routed decimator
+   * - ``ota_hysteresis``
+     - 0.000587 mV
+     - <= 1
+     - 0.999
+     - slow sample 20
+     - schematic
+   * - ``ota_gnet``
+     - 3.195 uS
+     - >= 0
+     - 3.2
+     - slow, 3sigma of 20 samples, 3sigma
+     - schematic
+   * - ``ota_linear_range``
+     - 86.03 mV
+     - >= 125
+     - -39
+     - slow
+     - schematic
+   * - ``int1_offset``
+     - 1.237 mV
+     - -1.35 to 1.35
+     - 0.113
+     - fast sample 9
+     - integrator1 extracted, other blocks schematic
+   * - ``ota_ugf_margin``
+     - 2.137 dB
+     - >= 2
+     - 0.137
+     - slow
+     - integrator1 extracted, other blocks schematic
+   * - ``ota2_linear_range``
+     - 73.43 mV
+     - >= 90
+     - -16.6
+     - fast
+     - schematic
+   * - ``ota_noise``
+     - 21.42 uV
+     - <= 25
+     - 3.58
+     - slow
+     - integrator1 extracted, other blocks schematic
+   * - ``stability_cm1``
+     - 66.43 deg
+     - >= 45
+     - 21.4
+     - tt
+     - integrator1 extracted, other blocks schematic
+   * - ``stability_cm2``
+     - 64.97 deg
+     - >= 45
+     - 20
+     - slow
+     - integrator1 extracted, other blocks schematic
+   * - ``cm_settle``
+     - 53 cycles
+     - <= 32
+     - -21
+     - tt vin_fs=-0.5
+     - integrator1 extracted, other blocks schematic
+   * - ``dac_ron``
+     - 351.9 ohm
+     - <= 500
+     - 148
+     - slow
+     - integrator1 extracted, other blocks schematic
+   * - ``dac_delay``
+     - 0.242 ns
+     - <= 0.5
+     - 0.258
+     - slow
+     - integrator1 extracted, other blocks schematic
+   * - ``dac_glitch``
+     - 10.43 mV
+     - <= 20
+     - 9.57
+     - fast
+     - integrator1 extracted, other blocks schematic
+   * - ``quantizer_delay``
+     - 1.121 ns
+     - <= 10
+     - 8.88
+     - slow vin_cm=0.47
+     - schematic
+   * - ``quantizer_d_delay``
+     - 0.441 ns
+     - <= 0.5
+     - 0.059
+     - slow vin_cm=0.47
+     - schematic
+   * - ``quantizer_sign``
+     - 0 decisions
+     - <= 0
+     - 0
+     - tt vin_cm=0.47
+     - schematic
+   * - ``quantizer_reset``
+     - 0 outputs
+     - <= 0
+     - 0
+     - tt vin_cm=0.47
+     - schematic
+   * - ``quantizer_power``
+     - 2.669 uW
+     - <= 60
+     - 57.3
+     - tt vin_cm=0.69
+     - schematic
+   * - ``quantizer_offset``
+     - 10.73 mV
+     - -15 to 15
+     - 4.27
+     - fast vin_cm=0.69 sample 11
+     - schematic
+   * - ``quantizer_kickback``
+     - 1.703 mV
+     - <= 5
+     - 3.3
+     - fast vin_cm=0.47
+     - schematic
 
 .. end of results
 

@@ -129,8 +129,8 @@ def sheet_table(report, configuration):
         limit = limit if low is not None and high is not None else (f">= {low:g}" if low is not None else f"<= {high:g}")
         bench = row["figure"].split(".")[0]
         view = source(bench, {line["row"]: line["netlist"] for line in lines}.get(row["name"]), drawn)
-        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        out += [f"   * - ``{name}``", f"     - {value:.4g} {row.get('unit', '')}", f"     - {limit}",
+        limit += " (stretch)" if row.get("stretch") else ""
+        out += [f"   * - ``{row['name']}``", f"     - {value:.4g} {row.get('unit', '')}", f"     - {limit}",
                 f"     - {margin(value, low, high):.3g}", f"     - {where}", f"     - {view}"]
     return "\n".join(out)
 

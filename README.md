@@ -55,20 +55,20 @@ last run, which also writes the datasheet's table.
 | `dc_error_schematic` | 0.2404 % of FS (at most 1) at tt vin_fs=-0.5; 3 values from 0 to 0.2404 | met | schematic | `dc_schematic` |
 | `startup` | 14 cycles (at most 32) at fast vin_fs=-0.5; 9 values from 9 to 14 | met | integrator1 extracted, other blocks schematic | `startup` |
 | `ota_gain` | 36.718 dB (at least 30) at fast; 3 values from 36.718 to 40.671 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
-| `ota_ugf` | 114.172 MHz (at least 50) at slow; 3 values from 114.17 to 182.76 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
+| `ota_ugf` | 114.172 MHz (at least 50) at slow; 3 values from 114.17 to 182.75 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
 | `psr` | 41.033 dB (at least 40) at slow sample 19; 60 values from 41.033 to 58.725 | met | integrator1 extracted, other blocks schematic | `psr` |
 | `psr_stretch` | 41.033 dB (at least 55) at slow sample 19; 60 values from 41.033 to 58.725, 52 outside | stretch, missed on the schematic | integrator1 extracted, other blocks schematic | `psr` |
 | `stability_int1` | 83.71 deg (at least 45) at slow; 3 values from 83.71 to 85.53 | met | integrator1 extracted, other blocks schematic | `stability` |
 | `stability_int2` | 82.81 deg (at least 45) at slow; 3 values from 82.81 to 84.63 | met | integrator1 extracted, other blocks schematic | `stability` |
 | `power` | 0.839387 mW (at most 1) at tt | met | integrator1 extracted, other blocks schematic | `power` |
-| `sndr` |  | not built |  | `model` |
-| `sndr_stretch` |  | not built |  | `model` |
-| `model_agreement` |  | not built |  | `agreement` |
-| `logic_bench` |  | not built |  | `decimator` |
-| `logic_reset` |  | not built |  | `decimator` |
-| `logic_setup_slack` |  | not built |  | `flow` |
-| `logic_hold_slack` |  | not built |  | `flow` |
-| `logic_route` |  | not built |  | `flow` |
+| `sndr` | 76.95 dB (at least 70) at fast; 3 values from 76.95 to 77.58 | met | model, block parameters with integrator1 extracted | `model` |
+| `sndr_stretch` | 76.95 dB (at least 76) at fast; 3 values from 76.95 to 77.58 | stretch, met on the schematic | model, block parameters with integrator1 extracted | `model` |
+| `model_agreement` | 6.3 % (at most 10) at slow; 3 values from 1.82 to 6.3 | met | model against the modulator with integrator1 extracted | `agreement` |
+| `logic_bench` | 0 failures (at most 0) at tt | met | RTL | `decimator` |
+| `logic_reset` | 0 outputs (at most 0) at tt | met | RTL | `decimator` |
+| `logic_setup_slack` | 40.9397 ns (at least 0) at tt | met | routed decimator | `flow` |
+| `logic_hold_slack` | 0.163218 ns (at least 0) at tt | met | routed decimator | `flow` |
+| `logic_route` | 0 violations (at most 0) at tt | met | routed decimator | `flow` |
 | `ota_hysteresis` | 0.000587 mV (at most 1) at slow sample 20; 60 values from 1.67e-05 to 0.000587 | met | schematic | `ota_dc` |
 | `ota_gnet` | 3.195404 uS (at least 0) at slow, 3sigma of 20 samples; 6 values from 3.1954 to 15.245 | met | schematic | `ota_dc` |
 | `ota_linear_range` | 86.02543 mV (at least 125) at slow; 3 values from 86.025 to 99.53, 3 outside | open | schematic | `ota_dc` |
@@ -115,11 +115,14 @@ make test
 ```
 
 One `dc_accuracy` run (160 cycles after a 1 us reset, 16.8 us of transient) takes 3 min 45 s to 4 min 15 s
-on one thread with integrator1 extracted, and 3 min with every block as its schematic. The whole
-`signoff run signoff/matin.toml`, with the planted fault, took 12 min 40 s on 8 cores, and
-`signoff run signoff/integrator1.toml` (layout, DRC, LVS, extraction, its row and the layout fault) 10 s.
-`.ci/run` does everything that CI does, and took 19 min 28 s on a clean clone with an empty HOME on 8 cores. After a run, `make results` rewrites the table above, `make plots`
-the datasheet curves (it needs matplotlib) and `make layout-plot` the picture of the layout.
+on one thread with integrator1 extracted, and 3 min with every block as its schematic. One `model` run
+takes about a minute, most of it in the block simulations, and one `agreement` run about 5 minutes. The
+whole `signoff run signoff/matin.toml` took 21 min of simulation and 7 min for the three planted faults on
+8 cores, and `signoff run signoff/integrator1.toml` (layout, DRC, LVS, extraction, its row and the layout
+fault) about 25 s. `.ci/run` does everything that CI does, and took 28 min 38 s on a clean clone with an
+empty HOME on 8 cores. After a run, `make results` rewrites the table above and the datasheet's, `make plots` the
+datasheet curves (it needs matplotlib, and `make model-long` first for the SNDR against level) and
+`make layout-plot` the picture of the layout.
 
 Four longer runs stay outside CI and are made once on the final design. Each writes a summary to
 `build/runs/NAME.txt` and fails if any run gave no value. Their configurations in `benches/long/` include
