@@ -237,7 +237,7 @@ from the specification and the amended plan alone. The following table lists the
      - A common-mode loop may stay below 0 dB at every frequency, so a phase margin at the last
        crossing cannot be computed.
      - row not well defined
-     - The figure is the disk margin 2 atan(min |1+T|/|1-T|), defined with or without a crossing, and a
+     - The figure is the disk margin 2 atan(min ``|1+T|/|1-T|``), defined with or without a crossing, and a
        loop that never reaches -40 dB fails as a broken injection.
      - ``stability``; ``tests/test_measure.py``
    * - 23
