@@ -66,9 +66,9 @@ class Runner:
         text.append(".end")
         return "\n".join(text) + "\n"
 
-    def run(self, name, params=None, label=None):
+    def run(self, name, params=None):
         """Simulate a deck in its own folder and return the folder and log."""
-        where = self.folder / (label or name)
+        where = self.folder / name
         if where.exists():
             shutil.rmtree(where)
         where.mkdir(parents=True)
@@ -213,7 +213,6 @@ def read_paths(path, span, gain1, gain2):
 def parameters(runner, corner):
     """Model parameters from the block benches at one corner; corner holds vrefh, vrefl and fclk."""
     span = corner["vrefh"] - corner["vrefl"]
-    notes = {}
 
     # OTA static curves and centre gains
     where, log = runner.run("ota_dc")
@@ -267,7 +266,7 @@ def parameters(runner, corner):
         offset1=float(offset1), offset2=float(offset2), offset_q=offset_q,
         supply_gain=float(supply_gain),
         noise_frequency=tuple(map(float, noise_frequency)), noise_density=tuple(map(float, noise_density)),
-        source={"corner": corner.get("name", "")}, **paths)
+        **paths)
     model.check(p)
     return p
 
@@ -302,9 +301,7 @@ def in_band_noise(p, band=20e3):
 # ----------------------------------------------------------------------------
 
 def _corner():
-    corner = {name: measure._setting(name) for name in ("vrefh", "vrefl", "vcm", "fclk", "vdd")}
-    corner["name"] = os.environ.get("SIGNOFF_CORNER", "")
-    return corner
+    return {name: measure._setting(name) for name in ("vrefh", "vrefl", "fclk", "vdd")}
 
 
 def _runner():
@@ -322,13 +319,21 @@ def _parameters(runner, corner):
     return p
 
 
+def _sndr(p, level, cycles, noise=True, **changes):
+    """(SNDR in dB, tone level in dBFS, tone in Hz, bits, result) of one run with a coherent tone."""
+    if changes:
+        p = replace(p, **changes)
+    _, tone = spectrum.tone_bin(SNDR_TONE, cycles, p.fclk)
+    result = model.simulate(p, level, tone, model.SETTLE + cycles, seed=SNDR_SEED, noise=noise)
+    bits = result.bits[model.SETTLE:]
+    figure, level_dbfs, _ = spectrum.sndr(bits, tone, rate=p.fclk, decisions=True)
+    return figure, level_dbfs, tone, bits, result
+
+
 def run_model():
     runner = _runner()
     p = _parameters(runner, _corner())
-    _, tone = spectrum.tone_bin(SNDR_TONE, SNDR_CYCLES, p.fclk)
-    result = model.simulate(p, SNDR_LEVEL, tone, model.SETTLE + SNDR_CYCLES, seed=SNDR_SEED)
-    bits = result.bits[model.SETTLE:]
-    figure, level, _ = spectrum.sndr(bits, tone, rate=p.fclk, decisions=True)
+    figure, level, tone, bits, result = _sndr(p, SNDR_LEVEL, SNDR_CYCLES)
     np.savetxt(runner.folder / "model_bits.txt", bits, fmt="%d")
     print(f"model peak swings: x1 {result.x1_peak.max() * 500:.1f} mV, x2 {result.x2_peak.max() * 500:.1f} mV "
           f"single-ended, tone {tone:.1f} Hz at {level:.2f} dBFS")
@@ -386,26 +391,13 @@ LONG_CYCLES    = 1 << 18
 TUNE_SCALES    = (0.8, 0.9, 0.95, 1.0, 1.05, 1.1, 1.2)
 
 
-def _sndr(p, level, cycles, seed=SNDR_SEED, noise=True, **changes):
-    if changes:
-        p = replace(p, **changes)
-    _, tone = spectrum.tone_bin(SNDR_TONE, cycles, p.fclk)
-    result = model.simulate(p, level, tone, model.SETTLE + cycles, seed=seed, noise=noise)
-    bits = result.bits[model.SETTLE:]
-    try:
-        figure, _, _ = spectrum.sndr(bits, tone, rate=p.fclk, decisions=True)
-    except BadData:
-        figure = -math.inf
-    return figure, bits, result
-
-
 def run_levels():
     """SNDR against input level, and one long spectrum at -6 dBFS."""
     p = _parameters(_runner(), _corner())
     folder = Path(os.environ["SIGNOFF_DIR"])
     rows = []
     for level_dbfs in LEVELS_DBFS:
-        figure, _, result = _sndr(p, 10 ** (level_dbfs / 20), SNDR_CYCLES)
+        figure, _, _, _, result = _sndr(p, 10 ** (level_dbfs / 20), SNDR_CYCLES)
         rows.append((level_dbfs, figure, result.x1_peak.max() / 2, result.x2_peak.max() / 2))
         print(f"level {level_dbfs:6.1f} dBFS: SNDR {figure:7.2f} dB, peak x1 {rows[-1][2] * 1e3:6.1f} mV, "
               f"x2 {rows[-1][3] * 1e3:6.1f} mV single-ended")
@@ -414,7 +406,7 @@ def run_levels():
     print(f"peak_sndr_db = {peak[1]:.2f}")
     print(f"peak_level_dbfs = {peak[0]:.1f}")
 
-    figure, bits, _ = _sndr(p, SNDR_LEVEL, LONG_CYCLES)
+    figure, _, _, bits, _ = _sndr(p, SNDR_LEVEL, LONG_CYCLES)
     frequency = np.fft.rfftfreq(LONG_CYCLES, p.period)
     power = spectrum.power_spectrum(spectrum.bipolar(bits))
     np.savetxt(folder / "long_spectrum.txt", np.column_stack([frequency, 10 * np.log10(power + 1e-30)]),
@@ -428,14 +420,14 @@ def run_tune():
     best = None
     for scale2 in TUNE_SCALES:
         for scale3 in TUNE_SCALES:
-            figure, _, _ = _sndr(p, SNDR_LEVEL, SNDR_CYCLES, noise=False,
-                                 k_dac2=p.k_dac2 / scale2, k_dac3=p.k_dac3 / scale3)
+            figure = _sndr(p, SNDR_LEVEL, SNDR_CYCLES, noise=False,
+                           k_dac2=p.k_dac2 / scale2, k_dac3=p.k_dac3 / scale3)[0]
             print(f"R22 x {scale2:.2f}, R23 x {scale3:.2f}: SNDR without noise {figure:.2f} dB")
             if best is None or figure > best[0]:
                 best = (figure, scale2, scale3)
-    as_built, _, _ = _sndr(p, SNDR_LEVEL, SNDR_CYCLES, noise=False)
-    with_noise, _, _ = _sndr(p, SNDR_LEVEL, SNDR_CYCLES)
-    tuned, _, _ = _sndr(p, SNDR_LEVEL, SNDR_CYCLES, k_dac2=p.k_dac2 / best[1], k_dac3=p.k_dac3 / best[2])
+    as_built = _sndr(p, SNDR_LEVEL, SNDR_CYCLES, noise=False)[0]
+    with_noise = _sndr(p, SNDR_LEVEL, SNDR_CYCLES)[0]
+    tuned = _sndr(p, SNDR_LEVEL, SNDR_CYCLES, k_dac2=p.k_dac2 / best[1], k_dac3=p.k_dac3 / best[2])[0]
     print(f"as built: {as_built:.2f} dB without noise, {with_noise:.2f} dB with noise")
     print(f"best: R22 x {best[1]:.2f}, R23 x {best[2]:.2f}, {best[0]:.2f} dB without noise, {tuned:.2f} dB with noise")
     print(f"tune_gain_db = {tuned - with_noise:.2f}")
@@ -451,9 +443,9 @@ def run_sweep():
     worst = None
     for scale in SWEEP_RC:
         for duty in SWEEP_DUTY:
-            figure, _, result = _sndr(p, SNDR_LEVEL, SNDR_CYCLES, duty=duty,
-                                      **{name: getattr(p, name) / scale
-                                         for name in ("k_in", "k_dac1", "k_21", "k_dac2", "k_dac3")})
+            figure, _, _, _, result = _sndr(p, SNDR_LEVEL, SNDR_CYCLES, duty=duty,
+                                            **{name: getattr(p, name) / scale
+                                               for name in ("k_in", "k_dac1", "k_21", "k_dac2", "k_dac3")})
             x1, x2 = result.x1_peak.max() / 2, result.x2_peak.max() / 2
             print(f"R C x {scale:.2f}, duty {duty:.2f}: SNDR {figure:.2f} dB, peak x1 {x1 * 1e3:.1f} mV, "
                   f"x2 {x2 * 1e3:.1f} mV single-ended")

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -65,7 +65,6 @@ class Parameters:
     supply_gain: float = 0.0        # input-referred V per V of supply
     noise_frequency: tuple = ()     # Hz
     noise_density:   tuple = ()     # V/sqrt(Hz), input-referred
-    source:    dict = field(default_factory=dict)
 
     @property
     def period(self):
@@ -84,7 +83,6 @@ def ideal_parameters(fclk=FCLK):
         k_dac3=+VREF / (r23 * C_INT),
         tau_ota1=0.1e-9, tau_ota2=0.1e-9,
         tau_dac1=0.1e-9, tau_dac2=0.1e-9, tau_dac3=0.1e-9,
-        source={"view": "ideal"},
     )
 
 

@@ -77,7 +77,7 @@ def _model_sndr(runs, corner):
 
 
 def model_spectrum(runs, target):
-    worst = min(CORNERS, key=lambda corner: _model_sndr(runs, corner))
+    worst, worst_db = spectrum.worst_sndr({corner: _model_sndr(runs, corner) for corner in CORNERS})
     bits = np.loadtxt(runs / "model" / worst / "model_bits.txt")
     power = spectrum.power_spectrum(spectrum.bipolar(bits))
     frequency = np.arange(len(power)) * spectrum.RATE / len(bits)
@@ -87,7 +87,7 @@ def model_spectrum(runs, target):
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("power per bin (dBFS)")
     axis.set_ylim(-160, 5)
-    axis.set_title(f"Model spectrum at -6 dBFS, {worst} corner, {_model_sndr(runs, worst):.1f} dB SNDR (bench model)",
+    axis.set_title(f"Model spectrum at -6 dBFS, {worst} corner, {worst_db:.1f} dB SNDR (bench model)",
                    fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=90)

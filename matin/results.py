@@ -114,6 +114,7 @@ def sheet_table(report, configuration):
     with open(Path(report).parent / "spec" / "values.csv", newline="") as stream:
         lines = list(csv.DictReader(stream))
     drawn = drawn_benches(configuration, Path(report).parent / "spec")
+    views = {line["row"]: line["netlist"] for line in lines}
     out = [".. list-table::", "   :header-rows: 1", "   :widths: 22 14 14 12 22 16", "",
            "   * - Row", "     - Worst", "     - Limit", "     - Margin", "     - Where", "     - From"]
     for row in specs(configuration):
@@ -128,7 +129,7 @@ def sheet_table(report, configuration):
         limit = " to ".join(f"{bound:g}" for bound in (low, high) if bound is not None)
         limit = limit if low is not None and high is not None else (f">= {low:g}" if low is not None else f"<= {high:g}")
         bench = row["figure"].split(".")[0]
-        view = source(bench, {line["row"]: line["netlist"] for line in lines}.get(row["name"]), drawn)
+        view = source(bench, views.get(row["name"]), drawn)
         limit += " (stretch)" if row.get("stretch") else ""
         out += [f"   * - ``{row['name']}``", f"     - {value:.4g} {row.get('unit', '')}", f"     - {limit}",
                 f"     - {margin(value, low, high):.3g}", f"     - {where}", f"     - {view}"]
