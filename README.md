@@ -117,10 +117,10 @@ make test
 One `dc_accuracy` run (160 cycles after a 1 us reset, 16.8 us of transient) takes 3 min 45 s to 4 min 15 s
 on one thread with integrator1 extracted, and 3 min with every block as its schematic. One `model` run
 takes about a minute, most of it in the block simulations, and one `agreement` run about 5 minutes. The
-whole `signoff run signoff/matin.toml` took 21 min of simulation and 7 min for the three planted faults on
+whole `signoff run signoff/matin.toml` took 19 min of simulation and 6 min for the three planted faults on
 8 cores, and `signoff run signoff/integrator1.toml` (layout, DRC, LVS, extraction, its row and the layout
-fault) about 25 s. `.ci/run` does everything that CI does, and took 28 min 38 s on a clean clone with an
-empty HOME on 8 cores. After a run, `make results` rewrites the table above and the datasheet's, `make plots` the
+fault) about 25 s. `.ci/run` does everything that CI does, and took 25 min 47 s on a clean clone with an
+empty HOME on 8 cores (28 min 38 s in an earlier run of the same benches). After a run, `make results` rewrites the table above and the datasheet's, `make plots` the
 datasheet curves (it needs matplotlib, and `make model-long` first for the SNDR against level) and
 `make layout-plot` the picture of the layout.
 
