@@ -8,6 +8,8 @@ MATIN DC accuracy of the whole modulator
 .param tramp       = 1n
 .param trelease_min = 1u
 .param cycles      = 160
+.param ripple      = 0
+.param ripple_frequency = 10k
 
 .include include/modulator.inc
 .include include/record.inc

@@ -8,6 +8,8 @@ MATIN supply power at mid-scale input
 .param tramp        = 1n
 .param trelease_min = 1u
 .param cycles       = 96
+.param ripple      = 0
+.param ripple_frequency = 10k
 
 .include include/modulator.inc
 

@@ -10,6 +10,8 @@ MATIN start-up from a supply ramp
 .param tramp        = 2u
 .param trelease_min = {tramp + 1u}
 .param cycles       = 96
+.param ripple      = 0
+.param ripple_frequency = 10k
 
 .include include/modulator.inc
 .include include/record.inc

@@ -76,7 +76,9 @@ class Runner:
         init = self.folder / ".spiceinit"
         if not init.is_file():
             init = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
-        shutil.copy(init, where / ".spiceinit")
+
+        # One thread per run, because several runs share the machine's cores
+        (where / ".spiceinit").write_text("set num_threads=1\n" + init.read_text())
         # signoff fills in $ROOT in its own decks, so it is filled in here too
         text = self.deck(name, params).replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
         (where / "run.sp").write_text(text.replace("$ROOT", str(ROOT)))
@@ -210,6 +212,26 @@ def read_paths(path, span, gain1, gain2):
     }
 
 
+def supply_coupling(rows):
+    """(coupling at x1 = 0, its slope per V of x1) from psr's three operating points.
+
+    The bench gives magnitudes only, at x1 = -h, 0 and +h. A coupling c + s x1 with c and s in phase
+    has |c + s h|^2 - |c - s h|^2 = 4 c s h and a mean square of c^2 + s^2 h^2, which gives s with its
+    sign against c. c is taken positive, since only the sign of s against c shows in a spur.
+    """
+    points = {round(row[0], 6): row[5] / row[4] for row in rows}
+    if len(points) != 3 or len(rows) != 3:
+        raise BadData(f"psr.txt holds the x1 points {sorted(points)} where three were expected")
+    low, middle, high = sorted(points)
+    step = high - middle
+    if middle != 0 or not step > 0 or not math.isclose(middle - low, step, rel_tol=1e-6):
+        raise BadData(f"psr.txt holds the x1 points {sorted(points)}, not -h, 0 and +h")
+    centre = points[middle]
+    square = (points[high] ** 2 + points[low] ** 2) / 2 - centre ** 2
+    slope = math.copysign(math.sqrt(max(square, 0.0)), points[high] ** 2 - points[low] ** 2) / step
+    return centre, slope
+
+
 def parameters(runner, corner):
     """Model parameters from the block benches at one corner; corner holds vrefh, vrefl and fclk."""
     span = corner["vrefh"] - corner["vrefl"]
@@ -243,12 +265,9 @@ def parameters(runner, corner):
     where, log = runner.run("quantizer_offset")
     offset_q = -printed(log, "offset_mv") * 1e-3
 
-    # Supply coupling at x1 = 0
+    # Supply coupling and its change with x1
     where, log = runner.run("psr")
-    rows = [row for row in measure.read_table(where / "psr.txt", 6) if row[0] == 0]
-    if len(rows) != 1:
-        raise BadData("psr.txt has no single row at x1 = 0")
-    supply_gain = rows[0][5] / rows[0][4]
+    supply_gain, supply_slope = supply_coupling(measure.read_table(where / "psr.txt", 6))
 
     # Input-referred noise
     where, log = runner.run("noise")
@@ -264,7 +283,7 @@ def parameters(runner, corner):
         tau_dac1=delays["dac1_delay"], tau_dac2=delays["dac2_delay"], tau_dac3=delays["dac3_delay"],
         t_ff1=delays["ff1_delay"], t_ff2=delays["ff2_delay"],
         offset1=float(offset1), offset2=float(offset2), offset_q=offset_q,
-        supply_gain=float(supply_gain),
+        supply_gain=float(supply_gain), supply_slope=float(supply_slope),
         noise_frequency=tuple(map(float, noise_frequency)), noise_density=tuple(map(float, noise_density)),
         **paths)
     model.check(p)
@@ -282,7 +301,8 @@ def describe(p):
         f"DAC current delays {p.tau_dac1 * 1e9:.2f}, {p.tau_dac2 * 1e9:.2f} and {p.tau_dac3 * 1e9:.2f} ns, "
         f"flip-flops {p.t_ff1 * 1e9:.3f} and {p.t_ff2 * 1e9:.3f} ns",
         f"offsets: OTA1 {p.offset1 * 1e3:.4f} mV, OTA2 {p.offset2 * 1e3:.4f} mV, comparator {p.offset_q * 1e3:.4f} mV",
-        f"supply gain {p.supply_gain:.4g} ({-20 * math.log10(p.supply_gain):.1f} dB rejection at 10 kHz)",
+        f"supply gain {p.supply_gain:.4g} ({-20 * math.log10(p.supply_gain):.1f} dB rejection at 10 kHz) "
+        f"at x1 = 0, moving by {p.supply_slope:.4g} per V of x1",
         f"input noise in 20 kHz from .noise: {in_band_noise(p) * 1e6:.2f} uV",
     ]
     return lines
@@ -319,24 +339,74 @@ def _parameters(runner, corner):
     return p
 
 
-def _sndr(p, level, cycles, noise=True, **changes):
-    """(SNDR in dB, tone level in dBFS, tone in Hz, bits, result) of one run with a coherent tone."""
+def input_noise(p, flicker=True):
+    """Input-referred noise in V^2 over the band from spectrum.LOW_FREQUENCY, with or without flicker.
+
+    Without flicker it is the white floor W of the K/f + W fit to the .noise table.
+    """
+    if flicker:
+        return spectrum.noise_power(p.noise_frequency, p.noise_density)
+    _, white = spectrum.flicker_fit(p.noise_frequency, p.noise_density)
+    return white * (spectrum.BAND - spectrum.LOW_FREQUENCY)
+
+
+def counted_sndr(p, bits, tone, noise=True, flicker=True):
+    """(SNDR in dB, tone level in dBFS) of noiseless decisions with the .noise input noise added.
+
+    The noise is referred to the decisions' full scale, the reference span, with the signal
+    transfer taken as one across the band.
+    """
+    signal, error, _ = spectrum.band_error(bits, tone, rate=p.fclk, decisions=True)
+    added = input_noise(p, flicker) / (p.vref ** 2 / 2) if noise else 0.0
+    return 10 * math.log10(signal / (error + added)), 10 * math.log10(signal)
+
+
+def _sndr(p, level, cycles, noise=True, flicker=True, disturbance=None, **changes):
+    """(SNDR in dB, tone level in dBFS, tone in Hz, bits, result) of one run with a coherent tone.
+
+    The run itself is noiseless, and the input noise of .noise is added to its error over the band.
+    disturbance holds extra keywords of model.simulate (supply, supply_noise, jitter).
+    """
     if changes:
         p = replace(p, **changes)
     _, tone = spectrum.tone_bin(SNDR_TONE, cycles, p.fclk)
-    result = model.simulate(p, level, tone, model.SETTLE + cycles, seed=SNDR_SEED, noise=noise)
+    result = model.simulate(p, level, tone, model.SETTLE + cycles, seed=SNDR_SEED, noise=False,
+                            **(disturbance or {}))
     bits = result.bits[model.SETTLE:]
-    figure, level_dbfs, _ = spectrum.sndr(bits, tone, rate=p.fclk, decisions=True)
+    figure, level_dbfs = counted_sndr(p, bits, tone, noise, flicker)
     return figure, level_dbfs, tone, bits, result
+
+
+def _played_sndr(p, level, cycles):
+    """(SNDR in dB, bits) with the noise played into the run and counted from bin 3, the former way."""
+    _, tone = spectrum.tone_bin(SNDR_TONE, cycles, p.fclk)
+    result = model.simulate(p, level, tone, model.SETTLE + cycles, seed=SNDR_SEED, noise=True)
+    bits = result.bits[model.SETTLE:]
+    return spectrum.sndr(bits, tone, rate=p.fclk, decisions=True)[0], bits
 
 
 def run_model():
     runner = _runner()
     p = _parameters(runner, _corner())
     figure, level, tone, bits, result = _sndr(p, SNDR_LEVEL, SNDR_CYCLES)
-    np.savetxt(runner.folder / "model_bits.txt", bits, fmt="%d")
+    white, _ = counted_sndr(p, bits, tone, flicker=False)
+    noiseless, _ = counted_sndr(p, bits, tone, noise=False)
+    flicker, floor = spectrum.flicker_fit(p.noise_frequency, p.noise_density)
+    played, played_bits = _played_sndr(p, SNDR_LEVEL, SNDR_CYCLES)
+    bin_width = p.fclk / SNDR_CYCLES
+
+    # The spectrum plot reads the run with the noise played in, which shows the in-band floor
+    np.savetxt(runner.folder / "model_bits.txt", played_bits, fmt="%d")
     print(f"model peak swings: x1 {result.x1_peak.max() * 500:.1f} mV, x2 {result.x2_peak.max() * 500:.1f} mV "
           f"single-ended, tone {tone:.1f} Hz at {level:.2f} dBFS")
+    print(f"input noise from {spectrum.LOW_FREQUENCY:g} Hz to {spectrum.BAND / 1e3:g} kHz: "
+          f"{math.sqrt(input_noise(p)) * 1e6:.2f} uV, white floor only {math.sqrt(input_noise(p, False)) * 1e6:.2f} uV "
+          f"(K/f + W fit: {math.sqrt(floor) * 1e9:.1f} nV/sqrt(Hz) white, corner {flicker / floor:.0f} Hz)")
+    print(f"noiseless run, error over the band with the DC and tone bins refilled: {noiseless:.2f} dB")
+    print(f"cross-check, noise played in and counted from bin {spectrum.LOBE_BINS + 1} "
+          f"({(spectrum.LOBE_BINS + 1) * bin_width:.0f} Hz) with the DC and tone bins left out: {played:.2f} dB")
+    print(f"noise_low_hz = {spectrum.LOW_FREQUENCY:g}")
+    print(f"sndr_white_db = {white:.2f}")
     print(f"sndr_db = {figure:.2f}")
 
 
@@ -406,9 +476,10 @@ def run_levels():
     print(f"peak_sndr_db = {peak[1]:.2f}")
     print(f"peak_level_dbfs = {peak[0]:.1f}")
 
-    figure, _, _, bits, _ = _sndr(p, SNDR_LEVEL, LONG_CYCLES)
+    figure, _, _, _, _ = _sndr(p, SNDR_LEVEL, LONG_CYCLES)
+    _, played_bits = _played_sndr(p, SNDR_LEVEL, LONG_CYCLES)
     frequency = np.fft.rfftfreq(LONG_CYCLES, p.period)
-    power = spectrum.power_spectrum(spectrum.bipolar(bits))
+    power = spectrum.power_spectrum(spectrum.bipolar(played_bits))
     np.savetxt(folder / "long_spectrum.txt", np.column_stack([frequency, 10 * np.log10(power + 1e-30)]),
                fmt="%.6g", header="frequency_hz power_dbfs")
     print(f"long_sndr_db = {figure:.2f}")
@@ -454,8 +525,99 @@ def run_sweep():
     print(f"sweep_worst_sndr_db = {worst:.2f}")
 
 
+# ----------------------------------------------------------------------------
+# Supply, ripple and jitter limits
+# ----------------------------------------------------------------------------
+
+LIMIT_SNDR     = 70.0      # dB, the sndr row
+PSR_COUPLING   = 0.01      # V/V, the psr row's 40 dB
+SUPPLY_STEP    = 0.03      # V, either side of the corner's supply for the edge sensitivities
+SEARCH_STEPS   = 10
+FOLD_FREQUENCY = 10e3      # Hz, nearest coprime bin; in-band tone, and ripple offset from fs/2
+
+
+def edge_sensitivities(runner, vdd):
+    """(DAC1, DAC2, DAC3) edge time per V of supply, in s/V, from dac_path either side of vdd.
+
+    d moves with FF1 and d3 with FF2, and each DAC switch adds its own part.
+    """
+    delays = []
+    for supply in (vdd - SUPPLY_STEP, vdd + SUPPLY_STEP):
+        side = Runner(runner.folder / f"vdd_{supply:.3f}", runner.header, runner.netlist)
+        _, log = side.run("dac_path", {"vdd": f"{supply:.4f}"})
+        delays.append({name: printed(log, f"{name}_ns") * 1e-9
+                       for name in ("ff1_delay", "ff2_delay", "dac1_delay", "dac2_delay", "dac3_delay")})
+    slopes = {name: (delays[1][name] - delays[0][name]) / (2 * SUPPLY_STEP) for name in delays[0]}
+    print("delay per V of supply: " + ", ".join(f"{name.split('_')[0]} {value * 1e12:.1f} ps/V"
+                                                for name, value in slopes.items()))
+    return (slopes["ff1_delay"] + slopes["dac1_delay"], slopes["ff1_delay"] + slopes["dac2_delay"],
+            slopes["ff2_delay"] + slopes["dac3_delay"])
+
+
+def largest(name, low, high, sndr_at):
+    """Largest value from low to high whose SNDR keeps LIMIT_SNDR, by a fixed number of bisections in log.
+
+    Returns the value and whether the SNDR kept the limit up to high.
+    """
+    figure = sndr_at(low)
+    print(f"{name} {low:.4g}: SNDR {figure:.2f} dB")
+    if figure < LIMIT_SNDR:
+        raise BadData(f"{name}: the SNDR is {figure:.2f} dB at {low:g}, below {LIMIT_SNDR:g} dB")
+    figure = sndr_at(high)
+    print(f"{name} {high:.4g}: SNDR {figure:.2f} dB")
+    if figure >= LIMIT_SNDR:
+        return high, True
+    for _ in range(SEARCH_STEPS):
+        middle = math.sqrt(low * high)
+        figure = sndr_at(middle)
+        print(f"{name} {middle:.4g}: SNDR {figure:.2f} dB")
+        if figure >= LIMIT_SNDR:
+            low = middle
+        else:
+            high = middle
+    return low, False
+
+
+def run_limits():
+    corner, runner = _corner(), _runner()
+    p = _parameters(runner, corner)
+    edges = edge_sensitivities(runner, corner["vdd"])
+    p = replace(p, edge_supply1=edges[0], edge_supply2=edges[1], edge_supply3=edges[2])
+    _, tone = spectrum.tone_bin(FOLD_FREQUENCY, SNDR_CYCLES, p.fclk)
+    undisturbed = _sndr(p, SNDR_LEVEL, SNDR_CYCLES)[0]
+    print(f"edge time per V of supply: DAC1 {edges[0] * 1e12:.1f}, DAC2 {edges[1] * 1e12:.1f}, "
+          f"DAC3 {edges[2] * 1e12:.1f} ps/V")
+    print(f"supply coupling: psr row limit {PSR_COUPLING:g} V/V, nominal {p.supply_gain:.4g} V/V")
+    print(f"SNDR without supply noise, ripple or jitter: {undisturbed:.2f} dB")
+
+    def search(name, low, high, coupling, key, value_of, scale):
+        moved = replace(p, supply_gain=coupling)
+        limit, open_ended = largest(name, low, high,
+                                    lambda value: _sndr(moved, SNDR_LEVEL, SNDR_CYCLES,
+                                                        disturbance={key: value_of(value)})[0])
+        if open_ended:
+            print(f"{name}: the SNDR keeps {LIMIT_SNDR:g} dB up to the end of the search")
+        print(f"{name} = {limit * scale:.4g}")
+
+    # In-band supply noise and tone, at the psr row's coupling and the nominal one
+    for suffix, coupling in (("", PSR_COUPLING), ("_nominal", p.supply_gain)):
+        search(f"supply_noise{suffix}_mv", 1e-4, 1.2, coupling, "supply_noise",
+               lambda rms: (rms, spectrum.BAND), 1e3)
+        search(f"supply_tone{suffix}_mv", 1e-4, 1.2, coupling, "supply", lambda peak: (peak, tone), 1e3)
+
+    # Ripple near fs/2, whose product with the decisions' fs/2 content falls on the tone above
+    ripple_frequency = p.fclk / 2 + tone
+    print(f"ripple near fs/2 at {ripple_frequency / 1e6:.5f} MHz, in-band tone at {tone:.2f} Hz")
+    for suffix, coupling in (("", PSR_COUPLING), ("_edges", 0.0)):
+        search(f"ripple_fs2{suffix}_mv", 1e-4, 1.2, coupling, "supply",
+               lambda peak: (peak, ripple_frequency), 1e3)
+
+    # Clock jitter
+    search("jitter_ps", 1e-12, 2e-9, p.supply_gain, "jitter", lambda sigma: sigma, 1e12)
+
+
 ENTRIES = {"model": run_model, "agreement": run_agreement, "levels": run_levels, "tune": run_tune,
-           "sweep": run_sweep}
+           "sweep": run_sweep, "limits": run_limits}
 
 
 def main(argv):

@@ -62,7 +62,11 @@ class Parameters:
     offset_q:  float = 0.0          # V, comparator offset referred to x2
     polarity:  int   = 1            # d is high when polarity * x2 > 0, as quantizer_sign holds
 
-    supply_gain: float = 0.0        # input-referred V per V of supply
+    supply_gain: float = 0.0        # input-referred V per V of supply, x1 at zero
+    supply_slope: float = 0.0       # its change per V of differential x1 (OTA gain moving with VDD)
+    edge_supply1: float = 0.0       # s per V of supply, DAC1 edge (FF1 and switch)
+    edge_supply2: float = 0.0       # s per V, DAC2 edge (FF1 and switch)
+    edge_supply3: float = 0.0       # s per V, DAC3 edge (FF2 and switch)
     noise_frequency: tuple = ()     # Hz
     noise_density:   tuple = ()     # V/sqrt(Hz), input-referred
 
@@ -108,6 +112,9 @@ def check(params):
         raise ModelError(f"polarity {p.polarity}")
     if len(p.noise_frequency) != len(p.noise_density):
         raise ModelError("noise frequencies and densities differ in length")
+    for name in ("supply_gain", "supply_slope", "edge_supply1", "edge_supply2", "edge_supply3"):
+        if not math.isfinite(getattr(p, name)):
+            raise ModelError(f"{name} is {getattr(p, name)}")
 
 
 # ----------------------------------------------------------------------------
@@ -238,6 +245,33 @@ def noise_sequence(params, cycles, seed):
     return np.fft.irfft(white * shape * math.sqrt(params.fclk / 2), cycles)
 
 
+def supply_sequence(rms, band, cycles, period, seed):
+    """White supply noise from DC to band, one value per clock period, scaled to exactly rms."""
+    if not (math.isfinite(rms) and rms >= 0):
+        raise ModelError(f"a supply noise of {rms} V rms")
+    if not rms:
+        return np.zeros(cycles)
+    if not (math.isfinite(band) and 0 < band < 0.5 / period):
+        raise ModelError(f"a supply noise band of {band} Hz")
+    rng = np.random.default_rng([seed, 1])
+    content = np.fft.rfft(rng.standard_normal(cycles))
+    bins = np.fft.rfftfreq(cycles, period)
+    content[(bins == 0) | (bins > band)] = 0
+    values = np.fft.irfft(content, cycles)
+    if not np.any(values):
+        raise ModelError(f"a supply noise band of {band} Hz holds no bin of a {cycles}-cycle run")
+    return values * rms / math.sqrt(np.mean(values ** 2))
+
+
+def jitter_sequence(sigma, cycles, seed):
+    """(rising, falling) clock edge errors in s, white and Gaussian, one pair per cycle."""
+    if not (math.isfinite(sigma) and sigma >= 0):
+        raise ModelError(f"a clock jitter of {sigma} s rms")
+    if not sigma:
+        return np.zeros((cycles, 2))
+    return sigma * np.random.default_rng([seed, 2]).standard_normal((cycles, 2))
+
+
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
@@ -252,14 +286,17 @@ class Result:
 
 
 def simulate(params, amplitude=0.5, frequency=0.0, cycles=4096, seed=1, noise=True, start=None,
-             supply=(0.0, 0.0), substeps=SUBSTEPS):
+             supply=(0.0, 0.0), substeps=SUBSTEPS, supply_noise=(0.0, 0.0), jitter=0.0):
     """Run the loop for a number of clock cycles.
 
     The input is amplitude times full scale, as a sine at frequency, or as a
     DC level when frequency is 0. start gives (x1, x2, d, d3) at the first
     rising edge; otherwise the loop starts from reset. supply is a ripple
     (amplitude in V, frequency in Hz) that reaches the input through the
-    supply gain.
+    supply gain, and supply_noise a seeded white noise (V rms, band in Hz)
+    that does the same. Both also move the DAC edges by the edge_supply
+    sensitivities. jitter is the rms error in s of every clock edge, white
+    and seeded, which moves the DAC edges that the edge drives.
     """
     check(params)
     if cycles < 1 or substeps < 1:
@@ -277,7 +314,26 @@ def simulate(params, amplitude=0.5, frequency=0.0, cycles=4096, seed=1, noise=Tr
 
     noise_values = noise_sequence(p, cycles, seed) if noise else np.zeros(cycles)
     ripple, ripple_frequency = supply
+    supply_rms, supply_band = supply_noise
+    supply_values = supply_sequence(supply_rms, supply_band, cycles, ts, seed)
+    edge_errors = jitter_sequence(jitter, cycles, seed)
     full_scale = p.vref
+
+    # Edge shifts
+    # An edge that moves by delta leaves the old level on for delta longer.
+    # This is applied as an impulse of (old - new) delta into the path's RC
+    # line, exact to first order in delta, because exact segment lengths would
+    # need a matrix exponential per cycle and per path.
+    sensitivities = (p.edge_supply1, p.edge_supply2, p.edge_supply3)
+    moving = bool(jitter) or bool((ripple or supply_rms) and any(sensitivities))
+    kicks = [1 / (RC_LINE * tau) for tau in (p.tau_dac1, p.tau_dac2, p.tau_dac3)]
+    largest_shift = ts / 8
+
+    def supply_at(time, cycle):
+        value = supply_values[cycle]
+        if ripple:
+            value += ripple * math.sin(2 * math.pi * ripple_frequency * time)
+        return value
 
     def u_at(time, cycle):
         if frequency > 0:
@@ -286,7 +342,15 @@ def simulate(params, amplitude=0.5, frequency=0.0, cycles=4096, seed=1, noise=Tr
             signal = amplitude * full_scale
         if ripple:
             signal += p.supply_gain * ripple * math.sin(2 * math.pi * ripple_frequency * time)
+        if supply_rms:
+            signal += p.supply_gain * supply_values[cycle]
         return signal + noise_values[cycle]
+
+    def shift(base, sensitivity, time, cycle):
+        value = base + sensitivity * supply_at(time, cycle)
+        if not abs(value) < largest_shift:
+            raise ModelError(f"a DAC edge moves by {value * 1e9:.3g} ns, beyond the model's first order")
+        return value
 
     # Start
     state = np.zeros(STATES)
@@ -323,11 +387,24 @@ def simulate(params, amplitude=0.5, frequency=0.0, cycles=4096, seed=1, noise=Tr
         d3 = d
 
         peak1, peak2 = abs(state[1]), abs(state[3])
-        for (phi, gamma), count, offset, (level, level3), segment in zip(maps, counts, offsets, levels, lengths):
+        for part, ((phi, gamma), count, offset, (level, level3), segment) in enumerate(
+                zip(maps, counts, offsets, levels, lengths)):
+            # d3 edge ahead of segment 1, d edge ahead of segment 2
+            if moving and part == 1 and level3 != levels[0][1]:
+                time = edge_time + offset
+                area = (levels[0][1] - level3) * shift(edge_errors[cycle, 0], p.edge_supply3, time, cycle)
+                state[9] += area * kicks[2]
+            if moving and part == 2 and level != levels[1][0]:
+                time = edge_time + offset
+                for path, row in ((0, 7), (1, 8)):
+                    area = (levels[1][0] - level) * shift(edge_errors[cycle, 1], sensitivities[path], time, cycle)
+                    state[row] += area * kicks[path]
             step = segment / count
             for index in range(count):
                 time = edge_time + offset + (index + 0.5) * step
                 w[0] = u_at(time, cycle)
+                if p.supply_slope and (ripple or supply_rms):
+                    w[0] += p.supply_slope * state[1] * supply_at(time, cycle)
                 w[1] = level
                 w[2] = level3
                 w[3] = residual(p.curve1, state[1]) + p.offset1

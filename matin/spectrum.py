@@ -177,3 +177,143 @@ def worst_sndr(results):
             raise BadData(f"the SNDR of {name} is {value!r}, not a number")
     name = min(results, key=lambda name: (results[name], str(name)))
     return name, float(results[name])
+
+
+# ----------------------------------------------------------------------------
+# Noise over the band
+# ----------------------------------------------------------------------------
+
+LOW_FREQUENCY = 1.0     # Hz, lower end of the counted band
+
+
+def noise_power(frequency, density, low=LOW_FREQUENCY, high=BAND):
+    """Integral of density^2 from low to high, in V^2 for a density in V/sqrt(Hz).
+
+    The table is read as a power law between its points, which integrates exactly. Below its first
+    point the slope of its first segment runs on, so a flicker density keeps its 1/f; above its
+    last point the density is held flat.
+    """
+    frequency, density = _record(frequency), _record(density)
+    low, high = _number(low, "lower frequency"), _number(high, "upper frequency")
+    if len(frequency) != len(density):
+        raise BadData(f"{len(frequency)} frequencies and {len(density)} densities")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BadData("the noise frequencies are not positive and rising")
+    if np.any(density <= 0):
+        raise BadData("a noise density is not positive")
+    if not 0 < low < high:
+        raise BadData(f"no band from {low:g} Hz to {high:g} Hz")
+    power = density ** 2
+    slopes = np.diff(np.log(power)) / np.diff(np.log(frequency))
+
+    # Segments, with the first slope run on below the table and a flat end above it
+    starts = np.concatenate([[min(low, frequency[0])], frequency])
+    ends = np.concatenate([frequency, [max(high, frequency[-1])]])
+    levels = np.concatenate([[power[0] * (starts[0] / frequency[0]) ** slopes[0]], power])
+    exponents = np.concatenate([[slopes[0]], slopes, [0.0]])
+
+    total = 0.0
+    for start, end, level, exponent in zip(starts, ends, levels, exponents):
+        a, b = max(start, low), min(end, high)
+        if a >= b:
+            continue
+        if abs(exponent + 1) < 1e-9:
+            total += level * start * math.log(b / a)
+        else:
+            total += level * start / (exponent + 1) * ((b / start) ** (exponent + 1) - (a / start) ** (exponent + 1))
+    return total
+
+
+# ----------------------------------------------------------------------------
+# Tone fit
+# ----------------------------------------------------------------------------
+
+def tone_fit(record, frequency, rate=RATE):
+    """(amplitude, phase, mean) of a tone at a known frequency, by a Hann-weighted least-squares fit.
+
+    DC, sine and cosine are fitted together, so an offset does not leak into the tone. The record
+    must span at least one period of the tone. Sample n is taken at n/rate, and the phase is that of
+    a cosine at sample 0.
+    """
+    values = _record(record)
+    frequency, rate = _number(frequency, "tone frequency"), _number(rate, "rate")
+    count = len(values)
+    if not 0 < frequency < rate / 2:
+        raise BadData(f"no tone at {frequency:g} Hz at a rate of {rate:g} Hz")
+    if count * frequency / rate < 1 - BIN_SLACK:
+        raise BadData(f"{count} samples span {count * frequency / rate:.3f} periods of {frequency:g} Hz, "
+                      f"less than one")
+    phase = 2 * math.pi * frequency * np.arange(count) / rate
+    basis = np.column_stack([np.ones(count), np.cos(phase), np.sin(phase)])
+    weights = np.sqrt(np.hanning(count + 2)[1:-1])
+    solution, *_ = np.linalg.lstsq(basis * weights[:, None], values * weights, rcond=None)
+    mean, cosine, sine = solution
+    return float(math.hypot(cosine, sine)), float(math.atan2(-sine, cosine)), float(mean)
+
+
+# ----------------------------------------------------------------------------
+# Error over the whole band
+# ----------------------------------------------------------------------------
+
+NEIGHBOUR_BINS = 4      # bins beside a lobe whose mean refills it
+
+
+def band_error(record, tone, rate=RATE, band=BAND, full_scale=1.0, decisions=False):
+    """(signal, error, tone bin) of a record with a coherent tone, as powers relative to a full-scale sine.
+
+    The record, tone and band are read as sndr reads them. The error is bins 1 to the band edge, which
+    together span the band from DC. The DC and tone bins cannot be told apart from the DC and the tone,
+    so each of those lobes is refilled at the mean power of the NEIGHBOUR_BINS bins beside it inside the
+    band, rather than counted as silent.
+    """
+    _, _, k = sndr(record, tone, rate, band, full_scale, decisions)
+    values = bipolar(record) if decisions else _record(record)
+    rate, band = _number(rate, "rate"), _number(band, "band")
+    edge = math.floor(band * len(values) / rate + BIN_SLACK)
+    power = power_spectrum(values, full_scale)
+    signal = float(np.sum(power[k - LOBE_BINS:k + LOBE_BINS + 1]))
+
+    # Lobes and their neighbours, inside bins 1 to edge
+    lobes = [np.arange(0, LOBE_BINS + 1), np.arange(k - LOBE_BINS, k + LOBE_BINS + 1)]
+    inside = np.zeros(len(power), dtype=bool)
+    inside[1:edge + 1] = True
+    free = inside.copy()
+    for lobe in lobes:
+        free[lobe] = False
+
+    error = float(np.sum(power[free]))
+    for lobe in lobes:
+        beside = np.concatenate([np.arange(lobe[0] - NEIGHBOUR_BINS, lobe[0]),
+                                 np.arange(lobe[-1] + 1, lobe[-1] + 1 + NEIGHBOUR_BINS)])
+        beside = beside[(beside >= 0) & (beside < len(power))]
+        beside = beside[free[beside]]
+        if len(beside) < 2:
+            raise BadData(f"the lobe at bin {lobe[0]} has {len(beside)} free bins beside it to refill it from")
+        error += float(np.count_nonzero(inside[lobe])) * float(np.mean(power[beside]))
+    return signal, error, k
+
+
+def flicker_fit(frequency, density):
+    """(K, W) of the power density K/f + W in V^2/Hz that fits a .noise table best in relative terms.
+
+    The fit is a least-squares one on density^2 with each point weighted by its own inverse, so that the
+    flat top of the table counts as much as its steep bottom.
+    """
+    frequency, density = _record(frequency), _record(density)
+    if len(frequency) != len(density):
+        raise BadData(f"{len(frequency)} frequencies and {len(density)} densities")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BadData("the noise frequencies are not positive and rising")
+    if np.any(density <= 0):
+        raise BadData("a noise density is not positive")
+    power = density ** 2
+    basis = np.column_stack([1 / frequency, np.ones(len(frequency))]) / power[:, None]
+    (flicker, white), *_ = np.linalg.lstsq(basis, np.ones(len(frequency)), rcond=None)
+
+    # Rounding leaves a flat table a flicker term a few digits below zero
+    if -1e-9 * white * frequency[0] < flicker < 0:
+        flicker = 0.0
+    if not (flicker >= 0 and white > 0):
+        raise BadData(f"the noise table fits K/f + W with K = {flicker:.3g} and W = {white:.3g}, "
+                      f"not as flicker over a white floor")
+    return float(flicker), float(white)

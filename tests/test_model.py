@@ -225,3 +225,92 @@ def test_missing_deck_or_netlist_fails(tmp_path):
     runner = extract.Runner(tmp_path, header, header)
     with pytest.raises(BadData):
         runner.deck("no_such_bench")
+
+
+# ----------------------------------------------------------------------------
+# Supply, ripple and jitter
+# ----------------------------------------------------------------------------
+
+def test_no_ripple_and_no_jitter_leave_the_run_as_it_was():
+    p = model.ideal_parameters()
+    moved = replace(p, edge_supply1=1e-9, edge_supply2=2e-9, edge_supply3=3e-9, supply_gain=0.01)
+    plain = model.simulate(replace(p, supply_gain=0.01), 0.3, 5e3, 2048, seed=4)
+    for params, options in ((moved, {}), (moved, {"supply": (0.0, 5.13e6), "supply_noise": (0.0, 20e3),
+                                                   "jitter": 0.0}),
+                            (replace(p, supply_gain=0.01), {"supply_noise": (0.0, 20e3), "jitter": 0.0})):
+        same = model.simulate(params, 0.3, 5e3, 2048, seed=4, **options)
+        assert np.array_equal(same.bits, plain.bits)
+        assert np.array_equal(same.x1, plain.x1) and np.array_equal(same.x2, plain.x2)
+
+
+def test_edge_shift_moves_x1_by_its_charge():
+    # An edge late by delta leaves the old level on for delta longer, so integrator1 takes
+    # k_dac1 (old - new) delta more. The falling clock edges carry the d edges.
+    p = model.ideal_parameters()
+    cycles, sigma, seed = 6, 200e-12, 7
+    start = (0.02, -0.01, 1, 0)
+    plain = model.simulate(p, 0.1, 0.0, cycles, noise=False, start=start)
+    moved = model.simulate(p, 0.1, 0.0, cycles, noise=False, start=start, jitter=sigma, seed=seed)
+    assert np.array_equal(plain.bits, moved.bits)
+    levels = 2 * np.concatenate([[start[2]], plain.bits]) - 1
+    shifts = model.jitter_sequence(sigma, cycles, seed)[:, 1]
+    charge = p.k_dac1 * np.sum((levels[:-2] - levels[1:-1]) * shifts[:-1])
+    assert abs(charge) > 1e-4
+    assert moved.x1[-1] - plain.x1[-1] == pytest.approx(charge, rel=1e-3)
+
+
+@pytest.mark.parametrize("sensitivity", [2e-8, -2e-8])
+def test_edge_shift_moves_the_mean_by_its_charge(sensitivity):
+    # A ripple at exactly fs/2 moves the d edges, half a period after each rising edge, by
+    # +-sensitivity x ripple in turn. Integrator1 balances only if the decisions' mean gives up the
+    # charge that the moved DAC1 edges add, sum((old - new) shift)/(N Ts). The loop mostly settles
+    # into patterns that add no charge, and the level of 0.3 is one that keeps some.
+    p = model.ideal_parameters()
+    ts, cycles, first, level = p.period, 8192, 256, 0.3
+    moved = replace(p, edge_supply1=sensitivity)
+    result = model.simulate(moved, level, 0.0, cycles, noise=False, supply=(0.1, p.fclk / 2))
+    levels = 2 * result.bits - 1
+    old = np.concatenate([[-1], levels[:-1]])
+    times = (np.arange(cycles) + p.duty) * ts
+    shift = sensitivity * 0.1 * np.sin(2 * math.pi * p.fclk / 2 * times)
+    charge = np.sum(((old - levels) * shift)[first:]) / ((cycles - first) * ts)
+    assert abs(charge) > 0.004
+    assert levels[first:].mean() - level == pytest.approx(-charge, abs=0.1 * abs(charge))
+
+
+def test_supply_noise_reads_its_share_of_the_band():
+    p = replace(model.ideal_parameters(), supply_gain=0.01)
+    cycles = 1 << 15
+    _, tone = spectrum.tone_bin(5e3, cycles, p.fclk)
+    errors = []
+    for rms in (0.0, 0.02):
+        result = model.simulate(p, 0.5, tone, model.SETTLE + cycles, noise=False, supply_noise=(rms, 20e3))
+        errors.append(spectrum.band_error(result.bits[model.SETTLE:], tone, rate=p.fclk, decisions=True)[1])
+    share = (0.01 * 0.02) ** 2 / (p.vref ** 2 / 2)
+    assert errors[1] - errors[0] == pytest.approx(share, rel=0.1)
+
+
+def test_jitter_error_follows_sigma_squared():
+    p = model.ideal_parameters()
+    cycles = 1 << 14
+    _, tone = spectrum.tone_bin(5e3, cycles, p.fclk)
+    errors = []
+    for sigma in (0.0, 100e-12, 200e-12):
+        result = model.simulate(p, 0.5, tone, model.SETTLE + cycles, noise=False, jitter=sigma)
+        errors.append(spectrum.band_error(result.bits[model.SETTLE:], tone, rate=p.fclk, decisions=True)[1])
+    assert (errors[2] - errors[0]) / (errors[1] - errors[0]) == pytest.approx(4.0, rel=0.25)
+
+
+@pytest.mark.parametrize("options", [{"jitter": -1e-12}, {"jitter": math.nan}, {"jitter": 1e-6},
+                                     {"supply_noise": (-1e-3, 20e3)}, {"supply_noise": (1e-3, 0.0)},
+                                     {"supply_noise": (1e-3, 6e6)}, {"supply_noise": (math.inf, 20e3)}])
+def test_bad_supply_and_jitter_fail(options):
+    with pytest.raises(model.ModelError):
+        model.simulate(model.ideal_parameters(), 0.5, 5e3, 64, **options)
+
+
+def test_bad_edge_sensitivity_fails():
+    with pytest.raises(model.ModelError):
+        model.simulate(replace(model.ideal_parameters(), edge_supply2=math.nan), 0.5, 5e3, 16)
+    with pytest.raises(model.ModelError):
+        model.simulate(replace(model.ideal_parameters(), edge_supply1=1e-6), 0.0, 0.0, 64, supply=(0.1, 5.13e6))

@@ -198,3 +198,122 @@ def test_garbled_decisions_fail():
         spectrum.sndr(bits, tone, full_scale=0.6, decisions=True)
     with pytest.raises(BadData):
         spectrum.bipolar(sine(0.5, 45))
+
+
+# ----------------------------------------------------------------------------
+# Noise over the band
+# ----------------------------------------------------------------------------
+
+def flicker_table(flicker, white, points=200):
+    frequency = np.geomspace(10.0, 20e3, points)
+    return frequency, np.sqrt(flicker / frequency + white)
+
+
+def test_noise_power_of_flicker_and_white():
+    flicker, white = 4.6e-11, 3.4e-14
+    frequency, density = flicker_table(flicker, white)
+    exact = flicker * math.log(20e3 / 1.0) + white * (20e3 - 1.0)
+    assert spectrum.noise_power(frequency, density) == pytest.approx(exact, rel=2e-3)
+    assert spectrum.noise_power(frequency, density, low=10.0) == pytest.approx(exact - flicker * math.log(10.0) -
+                                                                               white * 9.0, rel=2e-3)
+
+    # Pure 1/f and pure white are power laws, so the table integrates them exactly
+    assert spectrum.noise_power(*flicker_table(flicker, 0.0)) == pytest.approx(flicker * math.log(20e3), rel=1e-9)
+    assert spectrum.noise_power(*flicker_table(0.0, white)) == pytest.approx(white * (20e3 - 1.0), rel=1e-9)
+
+
+def test_garbled_noise_tables_fail():
+    frequency, density = flicker_table(4.6e-11, 3.4e-14, points=5)
+    for bad_frequency, bad_density in ((frequency[::-1], density), (frequency, -density), (frequency[:4], density),
+                                       (frequency, np.where(frequency > 100, 0.0, density)),
+                                       (np.where(frequency > 100, math.nan, frequency), density),
+                                       (np.array([10.0, 10.0, 20.0, 30.0, 40.0]), density), ([], [])):
+        with pytest.raises(BadData):
+            spectrum.noise_power(bad_frequency, bad_density)
+        with pytest.raises(BadData):
+            spectrum.flicker_fit(bad_frequency, bad_density)
+    for low, high in ((0.0, 20e3), (20e3, 1.0), (-1.0, 20e3), (1.0, math.inf)):
+        with pytest.raises(BadData):
+            spectrum.noise_power(frequency, density, low=low, high=high)
+
+
+def test_flicker_fit_known_answer():
+    assert spectrum.flicker_fit(*flicker_table(4.6e-11, 3.4e-14)) == pytest.approx((4.6e-11, 3.4e-14), rel=1e-9)
+    assert spectrum.flicker_fit(*flicker_table(0.0, 3.4e-14)) == pytest.approx((0.0, 3.4e-14), abs=1e-20)
+
+    # A density that rises with frequency is no flicker over a floor
+    frequency = np.geomspace(10.0, 20e3, 50)
+    with pytest.raises(BadData):
+        spectrum.flicker_fit(frequency, 1e-8 * np.sqrt(frequency))
+
+
+# ----------------------------------------------------------------------------
+# Error over the whole band
+# ----------------------------------------------------------------------------
+
+def band_share(sigma, rate=RATE, band=BAND):
+    """White noise power in the band from DC, relative to a full-scale sine."""
+    return sigma ** 2 * band / (rate / 2) / 0.5
+
+
+def test_white_noise_reads_its_share_of_the_band():
+    # One 2^20-sample record spreads by about 3.6 %, so four are averaged
+    count = 2 ** 20
+    k, tone = spectrum.tone_bin(BAND / 3, count)
+    errors = []
+    for seed in (3, 4, 5, 6):
+        signal, error, found = spectrum.band_error(sine(0.5, k, count) + noise(1e-3, count, seed=seed), tone)
+        assert signal == pytest.approx(0.25, rel=1e-3)
+        assert found == k
+        errors.append(error)
+    assert np.mean(errors) == pytest.approx(band_share(1e-3), rel=0.06)
+    once = spectrum.band_error(sine(0.5, k, count) + noise(1e-3, count, seed=3), tone)
+
+    # The tone stays within its own lobe, so doubling the noise quadruples the error exactly
+    twice = spectrum.band_error(sine(0.5, k, count) + noise(2e-3, count, seed=3), tone)
+    assert twice[1] / once[1] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_refilled_bins_do_not_read_low():
+    # With 128 bins in the band, the DC and tone lobes hold 7 of them, and the former count left them
+    # out. Each record is held against the noise alone summed over bins 1 to 128, which takes out
+    # most of the spread from record to record.
+    k, tone = spectrum.tone_bin(5e3, COUNT)
+    refilled, left_out = [], []
+    for seed in range(10, 26):
+        alone = noise(1e-3, seed=seed)
+        whole = spectrum.power_spectrum(alone)[1:129].sum()
+        record = 0.2 + sine(0.5, k) + alone
+        signal, error, _ = spectrum.band_error(record, tone)
+        refilled.append(error / whole)
+        left_out.append(signal / 10 ** (spectrum.sndr(record, tone)[0] / 10) / whole)
+    assert np.mean(refilled) == pytest.approx(1.0, abs=0.02)
+    assert np.mean(left_out) == pytest.approx(121 / 128, abs=0.02)
+
+
+def test_band_error_of_decisions_and_its_sign():
+    k, tone = spectrum.tone_bin(BAND / 3, COUNT)
+    bits = modulator(sine(0.5, k) + noise(2e-3, seed=7))
+    signal, error, _ = spectrum.band_error(bits, tone, decisions=True)
+    assert spectrum.band_error(1 - bits, tone, decisions=True) == pytest.approx((signal, error, k), rel=1e-12)
+    assert 10 * math.log10(signal / error) == pytest.approx(band_sndr(0.5, 2e-3), abs=1.5)
+
+
+def test_garbled_band_error_fails():
+    tone = 45 * RATE / COUNT
+    good = sine(0.5, 45) + noise(1e-3)
+    with_nan = good.copy()
+    with_nan[100] = math.nan
+    for record in ([], None, good[:4096], with_nan, good.reshape(2, -1), good + 1j):
+        with pytest.raises(BadData):
+            spectrum.band_error(record, tone)
+    for wrong in (0, -tone, 129 * RATE / COUNT, 45.5 * RATE / COUNT, math.nan):
+        with pytest.raises(BadData):
+            spectrum.band_error(good, wrong)
+    with pytest.raises(BadData):
+        spectrum.band_error(good * 2, tone, decisions=True)
+
+    # A tone at bin 5 covers every bin beside the DC lobe, so nothing is left to refill it from
+    spectrum.sndr(sine(0.5, 5) + noise(1e-3), 5 * RATE / COUNT)
+    with pytest.raises(BadData):
+        spectrum.band_error(sine(0.5, 5) + noise(1e-3), 5 * RATE / COUNT)

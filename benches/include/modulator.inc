@@ -15,8 +15,9 @@
 .param tfirst   = {trelease + tclk/4}
 .param tstop    = {tfirst + (cycles + 0.5)*tclk}
 
-* Supply
-vsupply   vdd 0 pwl(0 {vdd_start} {tramp} {vdd})
+* Supply, with a ripple in series
+vsupply   vdd_dc 0 pwl(0 {vdd_start} {tramp} {vdd})
+vripple   vdd vdd_dc sin(0 {ripple} {ripple_frequency})
 
 * References through 10 ohm
 * They ramp with the supply, because a reference above VDD forward-biases the
