@@ -53,13 +53,13 @@ def rejection_db(ripple, spur_volts):
     return 20 * math.log10(ripple / spur_volts)
 
 
-def window(bits):
-    """The record cycles of a run, after the settling cycles."""
+def window(bits, periods=1):
+    """The record cycles of a run, whole ripple periods after the settling cycles."""
     bits = np.asarray(bits)
-    if len(bits) < SETTLE_CYCLES + RECORD_CYCLES:
-        raise BadData(f"the run has {len(bits)} cycles, fewer than {SETTLE_CYCLES} settling and "
-                      f"{RECORD_CYCLES} recorded")
-    return bits[SETTLE_CYCLES:SETTLE_CYCLES + RECORD_CYCLES]
+    count = periods * RECORD_CYCLES
+    if len(bits) < SETTLE_CYCLES + count:
+        raise BadData(f"the run has {len(bits)} cycles, fewer than {SETTLE_CYCLES} settling and {count} recorded")
+    return bits[SETTLE_CYCLES:SETTLE_CYCLES + count]
 
 
 # ----------------------------------------------------------------------------
@@ -78,9 +78,9 @@ def transistor_bits(runner, corner, ripple_frequency):
     return measure.bits_from_levels(levels, corner["vdd"])
 
 
-def report_spur(label, bits, frequency, rate, vref):
-    """Print one spur with its floor and mean, and return its rejection in dB."""
-    amplitude, mean = spur(window(bits), frequency, rate, vref)
+def report_spur(label, bits, frequency, rate, vref, periods=1):
+    """Print one spur with its mean, and return its rejection in dB."""
+    amplitude, mean = spur(window(bits, periods), frequency, rate, vref)
     rejection = rejection_db(RIPPLE, amplitude)
     print(f"{label}: spur {amplitude * 1e6:.2f} uV at {frequency / 1e3:.2f} kHz, {rejection:.2f} dB, "
           f"mean {mean:.5f} of full scale")
@@ -129,9 +129,8 @@ def model_spur(p, label, frequency, rate, vref, periods):
     """Rejection in dB of the model's spur over a record of whole ripple periods."""
     cycles = SETTLE_CYCLES + periods * RECORD_CYCLES
     run = model.simulate(p, SPUR_INPUT, 0.0, cycles, noise=False, supply=(RIPPLE, RIPPLE_LOW))
-    bits = run.bits[SETTLE_CYCLES:]
-    return report_spur(f"{label}, {periods} ripple period{'s' if periods > 1 else ''}", bits, frequency, rate,
-                       vref)
+    return report_spur(f"{label}, {periods} ripple period{'s' if periods > 1 else ''}", run.bits, frequency, rate,
+                       vref, periods)
 
 
 # ----------------------------------------------------------------------------
@@ -163,9 +162,10 @@ def run_ripple():
 
     # The same fit without ripple reads the idle pattern's own content at the
     # spur frequency, which bounds how well a spur is read.
-    quiet = model.simulate(p, SPUR_INPUT, 0.0, SETTLE_CYCLES + RECORD_CYCLES, noise=False)
-    print(f"model without ripple: {spur(window(quiet.bits), frequency, rate, vref)[0] * 1e6:.2f} uV at "
-          f"{frequency / 1e3:.2f} kHz")
+    quiet = model.simulate(p, SPUR_INPUT, 0.0, SETTLE_CYCLES + MODEL_PERIODS * RECORD_CYCLES, noise=False)
+    for periods in (1, MODEL_PERIODS):
+        print(f"model without ripple, {periods} ripple periods: "
+              f"{spur(window(quiet.bits, periods), frequency, rate, vref)[0] * 1e6:.2f} uV at {frequency / 1e3:.2f} kHz")
 
     print(f"rejection_db = {transistors:.3f}")
     print(f"model_rejection_db = {nominal:.3f}")
