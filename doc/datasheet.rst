@@ -320,9 +320,11 @@ its output, and the output follows that charge through the integrator's own dela
 voltage follows the OTA's static transfer curve, so finite gain and compression are both in the loop.
 Each DAC path is an RC line whose current answers a DAC edge with its measured first moment. The
 comparator decides at the rising edge with its measured offset, ``d`` moves a flip-flop delay after the
-falling edge and ``d3`` a flip-flop delay after the next rising edge. Input-referred noise is played in
-as a seeded sequence shaped to the density of ``.noise``, and the supply reaches the input through the
-coupling that ``psr`` measures.
+falling edge and ``d3`` a flip-flop delay after the next rising edge. Input-referred noise can be played
+in as a seeded sequence shaped to the density of ``.noise``. The supply reaches the input through the
+coupling that ``psr`` measures, which grows in proportion to x1, because the OTA's gain moves with VDD and
+the summing nodes carry x1 over that gain. A supply ripple also moves the DAC edges by the flip-flop and
+switch delays' dependence on VDD, and clock jitter moves them at random (section 6).
 
 The bench ``model`` simulates the blocks that the model needs at the corner, with integrator1 extracted,
 and takes the parameters from them as the following table lists. The path gains and signs come from the
@@ -355,10 +357,11 @@ AC response of the held integrators, so a wiring slip moves the model.
      - nominal devices, so a few hundred uV at most
    * - supply coupling
      - ``psr``
-     - gain from VDD over gain from the input at 10 kHz, x1 at zero
+     - gain from VDD over gain from the input at 10 kHz at x1 of -59, 0 and +59 mV, read as a
+       coupling at zero and its change per volt of x1
    * - input-referred noise density
      - ``noise``
-     - 10 Hz to 20 kHz, flat beyond
+     - 10 Hz to 20 kHz, its first slope continued below 10 Hz and flat above 20 kHz
 
 The parameters and results at each corner are listed below (benches ``model`` and ``agreement`` of the
 clean-clone ``signoff run signoff/matin.toml``, integrator1 extracted, other blocks schematic). The gains are per clock period and, for the
@@ -392,35 +395,177 @@ DAC paths, per unit of the decision.
      - 8.0, 0.57, 0.28 ns
      - 8.8, 0.68, 0.37 ns
      - 7.2, 0.49, 0.23 ns
-   * - input noise in 20 kHz (from ``.noise``)
-     - 32.0 uV
-     - 33.5 uV
-     - 33.1 uV
+   * - input noise, 1 Hz to 20 kHz, total and white part (from ``.noise``)
+     - 33.6, 25.9 uV
+     - 35.5, 25.8 uV
+     - 34.7, 27.2 uV
+   * - flicker corner of the input noise
+     - 1.37 kHz
+     - 1.78 kHz
+     - 1.28 kHz
    * - peak x1, x2 at -6 dBFS, single-ended
      - 79, 36 mV
      - 69, 30 mV
      - 105, 56 mV
-   * - SNDR at -6 dBFS (row ``sndr``)
-     - 77.6 dB
-     - 77.2 dB
-     - 77.0 dB
+   * - SNDR at -6 dBFS, noise from 1 Hz (rows ``sndr`` and ``sndr_stretch``)
+     - 75.9 dB
+     - 75.4 dB
+     - 75.4 dB
+   * - SNDR at -6 dBFS, white part of the noise only
+     - 78.1 dB
+     - 78.0 dB
+     - 77.4 dB
+   * - SNDR of the noiseless run
+     - 92.3 dB
+     - 91.1 dB
+     - 87.9 dB
    * - peak x1 swing against the transistors (row ``model_agreement``)
      - 2.8 %
      - 6.3 %
      - 1.8 %
 
-The SNDR is taken from 65 536 cycles after 1 024 settling cycles, with a 4.84 kHz tone on an odd bin, a
-Blackman window, and noise and distortion from 470 Hz to 20 kHz. The in-band noise is an estimate from
-``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient, so
-the SNDR is set mostly by the R1 resistors and the first OTA. One record carries about 0.2 dB of spread,
-because two runs whose parameters differed only in the fifth digit gave 77.36 and 77.58 dB at tt.
+The SNDR is taken from a noiseless run of 65 536 cycles after 1 024 settling cycles, with a 4.84 kHz tone
+on an odd bin and a Blackman window. Noise and distortion are the run's error over the whole 20 kHz band
+(bins 1 to 128), with the DC and tone bins filled in at the mean of the four bins beside them, plus the
+input-referred noise of ``.noise`` integrated from 1 Hz to 20 kHz. Below the table's first point at 10 Hz
+its first slope is continued, so the first OTA's 1/f noise is counted down to 1 Hz. The figure without
+flicker keeps only the white part W of a K/f + W fit to the density. The in-band noise is an estimate
+from ``.noise``, because ngspice has no periodic noise analysis and its devices are silent in transient,
+so the SNDR is set mostly by the R1 resistors and the first OTA, whose flicker noise costs 2.0 to 2.6 dB.
+The stretch SNDR of 76 dB is therefore missed at every corner, by 0.6 dB at slow. The earlier count, with
+the noise played in and counted from 469 Hz, is still printed by the bench as a cross-check and reads 1.5
+to 1.8 dB higher. The figures of this table come from ``signoff sim signoff/matin.toml model --corner
+tt,slow,fast`` (model, block parameters with integrator1 extracted), except the agreement row, which the
+clean-clone run of section 7 made.
 
 The agreement run starts the model from the transistors' x1, x2, ``d`` and ``d3`` at cycle 33 of a
 mid-scale run, with their offsets and no noise, and compares the peak of x1 over cycles 33 to 160. The model's one-period steps of x1 and x2 agree with the
 transistors' within about 0.5 mV, and the bit patterns part after 60 to 90 cycles, as an idle pattern
 at mid-scale does.
 
-6. Characteristics
+6. Supply
+---------
+
+The OTAs take their bias from VDD, which is shared with serializer logic, so the supply is where the
+modulator is most exposed. Three benches look at it: ``psr`` on the first integrator alone, ``supply_spur``
+on the whole loop with a ripple near the band, and ``supply_spur_nyquist`` with a ripple near fs/2.
+
+6.1 Supply-ripple spur of the whole loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole modulator, integrator1 extracted and the other blocks as schematics, runs with a DC input of
+0.37 of full scale and a sine ripple of 20 mV peak in series with VDD, from the start of the run. After
+reset and 64 settling cycles the bitstream is recorded over 1 024 cycles, exactly one period of a 10 kHz
+ripple. DC, sine and cosine at 10 kHz are fitted to the bipolar bitstream with Hann weights, the
+amplitude is referred to the input through the 0.6 V span, and the rejection is 20 log10(20 mV / spur).
+A ripple at 5.13 MHz is read the same way at 10 kHz, where the bitstream's content at fs/2 folds it. The
+following table lists the figures (bench ``supply_spur`` with ``signoff sim`` at each corner, and
+``supply_spur_nyquist`` at slow; tt and fast of the latter from ``make supply-spur-nyquist``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - rejection of a 10 kHz ripple, transistors (row ``supply_spur``)
+     - 75.1 dB (3.5 uV)
+     - 51.2 dB (54.8 uV)
+     - 49.2 dB (69.5 uV)
+   * - same ripple, model with the nominal coupling
+     - 65.8 dB (10.3 uV)
+     - 53.5 dB (42.5 uV)
+     - 49.9 dB (64.0 uV)
+   * - difference, model against transistors (row ``supply_spur_model``)
+     - 9.3 dB
+     - 2.2 dB
+     - 0.7 dB
+   * - same ripple, model with the worst ``psr`` sample's coupling
+     - 50.9 dB (sample 19)
+     - 52.1 dB (sample 19)
+     - 44.4 dB (sample 9)
+   * - rejection of a 5.13 MHz ripple, transistors (row ``supply_spur_nyquist`` at slow)
+     - 61.7 dB (16.4 uV)
+     - 59.9 dB (20.3 uV)
+     - 66.8 dB (9.1 uV)
+
+The whole loop rejects the ripple by less than the first integrator's ``psr`` at x1 = 0 suggests (64 to
+76 dB on nominal devices), because the supply coupling grows with x1. The OTA's gain moves with VDD, and
+the summing nodes carry x1 over that gain, so the coupling at 10 kHz is about 3e-4, 6.5e-4 and 1.5e-4 V/V
+at x1 = 0 and changes by -0.017, -0.064 and +0.071 V/V per volt of x1 at tt, slow and fast. In the loop x1
+has a mean that follows the input, and with it the spur. The model takes both terms from ``psr``'s three
+operating points, and over 16 ripple periods it lands within 2.2 dB of the transistors at slow and fast.
+With the coupling at x1 = 0 alone it read 76 dB at fast, 27 dB too optimistic.
+
+The fit's accuracy sets what the comparison can show. Over one ripple period the loop's own idle pattern
+leaves 13 to 23 uV at 10 kHz at this input (the model's run without ripple), against 1 to 3 uV over 16
+periods. The row's bound of 3 dB is the error of a one-period reading of a spur 2.4 times that floor,
+20 log10(1 + 1/2.4). At slow and fast the spur stands 2.4 and 5.3 times over it. At tt the nominal devices
+reject the ripple by 75 dB, so the transistors' spur lies under the floor and the difference of 9.3 dB
+reads the floor rather than the model. Lifting it would take about 16 ripple periods of transistor run
+(six hours on one thread) or a ripple beyond the supply range, so ``supply_spur_model`` stands in
+``signoff/pending`` with that reason. The worst ``psr`` sample draws its mismatch in the ``psr`` deck, whose
+netlist differs from the modulator's, so the same draw cannot be run on the whole loop. The model with that
+sample's coupling predicts 44.4 dB at fast for the whole loop.
+
+One ``supply_spur`` transient of 1 088 cycles after a 1 us reset took 1 188 to 1 340 s on one thread
+(fast, slow, tt, with the machine loaded), and the bench another 2 minutes for the model's block runs,
+the 20 ``psr`` samples and the model. 88 % of ngspice's time is spent evaluating the devices, at about 210
+accepted and 45 rejected time steps per clock cycle. The supply benches set a largest time step of 1 ns
+instead of the 0.5 ns of the other modulator benches, which cut a 96-cycle trial from 185 s to 127 s with
+the same bitstream, while 4 ns changed its last bits.
+
+6.2 Supply noise, ripple near fs/2 and clock jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model (``make model-limits``, block parameters with integrator1 extracted) gives the largest
+disturbance of each kind that keeps the ``sndr`` row at 70 dB, each found by ten bisection steps with fixed
+seeds. A supply ripple moves the DAC edges by the FF1 or FF2 delay plus the switch delay per volt, measured
+by ``dac_path`` at the corner's supply +-30 mV. Clock jitter moves every edge by its own Gaussian error.
+Each limit holds with the other two absent, and together they share one noise budget. Because the loop's
+bit pattern changes with the amplitude, each limit is good to about +-10 %, and the ripple limits extend the
+measured edge sensitivity linearly well beyond +-30 mV. The following table lists the limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Limit
+     - tt
+     - slow
+     - fast
+   * - DAC1, DAC2, DAC3 edge shift per volt of supply
+     - -770, -770, -678 ps/V
+     - -1373, -1376, -1291 ps/V
+     - -442, -422, -439 ps/V
+   * - white supply noise in 20 kHz at 0.01 V/V (the ``psr`` row's 40 dB)
+     - 5.98 mV rms
+     - 5.87 mV rms
+     - 5.87 mV rms
+   * - same, at the nominal coupling
+     - 202 mV rms
+     - 91 mV rms
+     - 378 mV rms
+   * - single supply tone at 9.84 kHz, 0.01 V/V
+     - 8.2 mV peak
+     - 8.0 mV peak
+     - 8.0 mV peak
+   * - ripple at 5.13 MHz, edge shifts and 0.01 V/V
+     - 162 mV peak
+     - 85 mV peak
+     - 264 mV peak
+   * - clock jitter, white, on every edge
+     - 103 ps rms
+     - 104 ps rms
+     - 104 ps rms
+
+A user beside a serializer should therefore keep the in-band supply noise at the modulator below about
+6 mV rms and any single in-band supply tone below 8 mV peak, which assumes only the 40 dB that the ``psr``
+row guarantees, keep ripple near fs/2 below about 80 mV peak and clock jitter below about 100 ps rms.
+
+7. Characteristics
 ------------------
 
 The following table lists every row with values, with its worst figure over the corners, inputs and
@@ -699,7 +844,7 @@ made.
    integrator1 extracted, integrator2 schematic). The low-frequency rise comes from the input resistors, which load the summing node, and
    phase margin is taken at the last 0 dB crossing.
 
-7. Verification
+8. Verification
 ---------------
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, slow resistors and capacitors) and fast (ff,

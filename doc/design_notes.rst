@@ -176,6 +176,62 @@ is in the design now.
        matrix for its exponential left the slow terms below the precision of its unit entries.
      - The DAC path states are scaled by their delay, and the ideal loop uses 0.1 ns delays.
 
+   * - ``model``
+     - Counted from 1 Hz over the whole band, ``sndr_stretch`` reads 75.39 dB at slow and 75.42 dB at
+       fast. The first OTA's 1/f noise costs 2.0 to 2.6 dB against its white part, and the earlier count
+       from 469 Hz with silent DC and tone bins read 1.5 to 1.8 dB higher.
+     - Not fixed. The stretch row is printed as missed. A chopped first OTA would remove the flicker
+       share (section 3.5).
+   * - ``tests``
+     - With a ripple at exactly fs/2 and a mid-scale input, the mean of the loop did not move, because the
+       loop settles into a pattern whose moved edges add no net charge.
+     - The test runs at a level of 0.3, and a separate test checks the change of x1 from known edge
+       shifts exactly.
+   * - ``model_limits``
+     - Near 70 dB the SNDR moves by up to 2 dB between ripple amplitudes 1 % apart, because the bit
+       pattern changes with the amplitude.
+     - None with ten bisection steps. The datasheet gives each limit to +-10 %.
+
+1.6 Supply
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Bench
+     - Failure and cause
+     - Fix
+   * - ``supply_spur``
+     - With the coupling that ``psr`` reads at x1 = 0, the model gave 76.2 dB of whole-loop rejection at
+       fast against 49.2 dB on the transistors. ``psr`` at x1 = -59 and +59 mV reads 47 to 50 dB at slow
+       and fast, because the OTA's gain moves with VDD and the summing nodes carry x1 over that gain. In
+       the loop x1 has a mean that follows the input.
+     - The model takes a coupling c + s x1, with c and s solved from ``psr``'s three operating points
+       (magnitudes only, so s carries its sign against c). It then reads 49.9 dB at fast and 53.5 dB at
+       slow, against 49.2 and 51.2 dB on the transistors.
+   * - ``supply_spur``
+     - The first trial used the kit's ``.spiceinit``, which sets no thread count, so each ngspice run of
+       the command benches took two cores.
+     - Every run of the model and supply benches writes its own ``.spiceinit`` with one thread ahead of
+       the kit's lines.
+   * - ``supply_spur``
+     - A 96-cycle trial took 185 s with the modulator benches' 0.5 ns largest step, so one ripple period
+       would have taken over 30 minutes. 88 % of the time is device evaluation.
+     - The supply benches set a largest step of 1 ns (127 s for the trial, bitstream unchanged); 4 ns
+       changed the last bits. One ripple period then takes 20 to 22 minutes.
+   * - ``supply_spur``
+     - A floor read from the fit at two and three ripple periods was meant to show the fit's accuracy, but
+       the Hann weights leak half of a tone into the next period, and the shaped noise rises with
+       frequency, so it read the spur and overstated the floor.
+     - The floor is read from the model's run without ripple at the same input, over one period and over
+       16 periods.
+   * - ``supply_spur``
+     - At tt the nominal devices reject the ripple by 75 dB (3.5 uV), under the one-period fit's floor at
+       this input (about 15 uV), so the comparison with the model (65.8 dB) reads 9.3 dB.
+     - Not fixed. A record long enough to lift it would take about six hours on one thread. The row
+       ``supply_spur_model`` stands open at tt.
+
 2. Design attempts on the OTA
 -----------------------------
 
@@ -246,7 +302,7 @@ at slow.
 3. Runs outside CI
 ------------------
 
-The three long runs were made once on the present design, with integrator1 extracted, through the make
+The long runs were made once on the present design, with integrator1 extracted, through the make
 targets that the README lists. Their summaries were written to ``build/runs/`` and are not committed.
 
 3.1 Range crossings
@@ -374,6 +430,224 @@ The 69.68 dB of the sweep is at the fast corner with R C a further 20 % low and 
 reaches 185 mV single-ended and the OTA compresses. The fast corner already carries the kit's fast
 passives, so this point lies outside the specified range. Within the fast corner's own R C the worst is
 76.3 dB at 55 % duty.
+
+3.5 Chopped first OTA on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model was extended with a first OTA between two choppers (``matin/chopper.py``) that switch on
+rising clock edges at fs/2, fs/4 or fs/8. The OTA's offset, the supply dependence of that offset and its
+static-curve residual take the chopper sign, and its 1/f noise, fitted as white plus 1/f to the OTA's
+share of the ``noise`` bench, is moved out of the band. At each edge the part of x1 still held in the
+OTA's delay changes sign, and C1 takes the charge of the input chopper. That charge was measured by
+``benches/chopper_switch.sp``, which places four transmission gates sized like integrator1's summing-node
+reset gate between the summing nodes and the gates of the extracted integrator1, crosses them for 3 ns and
+reads the change of x1. Because the gates carry x1 over the OTA gain and change sides at each edge, C1
+loses 0.0052, 0.0020 and 0.0103 of x1 per edge at tt, slow and fast. integrator1 joins its OTA outputs to
+C1 inside the cell, so the output chopper is not in the deck.
+
+Noise is counted from 1 Hz to 20 kHz as the model's in-band error without noise plus the integral of the
+``.noise`` input density. The supply spur uses the worst of the 20 ``psr`` samples at slow (sample 19),
+whose coupling (45.7 dB at x1 = 0 and -0.0625 per V of x1) is held in ``matin/chopper.py`` and applied at
+every corner. The part at x1 = 0 is the offset's supply dependence and is chopped, while the part that
+follows x1 comes from the OTA gain and is not. The following table gives the figures of ``make
+chopper-study`` (model, block parameters with integrator1 extracted). The offset column is the residual
+with the OTA offset set to the 1.35 mV bound of ``int1_offset``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 14 14 16 16 16
+
+   * - Corner
+     - Chopping
+     - SNDR (dB)
+     - Without noise (dB)
+     - 10 kHz rejection, worst sample (dB)
+     - DC error at +-0.5 FS (% FS)
+     - Residual offset (uV)
+   * - tt
+     - none
+     - 75.87
+     - 92.14
+     - 41.09
+     - 0.217
+     - -2772
+   * - tt
+     - fs/2
+     - 77.87
+     - 90.35
+     - 48.86
+     - 0.766
+     - 1.5
+   * - tt
+     - fs/4
+     - 77.28
+     - 84.64
+     - 48.92
+     - 0.495
+     - -0.5
+   * - tt
+     - fs/8
+     - 72.05
+     - 73.26
+     - 48.39
+     - 0.355
+     - -4.9
+   * - slow
+     - none
+     - 75.38
+     - 90.89
+     - 41.10
+     - 0.207
+     - -2854
+   * - slow
+     - fs/2
+     - 77.95
+     - 90.69
+     - 48.90
+     - 0.465
+     - 0.9
+   * - slow
+     - fs/4
+     - 77.86
+     - 88.93
+     - 48.77
+     - 0.336
+     - 0.0
+   * - slow
+     - fs/8
+     - 75.53
+     - 78.89
+     - 48.50
+     - 0.272
+     - 1.4
+   * - fast
+     - none
+     - 75.41
+     - 87.91
+     - 41.19
+     - 0.302
+     - -2737
+   * - fast
+     - fs/2
+     - 76.77
+     - 84.27
+     - 48.33
+     - 1.204
+     - 6.6
+   * - fast
+     - fs/4
+     - 75.73
+     - 80.10
+     - 49.05
+     - 0.758
+     - -2.0
+   * - fast
+     - fs/8
+     - 68.53
+     - 69.08
+     - 49.15
+     - 0.556
+     - -0.1
+
+Chopping at fs/2 raises the SNDR by 2.0, 2.6 and 1.4 dB at tt, slow and fast, so the rule of at most
+0.5 dB lost is met. It removes the offset and raises the worst sample's 10 kHz rejection from 41.1 to
+48.3 dB. The rest of the coupling comes from the OTA gain and is not removed, so the 55 dB stretch stays
+out of reach. Chopping at fs/8 folds the shaped noise of x1 into the band and loses 6.9 dB at fast. The
+gate charge at each edge acts as a leak across the summing nodes and raises the DC error at half scale
+from 0.30 to 1.20 % of full scale at fast, above the 1 % of ``dc_error``. A chopped first integrator is
+therefore not built as modelled. It would need a smaller error per edge, and its output chopper and the
+pole of the switch resistance with the OTA gate capacitance are not covered by this study. The model
+runs of the study leave the DAC edges' supply dependence out, in the chopped and the reference runs alike.
+
+3.6 Cost of the slow common-mode settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``cm_settle`` reads 51 to 53 cycles against 32, because the output common modes keep moving after the
+loop starts to swing. To show what this costs, one ``dc_accuracy`` run at each corner and input was
+counted from cycle 17 and from cycle 33, and the drift after cycle 33 was read from ``startup``. The
+following table gives the figures of ``make cm-cost`` (integrator1 extracted, other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 16 16 12 16 20
+
+   * - Corner
+     - vin_fs
+     - DC error from cycle 17 (% FS)
+     - from cycle 33 (% FS)
+     - ``cm_settle`` (cycles)
+     - x1 common-mode drift after cycle 33 (mV)
+     - x2 common mode at cycle 33 and at the end (mV)
+   * - tt
+     - -0.5
+     - 0.1442
+     - 0.1923
+     - 53
+     - 14.93
+     - 579.2, 570.0
+   * - tt
+     - 0
+     - 0.0000
+     - 0.0481
+     - 53
+     - 15.26
+     - 579.4, 570.2
+   * - tt
+     - +0.5
+     - 0.1923
+     - 0.1923
+     - 53
+     - 15.12
+     - 579.1, 570.0
+   * - slow
+     - -0.5
+     - 0.2885
+     - 0.1442
+     - 51
+     - 14.50
+     - 512.9, 504.2
+   * - slow
+     - 0
+     - 0.0962
+     - 0.0481
+     - 53
+     - 14.49
+     - 513.3, 504.4
+   * - slow
+     - +0.5
+     - 0.1442
+     - 0.1442
+     - 53
+     - 14.54
+     - 512.9, 504.2
+   * - fast
+     - -0.5
+     - 0.3365
+     - 0.3365
+     - 52
+     - 15.34
+     - 664.8, 655.5
+   * - fast
+     - 0
+     - 0.0481
+     - 0.0481
+     - 51
+     - 15.24
+     - 665.0, 655.7
+   * - fast
+     - +0.5
+     - 0.3365
+     - 0.2885
+     - 52
+     - 15.73
+     - 664.7, 655.5
+
+The two windows differ by at most 0.14 % of full scale, in either direction, and the worst value, 0.3365 %
+at fast and -0.5 of full scale, is the same for both. One step of the 128-cycle window is 0.048 % of full
+scale. After cycle 33, x1's common mode rises by 15 mV and x2's falls by 9 mV, and x2 stays between 504
+and 665 mV, inside the 0.47 to 0.69 V over which the quantizer rows are met. The slow settling therefore
+costs nothing measurable in the differential path. The row stays open with this analysis, because only two
+reset designs aimed at its cause are recorded.
 
 4. Testbench fixes
 ------------------

@@ -251,3 +251,69 @@ The same review checked and found sound the charge injection of the reset gates 
 1 mV on 2 pF), the leakage of the off gates at 85 C (fA against 0.6 nA for 0.1 % of full scale), the
 release timing against the flip-flops and the comparator (24 ns and 73 ns to the next edges), the
 differential reset time (15 to 50 ns against a 1 us hold) and the absence of a latch during reset.
+
+6. Review of the whole specification built
+------------------------------------------
+
+The circuit with integrator1 drawn, the model, the decimator and the datasheet were reviewed from a clean
+sign-off run, by reading the netlists, benches, layout script and model, and by short runs of the model,
+the ``noise`` bench and the extracted integrator1 at several input common modes. The following table lists
+the cases found and what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run
+   * - 24
+     - The SNDR counted noise from bin 3 of a 65 536-cycle record (469 Hz) with the DC and tone bins
+       silent, while the first OTA's flicker corner is near 1.2 kHz, so the row read high and
+       ``sndr_stretch`` was met only by the counting.
+     - the stretch row stands on the counting
+     - Noise is counted over the whole band from 1 Hz, as the noiseless run's error with the DC and tone
+       bins filled in plus the ``.noise`` integral with its 1/f slope continued below 10 Hz. ``sndr``
+       reads 75.9, 75.4 and 75.4 dB (78.1, 78.0 and 77.4 dB without flicker), so ``sndr_stretch`` is
+       missed.
+     - ``model`` at every corner; ``tests/test_spectrum.py`` (a 1/f plus white density against its
+       analytic total, filled-in bins)
+   * - 25
+     - CASE25
+     - breaks ota_gain and dc_error off nominal
+     - FIX25
+     - COVER25
+   * - 26
+     - CASE26
+     - degrades margin; a user trap
+     - FIX26
+     - COVER26
+   * - 27
+     - The model's SNDR ran without supply ripple, its coupling was read on nominal devices at x1 = 0
+       only, no limit was given for supply noise, ripple near fs/2 or clock jitter, and the whole-loop
+       supply spur of the specification was not built.
+     - the supply is where the design can fail
+     - ``supply_spur`` runs the whole loop with integrator1 extracted and 20 mV of ripple at 10 kHz at
+       every corner (49.2 dB worst, at fast) and ``supply_spur_nyquist`` at 5.13 MHz at slow (59.9 dB).
+       The whole loop couples through the OTA gain's supply dependence times x1, which the model now takes
+       from ``psr``'s three points; it then lands within 2.2 dB of the transistors at slow and fast. At tt
+       the spur lies under the one-period fit's floor, so ``supply_spur_model`` stays open. The model
+       gives the supply noise, ripple near fs/2 and jitter that keep 70 dB.
+     - ``supply_spur``, ``supply_spur_nyquist`` (slow in CI, ``make supply-spur-nyquist`` at tt and
+       fast); ``make model-limits``; ``tests/test_spur.py``, ``tests/test_model.py``
+   * - 28
+     - CASE28
+     - a user budget trap; the locked row is met
+     - FIX28
+     - COVER28
+   * - 29
+     - ``make psr-200`` at slow: worst 38.0 dB, 4 of 200 samples below 40 dB. The tail is the first OTA's
+       offset dependence on VDD, which sizing cannot remove within the unity-gain bound.
+     - degrades margin; stretch out of reach by sizing
+     - Recorded as the limit of an unchopped first OTA. On the model, chopping at fs/2 raises the SNDR by
+       1.4 to 2.6 dB and the worst sample's rejection from 41.1 to 48.3 dB, but the gate charge at each
+       chopper edge puts the DC error at 1.20 % of full scale at fast, so no chopped circuit is started.
+     - ``make psr-200``; ``make chopper-study`` (design notes, section 3.5)
+

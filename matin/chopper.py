@@ -285,14 +285,7 @@ def flicker_fit(frequency, power):
 def noise_split(folder):
     """(frequency, total, OTA, R1, OTA flicker) densities in V/sqrt(Hz) from a noise bench folder."""
     folder = Path(folder)
-    names, values = measure.read_raw(folder / "noise_spectra.raw")
-    columns = {}
-    for wanted in ("frequency", "onoise_spectrum", "inoise_spectrum"):
-        if names.count(wanted) != 1:
-            raise BadData(f"the noise vectors hold {wanted} {names.count(wanted)} times")
-        columns[wanted] = values[:, names.index(wanted)]
-    frequency = columns["frequency"]
-    gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
+    names, values, frequency, gain = measure.noise_vectors(folder)
     try:
         mos = [device.name for device in netlist.cell_devices(folder / "cells.spice", "integrator1", "xint1",
                                                                netlist.MOS)]
@@ -303,7 +296,7 @@ def noise_split(folder):
     ota = np.sqrt(np.sum(measure.device_densities(names, values, mos) ** 2, axis=0)) / gain
     r1 = np.sqrt(np.sum(measure.device_densities(names, values, resistors) ** 2, axis=0)) / gain
     _, flicker = flicker_fit(frequency, ota ** 2)
-    return frequency, columns["inoise_spectrum"], ota, r1, np.sqrt(flicker / frequency)
+    return frequency, values[:, names.index("inoise_spectrum")], ota, r1, np.sqrt(flicker / frequency)
 
 
 def chopped_density(total, flicker):

@@ -199,9 +199,9 @@ def bitstream_mean(bits, first=FIRST_CYCLE, count=WINDOW_CYCLES):
     return float(np.sum(weights * (2 * window - 1)) / np.sum(weights))
 
 
-def dc_error_pct(bits, vin_fs):
+def dc_error_pct(bits, vin_fs, first=FIRST_CYCLE):
     """Distance of the weighted bitstream mean from the input, in percent of full scale."""
-    return abs(bitstream_mean(bits) - vin_fs) * 100
+    return abs(bitstream_mean(bits, first) - vin_fs) * 100
 
 
 # ----------------------------------------------------------------------------
@@ -502,16 +502,30 @@ def _transient(name):
     return [table[:, 0]] + [table[:, column] for column in range(1, 14, 2)]
 
 
+def window_first():
+    """First counted cycle, from the bench parameter window_first where it is set."""
+    value = os.environ.get("SIGNOFF_WINDOW_FIRST")
+    if value is None:
+        return FIRST_CYCLE
+    try:
+        first = float(value)
+    except ValueError:
+        raise BadData(f"SIGNOFF_WINDOW_FIRST = {value!r} is not a number") from None
+    if not (math.isfinite(first) and first == int(first) and first >= 1):
+        raise BadData(f"SIGNOFF_WINDOW_FIRST = {value!r} is not a cycle number from 1")
+    return int(first)
+
+
 def run_dc_error():
-    vdd, vin_fs = _setting("vdd"), _setting("vin_fs")
+    vdd, vin_fs, first = _setting("vdd"), _setting("vin_fs"), window_first()
     time, clock, reset_n, bitstream, x1p, x1n, x2p, x2n = _transient("modulator.txt")
     edges, levels = cycle_samples(time, clock, reset_n, bitstream, vdd)
     bits = bits_from_levels(levels, vdd)
     swing = cycle_extremes(time, edges, (x1p - x1n) / 2)
-    window = slice(FIRST_CYCLE - 1, FIRST_CYCLE - 1 + WINDOW_CYCLES)
-    print(f"mean_fs = {bitstream_mean(bits):.6f}")
+    window = slice(first - 1, first - 1 + WINDOW_CYCLES)
+    print(f"mean_fs = {bitstream_mean(bits, first):.6f}")
     print(f"x1_peak_mv = {np.max(swing[window]) * 1e3:.3f}")
-    print(f"error_pct = {dc_error_pct(bits, vin_fs):.4f}")
+    print(f"error_pct = {dc_error_pct(bits, vin_fs, first):.4f}")
 
 
 def run_startup():
@@ -558,15 +572,19 @@ def run_offset():
     print(f"offset_mv = {point[0, 4] * 1e3:.5g}")
 
 
-def run_noise():
-    names, values = read_raw(_folder() / "noise_spectra.raw")
+def noise_vectors(folder):
+    """(names, values, frequency, gain from input to output) of a noise bench's spectra."""
+    names, values = read_raw(Path(folder) / "noise_spectra.raw")
     columns = {}
     for wanted in ("frequency", "onoise_spectrum", "inoise_spectrum"):
         if names.count(wanted) != 1:
             raise BadData(f"the noise vectors hold {wanted} {names.count(wanted)} times")
         columns[wanted] = values[:, names.index(wanted)]
-    frequency = columns["frequency"]
-    gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
+    return names, values, columns["frequency"], columns["onoise_spectrum"] / columns["inoise_spectrum"]
+
+
+def run_noise():
+    names, values, frequency, gain = noise_vectors(_folder())
 
     # Every MOS in integrator1 is the OTA or an idle reset device, and every rppd is R1.
     mos = [device.name for device in _integrator1(netlist.MOS)]
@@ -635,12 +653,115 @@ def run_int1_rc():
     print(f"tau_us = {tau * 1e6:.4f}")
 
 
+# ----------------------------------------------------------------------------
+# Pin loads
+# ----------------------------------------------------------------------------
+
+def pin_resistances(points):
+    """(per-side input resistance, p against n mismatch in percent, per-side common-mode resistance).
+
+    points holds three lines of step_differential step_common v_p v_n i_p i_n i_refh i_refl: the
+    nominal point, a differential step and a common-mode step, currents out of the sources.
+    """
+    points = np.asarray(points, dtype=float)
+    if points.shape != (3, 8):
+        raise BadData(f"the DC points hold {points.shape} values where 3 lines of 8 were expected")
+    nominal, differential, common = points
+    if nominal[0] or nominal[1] or not differential[0] or differential[1] or common[0] or not common[1]:
+        raise BadData("the DC points are not the nominal, differential and common-mode steps in that order")
+
+    def resistance(step, side):
+        current = step[4 + side] - nominal[4 + side]
+        if current == 0:
+            raise Void("an input step drew no current")
+        return (step[2 + side] - nominal[2 + side]) / current
+
+    positive, negative = resistance(differential, 0), resistance(differential, 1)
+    mean = (positive + negative) / 2
+    common_mode = (resistance(common, 0) + resistance(common, 1)) / 2
+    return mean, 100 * (positive - negative) / mean, common_mode
+
+
+def window_charge(time, current, start, stop):
+    """Integral of the current from start to stop, trapezoidal on the simulator's own steps."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise BadData(f"the window {start:.3g} s to {stop:.3g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(points, time, current)
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)))
+
+
+def reference_charges(time, d, d3, currents, vdd, before=2e-9, quiet=20e-9):
+    """Charge per edge of d and of d3 drawn from each reference above its quiet current.
+
+    d and d3 must rise and fall once each. Every window opens before its edge and closes the same
+    time before the next edge, or at the end of the record. Returns ({(signal, reference): mean
+    charge of the rising and falling edge}, largest single-edge charge, quiet currents).
+    """
+    edges = []
+    for name, signal in (("d", d), ("d3", d3)):
+        rising, falling = crossings(time, signal, vdd / 2), crossings(time, signal, vdd / 2, False)
+        if len(rising) != 1 or len(falling) != 1:
+            raise BadData(f"{name} has {len(rising)} rising and {len(falling)} falling edges where one each was expected")
+        edges += [(rising[0], name), (falling[0], name)]
+    edges.sort()
+    first = edges[0][0] - before
+    if first - quiet < time[0]:
+        raise BadData("the record holds no quiet time before the first edge")
+    baselines = [window_charge(time, current, first - quiet, first) / quiet for current in currents]
+
+    charges, largest = {}, 0.0
+    for index, (edge, name) in enumerate(edges):
+        stop = edges[index + 1][0] - before if index + 1 < len(edges) else time[-1]
+        for reference, (current, baseline) in enumerate(zip(currents, baselines)):
+            excess = current - baseline
+            charge = window_charge(time, excess, edge - before, stop)
+            tail = window_charge(time, excess, stop - (stop - edge + before) / 10, stop)
+            if abs(tail) > 0.01 * abs(charge):
+                raise Void(f"the reference current after the {name} edge at {edge * 1e9:.1f} ns has not settled")
+            charges.setdefault((name, reference), []).append(charge)
+            largest = max(largest, abs(charge))
+    return {key: float(np.mean(value)) for key, value in charges.items()}, largest, baselines
+
+
+def run_pins():
+    check_operating_points(_folder() / "oppoint.txt")
+    points = read_table(_folder() / "pins_dc.txt", 8)
+    resistance, mismatch, common_mode = pin_resistances(points)
+    print(f"r_in_kohm = {resistance / 1e3:.3f}")
+    print(f"r_in_match_pct = {mismatch:.4f}")
+    print(f"r_cm_kohm = {common_mode / 1e3:.3f}")
+
+    # refl takes current in, so its load is the current into its source
+    refh_load, refl_load = points[0, 6], -points[0, 7]
+    print(f"refh_load_ua = {refh_load * 1e6:.4f}")
+    print(f"refl_load_ua = {refl_load * 1e6:.4f}")
+    print(f"ref_load_ua = {max(abs(refh_load), abs(refl_load)) * 1e6:.4f}")
+
+    table = read_table(_folder() / "pins_tran.txt", 8)
+    if not all(np.array_equal(table[:, 0], table[:, column]) for column in (2, 4, 6)):
+        raise BadData("pins_tran.txt holds vectors on different time points")
+    time = table[:, 0]
+    charges, largest, _ = reference_charges(time, table[:, 1], table[:, 3], (table[:, 5], -table[:, 7]),
+                                            _setting("vdd"))
+    for (name, reference), charge in sorted(charges.items()):
+        print(f"{('refh', 'refl')[reference]}_charge_{name}_fc = {charge * 1e15:.3f}")
+    print(f"charge_edge_fc = {largest * 1e15:.3f}")
+
+    # The busiest bitstream moves d and d3 once every period.
+    busy = max(abs(load) + (abs(charges[("d", reference)]) + abs(charges[("d3", reference)])) * _setting("fclk")
+               for reference, load in enumerate((refh_load, refl_load)))
+    print(f"ref_busy_ua = {busy * 1e6:.4f}")
+
+
 ENTRIES = {"dc_error": run_dc_error, "startup": run_startup, "ota_ac": run_ota_ac, "stability": run_stability,
-           "psr": run_psr, "offset": run_offset, "noise": run_noise, "int1_rc": run_int1_rc}
+           "psr": run_psr, "offset": run_offset, "noise": run_noise, "int1_rc": run_int1_rc, "pins": run_pins}
 FIGURES = {"dc_error": ["error_pct"], "startup": ["settle_cycles", "cm_settle_cycles"],
            "ota_ac": ["gain_db", "ugf_mhz", "gain_50mhz_db"],
            "stability": ["pm1_deg", "pm2_deg", "cm1_margin_deg", "cm2_margin_deg"], "psr": ["psr_db"],
-           "offset": ["offset_mv"], "noise": ["noise_ota_uv", "noise_r1_uv"], "int1_rc": ["tau_us"]}
+           "offset": ["offset_mv"], "noise": ["noise_ota_uv", "noise_r1_uv"], "int1_rc": ["tau_us"],
+           "pins": ["r_in_kohm", "r_in_match_pct", "r_cm_kohm", "ref_load_ua", "charge_edge_fc", "ref_busy_ua"]}
 
 
 def main(argv):

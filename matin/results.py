@@ -64,6 +64,8 @@ def source(bench, netlist, drawn):
     """What a figure comes from: the model, the RTL, the routed block, a schematic or an extraction."""
     special = {"model": "model, block parameters with integrator1 extracted",
                "agreement": "model against the modulator with integrator1 extracted",
+               "supply_spur": "integrator1 extracted, other blocks schematic; model beside it",
+               "supply_spur_nyquist": "integrator1 extracted, other blocks schematic",
                "decimator": "RTL", "flow": "routed decimator"}
     if bench in special:
         return special[bench]
@@ -95,8 +97,10 @@ def table(report, configuration, open_items):
     for name, figure, is_stretch in rows(configuration):
         bench = figure.split(".")[0]
         if is_stretch:
+            # The note's own view words ("on the schematic") are left out, because the From column
+            # gives the view of each run.
             status, text = stretch.get(name, ("not run", ""))
-            status = f"stretch, {status}"
+            status = "stretch, " + re.sub(r"\s+on the \w+$", "", status)
         elif name in items:
             text = items[name]["text"]
             status = "met" if items[name]["status"] == "pass" else "open" if f"matin:spec:{name}" in open_items else "missed"

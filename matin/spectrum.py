@@ -186,6 +186,18 @@ def worst_sndr(results):
 LOW_FREQUENCY = 1.0     # Hz, lower end of the counted band
 
 
+def _noise_table(frequency, density):
+    """A .noise table as arrays, with positive rising frequencies and positive densities."""
+    frequency, density = _record(frequency), _record(density)
+    if len(frequency) != len(density):
+        raise BadData(f"{len(frequency)} frequencies and {len(density)} densities")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise BadData("the noise frequencies are not positive and rising")
+    if np.any(density <= 0):
+        raise BadData("a noise density is not positive")
+    return frequency, density
+
+
 def noise_power(frequency, density, low=LOW_FREQUENCY, high=BAND):
     """Integral of density^2 from low to high, in V^2 for a density in V/sqrt(Hz).
 
@@ -193,14 +205,8 @@ def noise_power(frequency, density, low=LOW_FREQUENCY, high=BAND):
     point the slope of its first segment runs on, so a flicker density keeps its 1/f; above its
     last point the density is held flat.
     """
-    frequency, density = _record(frequency), _record(density)
+    frequency, density = _noise_table(frequency, density)
     low, high = _number(low, "lower frequency"), _number(high, "upper frequency")
-    if len(frequency) != len(density):
-        raise BadData(f"{len(frequency)} frequencies and {len(density)} densities")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise BadData("the noise frequencies are not positive and rising")
-    if np.any(density <= 0):
-        raise BadData("a noise density is not positive")
     if not 0 < low < high:
         raise BadData(f"no band from {low:g} Hz to {high:g} Hz")
     power = density ** 2
@@ -299,13 +305,7 @@ def flicker_fit(frequency, density):
     The fit is a least-squares one on density^2 with each point weighted by its own inverse, so that the
     flat top of the table counts as much as its steep bottom.
     """
-    frequency, density = _record(frequency), _record(density)
-    if len(frequency) != len(density):
-        raise BadData(f"{len(frequency)} frequencies and {len(density)} densities")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise BadData("the noise frequencies are not positive and rising")
-    if np.any(density <= 0):
-        raise BadData("a noise density is not positive")
+    frequency, density = _noise_table(frequency, density)
     power = density ** 2
     basis = np.column_stack([1 / frequency, np.ones(len(frequency))]) / power[:, None]
     (flicker, white), *_ = np.linalg.lstsq(basis, np.ones(len(frequency)), rcond=None)

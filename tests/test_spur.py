@@ -10,6 +10,7 @@ import pytest
 
 from matin import extract, model, spectrum, spur
 from matin.measure import BadData
+from test_spectrum import modulator
 
 RATE   = 10.24e6
 COUNT  = 1024
@@ -18,18 +19,6 @@ RIPPLE = 10e3      # one period over COUNT samples
 
 def tone(amplitude, frequency=RIPPLE, count=COUNT, phase=0.7, mean=0.0):
     return mean + amplitude * np.cos(2 * np.pi * frequency * np.arange(count) / RATE + phase)
-
-
-def modulator(inputs):
-    """0/1 decisions of an ideal second-order loop, V = z^-2 U + (1 - z^-1)^2 E."""
-    x1 = x2 = 0.0
-    decisions = np.empty(len(inputs), dtype=int)
-    for n, u in enumerate(inputs):
-        v = 1 if x2 >= 0 else -1
-        x2 += x1 - 2 * v
-        x1 += u - v
-        decisions[n] = (v + 1) // 2
-    return decisions
 
 
 # ----------------------------------------------------------------------------

@@ -124,17 +124,24 @@ empty HOME on 8 cores (28 min 38 s in an earlier run of the same benches). After
 datasheet curves (it needs matplotlib, and `make model-long` first for the SNDR against level) and
 `make layout-plot` the picture of the layout.
 
-Four longer runs stay outside CI and are made once on the final design. Each writes a summary to
+Longer runs stay outside CI and are made once on the final design. Each writes a summary to
 `build/runs/NAME.txt` and fails if any run gave no value. Their configurations in `benches/long/` include
 `signoff/matin.toml` and add their own corners and rows. The times below were measured on the final
-design, and the design notes record the results.
+design, and the design notes and the datasheet record the results.
 
-| Target | Runs | Time on 8 cores |
+| Target | Runs | Time |
 |---|---|---|
-| `make dc-mismatch` | `dc_accuracy` at -0.5 and +0.5 of full scale, slow and fast, 6 mismatch samples and the nominal run | about 12 min |
-| `make psr-200` | `psr` at slow with 200 mismatch samples | about 2 min |
-| `make crossings` | `ota_ac`, `stability`, `ota_dc`, `noise`, `quantizer`, `dac_path`, `psr` and `dc_accuracy` (at +-0.5) without mismatch at the range crossings | about 10 min |
+| `make dc-mismatch` | `dc_accuracy` at -0.5 and +0.5 of full scale, slow and fast, 6 mismatch samples and the nominal run | about 12 min on 8 cores |
+| `make psr-200` | `psr` at slow with 200 mismatch samples | about 2 min on 8 cores |
+| `make crossings` | `ota_ac`, `stability`, `ota_dc`, `noise`, `quantizer`, `dac_path`, `psr` and `dc_accuracy` (at +-0.5) without mismatch at the range crossings | about 10 min on 8 cores |
 | `make model-long` | the model at tt, slow and fast: SNDR against level, a 262 144-cycle spectrum, the R22 and R23 scan, and R C by 0.8 to 1.2 with 45 to 55 % duty | about 7 min with 5 jobs |
+| `make model-limits` | the model's largest supply noise, supply tone, ripple near fs/2 and clock jitter that keep the `sndr` row, at tt, slow and fast | about 17 min with 2 jobs |
+| `make supply-spur-nyquist` | `supply_spur_nyquist` at tt and fast, which CI runs at slow | about 25 min with 2 jobs |
+| `make chopper-study` | the model with a chopped first OTA at fs/2, fs/4 and fs/8, and the chopper switch bench | about 6 min with 2 jobs |
+| `make cm-cost` | `dc_accuracy` counted from cycle 17 and from cycle 33, and `startup`, at every corner and input | about 31 min with 2 jobs |
+| `make cm-range` | `dc_accuracy` at the ends of the input common-mode range, slow and fast | CMRANGETIME |
+| `make pins` | PINSDESC | PINSTIME |
+| `make pin-limits` | `dc_accuracy` at slow and fast with the pin table's largest source and reference impedances | PINLIMITSTIME |
 
 The crossings are slow and cold (the slow corner), ff at 85 C and 1.14 V, and ss transistors with fast
 passives and ff transistors with slow passives, each at 1.14 V and 0 C and at 1.26 V and 85 C.
@@ -151,7 +158,7 @@ The repository is laid out as follows.
 | `benches/` | ngspice testbenches, one per sign-off bench, with shared fragments in `include/`, the decimator's SystemVerilog testbenches in `decimator/` and the long-run configurations in `long/` |
 | `rtl/` | the sinc3 decimator |
 | `flow/` | the decimator's OpenROAD-flow-scripts settings, constraints and run script |
-| `matin/` | the modulator model and the bench that takes its parameters from block simulations, the FFT and SNDR code, the decimator's bit-true reference and its case generator, the measures that the benches call, the netlist reader that finds integrator1's devices by connection, the long-run summaries, the results tables and the plot script |
+| `matin/` | the modulator model and the bench that takes its parameters from block simulations, the supply-spur bench, the chopper study, the FFT, SNDR and tone-fit code, the decimator's bit-true reference and its case generator, the measures that the benches call, the netlist reader that finds integrator1's devices by connection, the long-run summaries, the results tables and the plot script |
 | `signoff/` | sign-off configurations of the modulator and of the drawn integrator1, locked limits and the pending list |
 | `tests/` | unit tests of the measures, the model, the spectrum code and the decimator reference, planted faults in `faults/`, and in `cases/` a flat, renamed integrator1 with the configuration that runs the benches on it and the decimator's test vectors, which `make decimator-cases` writes from model bitstreams |
 | `doc/` | datasheet, review table, design notes and plots |
