@@ -15,7 +15,8 @@ PYTHON_EXE ?= python3
 export PDK := ihp-sg13g2
 
 .PHONY: all netlists layout layout-plot tt test decimator decimator-cases flow results plots signoff clean \
-        dc-mismatch psr-200 crossings model-long
+        dc-mismatch psr-200 crossings model-long cm-range pins pin-limits model-limits \
+        supply-spur-nyquist
 
 all: netlists layout
 
@@ -132,6 +133,45 @@ crossings: netlists layout
 	    > build/runs/crossings.txt || { cat build/runs/crossings.txt; exit 1; }
 	@cat build/runs/crossings.txt
 
+# dc_error at both ends of the input common-mode range
+CM_CORNERS ?= slow,fast
+CM_INPUTS  ?= -0.5,0,0.5
+CM_RANGE   ?= 0.55,0.65
+
+cm-range: netlists layout
+	@mkdir -p build/runs
+	-signoff sim benches/long/cm_range.toml dc_accuracy --corner $(CM_CORNERS) --at vin_fs=$(CM_INPUTS) \
+	    --at vcm=$(CM_RANGE) -j $(JOBS) --out $(LONG)/cm-range > build/runs/cm-range.log 2>&1
+	$(PYTHON) -m matin.summary places benches/long/cm_range.toml dc_error_cm $(CM_CORNERS) \
+	    "vin_fs=$(CM_INPUTS) vcm=$(CM_RANGE)" $(LONG)/cm-range > build/runs/cm-range.txt || \
+	    { cat build/runs/cm-range.txt; exit 1; }
+	@cat build/runs/cm-range.txt
+
+# Input resistance matching with mismatch, and dc_error with the pin table's
+# largest source and reference impedances
+PIN_CORNERS ?= tt,slow,fast
+PIN_SAMPLES ?= 20
+
+pins: netlists layout
+	@mkdir -p build/runs
+	-signoff sim benches/long/pins.toml pins --corner $(PIN_CORNERS) --samples $(PIN_SAMPLES) -j $(JOBS) \
+	    --out $(LONG)/pins > build/runs/pins.log 2>&1
+	$(PYTHON) -m matin.summary samples benches/long/pins.toml pin_r_in_match pin_r_in_match $(PIN_CORNERS) \
+	    $(PIN_SAMPLES) - $(LONG)/pins > build/runs/pins.txt || { cat build/runs/pins.txt; exit 1; }
+	@cat build/runs/pins.txt
+
+# Each row runs at its own settings, one pin impedance at a time.
+pin-limits: netlists layout
+	@mkdir -p build/runs
+	-signoff sim benches/long/pins.toml pin_limits --corner slow,fast -j $(JOBS) --out $(LONG)/pin-limits \
+	    > build/runs/pin-limits.log 2>&1
+	{ $(PYTHON) -m matin.summary places benches/long/pins.toml dc_error_source slow,fast \
+	      "vin_fs=-0.5,0.5 rsource=1000" $(LONG)/pin-limits && echo && \
+	  $(PYTHON) -m matin.summary places benches/long/pins.toml dc_error_reference slow,fast \
+	      "vin_fs=-0.5,0.5 rreference=100" $(LONG)/pin-limits; } > build/runs/pin-limits.txt || \
+	    { cat build/runs/pin-limits.txt; exit 1; }
+	@cat build/runs/pin-limits.txt
+
 clean:
 	rm -rf build
 
@@ -151,3 +191,98 @@ model-long: netlists layout
 	    done; \
 	done > build/runs/model-long.txt || { cat build/runs/model-long.txt; exit 1; }
 	@cat build/runs/model-long.txt
+
+# Largest supply noise, supply tone, ripple near fs/2 and clock jitter that
+# keep the sndr row, from the model with the block parameters of one corner
+LIMIT_FIGURES := supply_noise_mv supply_noise_nominal_mv supply_tone_mv supply_tone_nominal_mv \
+                 ripple_fs2_mv ripple_fs2_edges_mv jitter_ps
+
+model-limits: netlists layout
+	@mkdir -p build/runs
+	-signoff sim benches/long/model.toml model_limits --corner $(MODEL_CORNERS) -j $(JOBS) \
+	    --out $(LONG)/model-limits > build/runs/model-limits.log 2>&1
+	@for corner in $(subst $(comma),$(space),$(MODEL_CORNERS)); do \
+	    log=$(LONG)/model-limits/spec/model_limits/$$corner/command.log; \
+	    echo "model_limits at $$corner"; grep -v '^Warning' $$log 2>/dev/null; \
+	    for figure in $(LIMIT_FIGURES); do \
+	        grep -Eq "^$$figure = " $$log 2>/dev/null || { echo "model_limits at $$corner gave no $$figure"; exit 1; }; \
+	    done; \
+	done > build/runs/model-limits.txt || { cat build/runs/model-limits.txt; exit 1; }
+	@cat build/runs/model-limits.txt
+
+# Supply ripple near fs/2 at the corners that CI leaves out; CI runs it at slow
+NYQUIST_CORNERS ?= tt,fast
+
+supply-spur-nyquist: netlists layout
+	@mkdir -p build/runs
+	-signoff sim $(CONFIG) supply_spur_nyquist --corner $(NYQUIST_CORNERS) -j $(JOBS) \
+	    --out $(LONG)/supply-spur-nyquist > build/runs/supply-spur-nyquist.log 2>&1
+	@for corner in $(subst $(comma),$(space),$(NYQUIST_CORNERS)); do \
+	    log=$(LONG)/supply-spur-nyquist/spec/supply_spur_nyquist/$$corner/command.log; \
+	    echo "supply_spur_nyquist at $$corner"; grep -Ev '^(Warning|path|OTA|DAC|offsets|supply gain|input noise)' $$log 2>/dev/null; \
+	    grep -Eq '^rejection_db = ' $$log 2>/dev/null || { echo "supply_spur_nyquist at $$corner gave no figure"; exit 1; }; \
+	done > build/runs/supply-spur-nyquist.txt || { cat build/runs/supply-spur-nyquist.txt; exit 1; }
+	@cat build/runs/supply-spur-nyquist.txt
+
+# ----------------------------------------------------------------------------
+# Chopper study and common-mode settling cost, outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: chopper-study cm-cost
+
+# Chopped first OTA on the model at each corner, with its switch edge error
+CHOPPER_CORNERS ?= tt,slow,fast
+CHOPPER_FIGURES := unchopped_sndr_db chopped2_sndr_db chopped4_sndr_db chopped8_sndr_db \
+                   unchopped_psr_db chopped2_psr_db chopped4_psr_db chopped8_psr_db \
+                   unchopped_offset_uv chopped2_offset_uv chopped4_offset_uv chopped8_offset_uv \
+                   unchopped_dc_error_pct chopped2_dc_error_pct chopped4_dc_error_pct chopped8_dc_error_pct \
+                   sndr_loss_db
+
+chopper-study: netlists layout
+	@mkdir -p build/runs
+	-signoff sim benches/long/chopper.toml chopper_switch chopper --corner $(CHOPPER_CORNERS) -j $(JOBS) \
+	    --out $(LONG)/chopper > build/runs/chopper-study.log 2>&1
+	@for corner in $(subst $(comma),$(space),$(CHOPPER_CORNERS)); do \
+	    switch=$(LONG)/chopper/spec/chopper_switch/$$corner/run.log; \
+	    log=$(LONG)/chopper/spec/chopper/$$corner/command.log; \
+	    echo "chopper at $$corner"; \
+	    grep -E '^(edge_gain|edge_offset_mv) = ' $$switch 2>/dev/null | sed 's/^/switch run: /'; \
+	    grep -Eq '^edge_gain = ' $$switch 2>/dev/null || { echo "chopper_switch at $$corner gave no figure"; exit 1; }; \
+	    grep -v '^Warning' $$log 2>/dev/null; \
+	    for figure in $(CHOPPER_FIGURES); do \
+	        grep -Eq "^$$figure = " $$log 2>/dev/null || { echo "chopper at $$corner gave no $$figure"; exit 1; }; \
+	    done; \
+	done > build/runs/chopper-study.txt || { cat build/runs/chopper-study.txt; exit 1; }
+	@cat build/runs/chopper-study.txt
+
+# DC error counted from cycle 17 and from cycle 33, and the common-mode drift
+# after cycle 33 from the start-up bench, at each corner and input
+CM_COST_CORNERS ?= tt,slow,fast
+CM_COST_INPUTS  ?= -0.5,0,0.5
+
+cm-cost: netlists layout
+	@mkdir -p build/runs
+	-signoff sim benches/long/cm_cost.toml dc_window startup --corner $(CM_COST_CORNERS) --at vin_fs=$(CM_COST_INPUTS) \
+	    -j $(JOBS) --out $(LONG)/cm-cost > build/runs/cm-cost.log 2>&1
+	@echo "corner vin_fs w17_error_pct w33_error_pct cm_settle_cycles x1_cm_drift_mv x2_cm_33_mv x2_cm_end_mv" \
+	    > build/runs/cm-cost.txt
+	@for corner in $(subst $(comma),$(space),$(CM_COST_CORNERS)); do \
+	    for vin in $(subst $(comma),$(space),$(CM_COST_INPUTS)); do \
+	        place=$${corner}_vin_fs_$$($(PYTHON) -c "print(float('$$vin'))"); \
+	        dc=$(LONG)/cm-cost/spec/dc_window/$$place/post.log; \
+	        up=$(LONG)/cm-cost/spec/startup/$$place/post.log; \
+	        for figure in w17_error_pct w33_error_pct; do \
+	            value=$$(sed -n "s/^$$figure = //p" $$dc 2>/dev/null); \
+	            [ -n "$$value" ] || { echo "dc_window at $$corner vin_fs=$$vin gave no $$figure"; exit 1; }; \
+	            eval "$$figure=$$value"; \
+	        done; \
+	        for figure in cm_settle_cycles x1_cm_first_mv x1_cm_end_mv x2_cm_first_mv x2_cm_end_mv; do \
+	            value=$$(sed -n "s/^$$figure = //p" $$up 2>/dev/null); \
+	            [ -n "$$value" ] || { echo "startup at $$corner vin_fs=$$vin gave no $$figure"; exit 1; }; \
+	            eval "$$figure=$$value"; \
+	        done; \
+	        echo "$$corner $$vin $$w17_error_pct $$w33_error_pct $$cm_settle_cycles" \
+	            "$$(awk "BEGIN { printf \"%.2f\", $$x1_cm_end_mv - $$x1_cm_first_mv }") $$x2_cm_first_mv $$x2_cm_end_mv"; \
+	    done; \
+	done >> build/runs/cm-cost.txt || { cat build/runs/cm-cost.txt; exit 1; }
+	@column -t build/runs/cm-cost.txt

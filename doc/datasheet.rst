@@ -39,10 +39,11 @@ The modulator has the following ports.
      - Function
    * - ``inp``, ``inn``
      - input
-     - differential analog input, 0.6 V common mode, +-0.6 V full scale
+     - differential analog input, 0.55 V to 0.65 V common mode, +-0.6 V full scale
    * - ``vrefh``, ``vrefl``
      - input
-     - DAC references, 0.9 V and 0.3 V from a low-impedance source, never more than 0.3 V above VDD
+     - DAC references, 0.9 V and 0.3 V, at most 100 ohm with 100 pF at each pin, never more than 0.3 V
+       above VDD
    * - ``clk``
      - input
      - 10.24 MHz clock, 50 +- 5 % duty, because the duty sets the loop delay
@@ -54,7 +55,7 @@ The modulator has the following ports.
      - bitstream, valid at the rising clock edge
    * - ``vdd``, ``vss``
      - supply
-     - 1.2 V +- 5 % and ground
+     - 1.2 V +- 5 % and ground, with the supply noise and ripple of section 6.2
 
 Reset must be held low for at least 1 us, and at power-up through the supply ramp and 1 us after it. It
 must be released away from both clock edges, because FF1 takes the falling edge and FF2, the comparator and
@@ -79,6 +80,77 @@ the following table lists (T = 97.66 ns, times between the VDD/2 crossings).
 The first rising edge after release carries ``d`` in its reset state, and rising edge k carries the
 decision taken at edge k - 1. The decimator takes ``clk``, ``rst_n`` and ``bs`` and gives ``code`` and
 ``valid`` (section 4.5).
+
+The analog pins load their sources as the following table lists. The figures come from the blocks as
+schematics with integrator1 extracted, at tt, slow and fast, and the last column names the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Parameter
+     - Value
+     - Run
+   * - input common-mode range
+     - 0.55 V to 0.65 V, with ``vrefl`` and ``vrefh`` at 0.3 V and 0.9 V
+     - ``ota_ac`` (rows ``ota_gain_cm``, ``ota_ugf_cm``), ``make cm-range``
+   * - input resistance, each side to the summing node
+     - 500 kohm at tt, 547 kohm at slow, 455 kohm at fast
+     - ``pins`` (row ``pin_r_in``)
+   * - common-mode input resistance, each side
+     - 998 kohm at tt, 1095 kohm at slow, 903 kohm at fast
+     - ``pins``
+   * - input resistance matching, ``inp`` against ``inn``
+     - sigma 0.064 %, worst 0.115 % of 20 samples at every corner
+     - ``make pins``
+   * - largest source resistance, each side
+     - 1 kohm, with no matching needed between the sides
+     - ``make pin-limits``
+   * - reference DC load
+     - 5.76 to 5.99 uA out of ``vrefh``, 4.79 to 6.72 uA into ``vrefl``
+     - ``pins``
+   * - reference charge per DAC edge
+     - 65.6 to 67.1 fC per edge of ``d`` (DAC1 and DAC2), 26.1 to 26.8 fC per edge of ``d3`` (DAC3),
+       for each reference
+     - ``pins`` (row ``pin_edge_charge``)
+   * - reference current with the busiest bitstream
+     - at most 7.67 uA (fast, ``vrefl``)
+     - ``pins`` (row ``pin_ref_current``)
+   * - largest reference source resistance
+     - 100 ohm each, with at least 100 pF to ``vss`` at each pin
+     - ``make pin-limits``
+   * - modulator supply power
+     - 0.54 mW at slow, 0.84 mW at tt, 1.18 mW at fast
+     - ``power`` (rows ``power``, ``power_corners``)
+   * - decimator supply power
+     - 221 uW at 1.2 V and 25 C with simulated activity
+     - ``flow`` (routed decimator)
+
+The first OTA has no common-mode feedback, so its gates sit at the mean of the input and DAC common modes,
+and the input common mode sets its bias. Over 0.55 V to 0.65 V the loaded gain stays at 35.2 dB or more,
+the gain at 50 MHz at 2.06 dB or more, and the DC error at 0.385 % of full scale or less at slow and fast.
+
+A source resistance Rs in series with R1 scales the input by R1/(R1 + Rs). With 1 kohm against the
+smallest R1 (455 kohm at fast) that is 0.22 % of gain, or 0.11 % of full scale at half scale. A difference
+between the two sides' source resistances turns the gap between the input common mode and the summing
+nodes, (vcm - 0.6 V)/2, into an offset of that gap times the difference over R1, which stays below 0.01 %
+of full scale over the common-mode range, so the sides need no matching within the limit. With 1 kohm in
+each input the DC error reaches 0.385 % of full scale (``make pin-limits``).
+
+Each DAC connects one side to each reference, so the reference load does not depend on ``d``. Most of it
+flows through the DAC2 and DAC3 T-network shunts, and the difference between the two references flows
+through R21 into integrator1's outputs, whose common mode follows the corner. A resistance in each
+reference shrinks the span by the sum of the two currents times that resistance. With 100 ohm and 8 uA
+this is at most 1.6 mV, or 0.13 % of full scale at half scale. With 100 pF at each pin, one edge steps the
+reference by at most 0.7 mV, which recovers in 10 ns.
+
+Power covers the modulator's supply pin: the integrators, the quantizer with its clock buffers, the DAC
+switches and the bitstream buffer. It does not cover the decimator, the bitstream load, the reference and
+input currents or the clock source. The specification's 1.0 mW applies at typical, where the modulator
+takes 0.84 mW. The supply is the OTAs' bias, so power follows VDD and the corner, and reaches 1.18 mW at
+fast. The decimator's 221 uW uses the activity of a gate-level simulation of the routed block with a
+-6 dBFS bitstream, without delays, so glitches in its adders are not counted (OpenSTA gives 543 uW without
+vectors). The modulator and decimator together take about 1.06 mW at typical.
 
 3. Operation
 ------------
@@ -436,7 +508,7 @@ The stretch SNDR of 76 dB is therefore missed at every corner, by 0.6 dB at slow
 the noise played in and counted from 469 Hz, is still printed by the bench as a cross-check and reads 1.5
 to 1.8 dB higher. The figures of this table come from ``signoff sim signoff/matin.toml model --corner
 tt,slow,fast`` (model, block parameters with integrator1 extracted), except the agreement row, which the
-clean-clone run of section 7 made.
+clean-clone run of section 7 made (``signoff run signoff/matin.toml``).
 
 The agreement run starts the model from the transistors' x1, x2, ``d`` and ``d3`` at cycle 33 of a
 mid-scale run, with their offsets and no noise, and compares the peak of x1 over cycles 33 to 160. The model's one-period steps of x1 and x2 agree with the
@@ -851,22 +923,26 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, slow resistors and capa
 1.26 V, 85 C, fast resistors and capacitors). Mismatch runs use 20 fixed seeds. Every row that names
 integrator1 runs on its extraction, and the whole schematic is judged at tt by ``dc_schematic``.
 
-Four longer runs were made once outside CI on this design, and the design notes give their results:
-``make psr-200`` (supply rejection at slow with 200 samples), ``make dc-mismatch`` (the DC error with 6
-mismatch samples at +-0.5 of full scale at slow and fast), ``make crossings`` (the block benches and the
-modulator at the range crossings) and ``make model-long`` (the model's SNDR against level, a 262 144-cycle
-spectrum, the R22 and R23 scan and the R C and duty sweep). The supply rejection of 200 samples at slow had 4 samples below 40 dB
-(worst 38.0 dB, mean 44.9 dB), so the row is met on its 20 fixed samples with a yield near 98 % per
-sample at slow.
+Longer runs were made once outside CI on this design, and the design notes give their results: ``make
+psr-200`` (supply rejection at slow with 200 samples), ``make dc-mismatch`` (the DC error with 6 mismatch
+samples at +-0.5 of full scale at slow and fast), ``make crossings`` (the block benches and the modulator
+at the range crossings), ``make model-long`` (the model's SNDR against level, a 262 144-cycle spectrum, the
+R22 and R23 scan and the R C and duty sweep), ``make model-limits`` (section 6.2), ``make
+supply-spur-nyquist`` (section 6.1), ``make chopper-study``, ``make cm-cost``, ``make cm-range``, ``make
+pins`` and ``make pin-limits`` (section 2). The supply rejection of 200 samples at slow had 4 samples
+below 40 dB (worst 38.0 dB, mean 44.9 dB), so the row is met on its 20 fixed samples with a yield near
+98 % per sample at slow.
 
 The SNDR rows are judged on the model, with every block parameter simulated at the corner and no
 transistor-level SNDR run, because a 65 536-cycle transient is far beyond the CI time. The model is held
-to the transistors on the peak x1 swing of a mid-scale run (``model_agreement``). Three planted faults
-are caught in CI: an OTA wiring slip (``dc_error_schematic``), an R22 T-network shunt at R23's length
-(``sndr``, 45 dB at tt) and a comb with two words of delay (``logic_bench``), and a layout fault is caught
-by LVS in ``signoff/integrator1.toml``.
+to the transistors on the peak x1 swing of a mid-scale run (``model_agreement``) and on the whole loop's
+10 kHz supply spur (``supply_spur_model``). Three planted faults are caught in CI: an OTA wiring slip
+(``dc_error_schematic``), an R22 T-network shunt at R23's length (``sndr``, 46 dB at tt) and a comb with
+two words of delay (``logic_bench``), and a layout fault is caught by LVS in ``signoff/integrator1.toml``.
 
-The following were not run: the supply-ripple spur on the whole loop, any resistance extraction, mismatch
-in the model's parameters, clock jitter, a gate-level simulation of the routed decimator, and the flow's
-DRC and LVS. Noise is an estimate from ``.noise``, because ngspice has no periodic noise analysis and its
-devices are silent in transient.
+The following were not run: a transistor-level SNDR record, the supply spur at a mismatch sample of the
+whole loop (the ``psr`` samples' draws cannot be repeated in the modulator's netlist), a supply spur
+record longer than one ripple period, clock jitter on the transistors (the model's limit of section 6.2
+stands for it), any resistance extraction, mismatch in the model's parameters, a gate-level simulation of
+the routed decimator with delays, and the flow's DRC and LVS. Noise is an estimate from ``.noise``,
+because ngspice has no periodic noise analysis and its devices are silent in transient.

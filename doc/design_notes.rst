@@ -649,6 +649,30 @@ and 665 mV, inside the 0.47 to 0.69 V over which the quantizer rows are met. The
 costs nothing measurable in the differential path. The row stays open with this analysis, because only two
 reset designs aimed at its cause are recorded.
 
+3.7 Pins and power
+~~~~~~~~~~~~~~~~~~
+
+``make cm-range`` ran ``dc_accuracy`` at input common modes of 0.55 and 0.65 V at slow and fast (12
+runs). The worst error was 0.385 % of full scale at fast, 0.55 V and +0.5 of full scale, against 0.337 %
+at 0.6 V. ``make pin-limits`` first ran 1 kohm in each input and 100 ohm at each reference together, and
+the errors fell (worst 0.289 %). The modulator's gain is below 1, so the span that the reference
+resistance shrinks raises the gain while the source resistance lowers it, and the two cancel. The target
+now runs one impedance at a time (source resistance: worst 0.385 %, reference: worst 0.289 %).
+
+``power`` reads 0.54, 0.84 and 1.18 mW at slow, tt and fast, so the own stretch row ``power_corners`` is
+missed at fast. It gates nothing, because the specification gives power at typical only. The routed
+decimator takes 221 uW at 1.2 V and 25 C with the activity of a delay-free gate-level simulation, which
+puts the modulator and decimator together at 1.06 mW at typical. A vectorless report of the same block
+gives 543 uW, because OpenSTA's propagation overstates the adders' activity, so the simulated figure is
+used.
+
+3.8 Ripple near fs/2 at tt and fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make supply-spur-nyquist`` ran ``supply_spur_nyquist`` at tt and fast (about 25 minutes with 2 jobs).
+The whole loop rejects 20 mV at 5.13 MHz by 61.7 dB at tt and 66.8 dB at fast, against 59.9 dB at slow in
+CI, so the slow corner, where the DAC and flip-flop edges move most with VDD, is the worst.
+
 4. Testbench fixes
 ------------------
 

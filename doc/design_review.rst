@@ -281,15 +281,25 @@ the cases found and what was done with each.
      - ``model`` at every corner; ``tests/test_spectrum.py`` (a 1/f plus white density against its
        analytic total, filled-in bins)
    * - 25
-     - CASE25
+     - Without common-mode feedback the first OTA's gates sit at the mean of the input and DAC common
+       modes, so the input common mode biases it. Off 0.6 V the in-place gain fell to 28.3 dB at 0.45 V
+       (fast), and every bench drove exactly 0.6 V.
      - breaks ota_gain and dc_error off nominal
-     - FIX25
-     - COVER25
+     - The pin table states an input common-mode range of 0.55 to 0.65 V. Over it the gain is 35.2 dB or
+       more, the gain at 50 MHz 2.06 dB or more, and the DC error 0.385 % of full scale or less at slow
+       and fast.
+     - ``ota_ac`` (own rows ``ota_gain_cm`` and ``ota_ugf_cm`` at 0.55 and 0.65 V, every corner);
+       ``make cm-range``
    * - 26
-     - CASE26
+     - The references carry about 6 uA DC each, mostly the DAC2 and DAC3 T-network shunts, and each input
+       sees R1 to a virtual ground, while the datasheet said only "low-impedance source".
      - degrades margin; a user trap
-     - FIX26
-     - COVER26
+     - Pin-table figures from the ``pins`` bench: input resistance 455 to 547 kohm (matching sigma
+       0.064 %), reference load up to 6.72 uA (7.67 uA with the busiest bitstream), 67 fC per DAC edge.
+       The largest source resistance is 1 kohm per side and the largest reference resistance 100 ohm with
+       100 pF, and ``dc_accuracy`` with either stays at or below 0.385 % of full scale.
+     - ``pins`` (own rows ``pin_r_in``, ``pin_ref_current``, ``pin_edge_charge``); ``make pins``;
+       ``make pin-limits``
    * - 27
      - The model's SNDR ran without supply ripple, its coupling was read on nominal devices at x1 = 0
        only, no limit was given for supply noise, ripple near fs/2 or clock jitter, and the whole-loop
@@ -304,10 +314,13 @@ the cases found and what was done with each.
      - ``supply_spur``, ``supply_spur_nyquist`` (slow in CI, ``make supply-spur-nyquist`` at tt and
        fast); ``make model-limits``; ``tests/test_spur.py``, ``tests/test_model.py``
    * - 28
-     - CASE28
+     - The power row covers the modulator at tt only, its static draw follows VDD and the corner, and the
+       decimator was not counted.
      - a user budget trap; the locked row is met
-     - FIX28
-     - COVER28
+     - Power is printed at every corner by the own stretch row ``power_corners`` (0.54, 0.84 and 1.18 mW,
+       missed at fast) with the blocks it covers stated. The ``flow`` bench prints the routed decimator's
+       power at typical, 221 uW with simulated activity, so the two blocks take about 1.06 mW together.
+     - ``power`` at every corner; ``flow`` (``power_uw``)
    * - 29
      - ``make psr-200`` at slow: worst 38.0 dB, 4 of 200 samples below 40 dB. The tail is the first OTA's
        offset dependence on VDD, which sizing cannot remove within the unity-gain bound.

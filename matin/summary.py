@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import itertools
 import math
 import sys
 import tomllib
@@ -54,7 +55,7 @@ def parse_where(where):
             settings.append((name, float(value)))
         else:
             raise SummaryError(f"place {where!r} is not understood")
-    return corner, tuple(settings), sample
+    return corner, tuple(sorted(settings)), sample
 
 
 def read_values(folder):
@@ -74,11 +75,14 @@ def read_values(folder):
 
 
 def settings_list(at):
-    """Every combination of an --at argument such as 'vin_fs=-0.5,0.5', or one empty setting."""
+    """Every combination of --at arguments such as 'vin_fs=-0.5,0.5 vcm=0.55,0.65', or one empty setting."""
     if not at:
         return [()]
-    name, _, values = at.partition("=")
-    return [((name, float(value)),) for value in values.split(",")]
+    axes = []
+    for part in at.split():
+        name, _, values = part.partition("=")
+        axes.append([(name, float(value)) for value in values.split(",")])
+    return [tuple(sorted(combination)) for combination in itertools.product(*axes)]
 
 
 def describe(corner, settings):
@@ -194,6 +198,29 @@ def crossings_report(rows, values, benches, corners, at):
     return lines, missing
 
 
+def places_report(rows, values, name, corners, settings):
+    """One row's value at every corner and setting, with the worst place."""
+    row = rows[name]
+    lines = [f"{name}: {row.get('about', row['figure'])}, limit {limit_text(row)}", "",
+             "| Place | Value | Status |", "|---|---|---|"]
+    missing, worst = [], None
+    for corner in corners:
+        for setting in settings:
+            found = [value for label, place, given, sample, value in values
+                     if label == name and place == corner and given == setting and sample is None]
+            if len(found) != 1:
+                missing.append(describe(corner, setting))
+                lines.append(f"| {describe(corner, setting)} | no value | |")
+                continue
+            value = found[0]
+            lines.append(f"| {describe(corner, setting)} | {value:.4g} | "
+                         f"{'outside' if shortfall(row, value) > 0 else 'inside'} |")
+            if worst is None or shortfall(row, value) > shortfall(row, worst[0]):
+                worst = (value, describe(corner, setting))
+    lines += ["", f"Worst: {worst[0]:.4g} at {worst[1]}" if worst else "Worst: none"]
+    return lines, missing
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -201,7 +228,9 @@ def crossings_report(rows, values, benches, corners, at):
 USAGE = """usage:
   python3 -m matin.summary samples CONFIG ROW NOMINAL_ROW CORNERS SAMPLES AT FOLDER
   python3 -m matin.summary crossings CONFIG BENCHES CORNERS AT FOLDER...
-CORNERS and BENCHES are comma lists; AT is NAME=V1,V2 or -."""
+  python3 -m matin.summary places CONFIG ROW CORNERS AT FOLDER
+CORNERS and BENCHES are comma lists; AT is NAME=V1,V2 or -, and places takes
+several in one argument, such as 'vin_fs=-0.5,0.5 vcm=0.55,0.65'."""
 
 
 def main(argv):
@@ -218,6 +247,13 @@ def main(argv):
             values = [value for folder in folders for value in read_values(folder)]
             lines, missing = crossings_report(read_rows(configuration), values, benches.split(","),
                                               corners.split(","), "" if at == "-" else at)
+        elif len(argv) == 6 and argv[0] == "places":
+            _, configuration, name, corners, at, folder = argv
+            rows = read_rows(configuration)
+            if name not in rows:
+                raise SummaryError(f"{configuration} has no row {name}")
+            lines, missing = places_report(rows, read_values(folder), name, corners.split(","),
+                                           settings_list("" if at == "-" else at))
         else:
             print(USAGE, file=sys.stderr)
             return 2

@@ -65,6 +65,24 @@ def test_bad_bitstreams_fail():
         measure.bitstream_mean(np.full(160, 2))
 
 
+def test_window_first_from_the_bench(monkeypatch):
+    # Ones up to cycle 32 count from cycle 17 and not from cycle 33.
+    bits = np.zeros(160, dtype=int)
+    bits[:32] = 1
+    monkeypatch.delenv("SIGNOFF_WINDOW_FIRST", raising=False)
+    assert measure.window_first() == 33
+    assert measure.dc_error_pct(bits, -1.0, measure.window_first()) == 0.0
+    monkeypatch.setenv("SIGNOFF_WINDOW_FIRST", "17")
+    first = measure.window_first()
+    assert first == 17
+    weights = measure.triangular_weights()
+    assert measure.bitstream_mean(bits, first) == pytest.approx(-1 + 2 * weights[:16].sum() / 4160)
+    for text in ("0", "16.5", "x", "nan"):
+        monkeypatch.setenv("SIGNOFF_WINDOW_FIRST", text)
+        with pytest.raises(BadData):
+            measure.window_first()
+
+
 # ----------------------------------------------------------------------------
 # Clocked sampling
 # ----------------------------------------------------------------------------
@@ -886,6 +904,27 @@ def test_crossings_report_reads_a_row_at_its_own_settings(tmp_path):
     assert missing == ["delay at slow"]
 
 
+def test_two_settings_are_crossed_in_name_order():
+    assert summary.settings_list("vin_fs=-0.5,0.5 vcm=0.55") == [
+        (("vcm", 0.55), ("vin_fs", -0.5)), (("vcm", 0.55), ("vin_fs", 0.5))]
+    assert summary.parse_where("slow vin_fs=0.5 vcm=0.55") == ("slow", (("vcm", 0.55), ("vin_fs", 0.5)), None)
+
+
+def test_places_report_worst_in_both_orders_and_missing_value(tmp_path):
+    rows = {"dc_error": dict(DC_ROW, name="dc_error")}
+    settings = summary.settings_list("vin_fs=-0.5,0.5 vcm=0.55,0.65")
+    for order in ((0.4, 1.2), (1.2, 0.4)):
+        write_values(tmp_path, [("dc_error", "slow vin_fs=-0.5 vcm=0.55", order[0]),
+                                ("dc_error", "slow vin_fs=0.5 vcm=0.55", order[1]),
+                                ("dc_error", "slow vin_fs=-0.5 vcm=0.65", 0.3)])
+        lines, missing = summary.places_report(rows, summary.read_values(tmp_path), "dc_error", ["slow"], settings)
+        worst = "vin_fs=-0.5" if order[0] > order[1] else "vin_fs=0.5"
+        assert lines[-1] == f"Worst: 1.2 at slow vcm=0.55 {worst}"
+        assert "| slow vcm=0.65 vin_fs=-0.5 | 0.3 | inside |" in lines
+        assert any(line.endswith("| 1.2 | outside |") for line in lines)
+        assert missing == ["slow vcm=0.65 vin_fs=0.5"]
+
+
 def test_summary_fails_on_missing_or_garbled_values(tmp_path):
     with pytest.raises(summary.SummaryError):
         summary.read_values(tmp_path)
@@ -954,3 +993,90 @@ def test_worst_in_both_orders():
     assert results.worst(offsets[::-1], low=-1.35, high=1.35) == (1.3, "b")
     with pytest.raises(ValueError):
         results.worst([], high=1)
+
+
+# ----------------------------------------------------------------------------
+# Pin loads
+# ----------------------------------------------------------------------------
+
+def pin_points(positive=500e3, negative=500e3, common=1e6, step=0.3, cm_step=0.05):
+    """DC points of the pins bench for known per-side resistances to a virtual ground at 0.6 V."""
+    lines = []
+    for differential, common_step in ((0, 0), (step, 0), (0, cm_step)):
+        v_p, v_n = 0.6 + common_step + differential / 2, 0.6 + common_step - differential / 2
+        i_p = differential / 2 / positive + common_step / common
+        i_n = -differential / 2 / negative + common_step / common
+        lines.append([differential, common_step, v_p, v_n, i_p, i_n, 5.6e-6, -5.6e-6])
+    return np.array(lines)
+
+
+def test_pin_resistances_known_answer_and_sign():
+    resistance, mismatch, common = measure.pin_resistances(pin_points(505e3, 495e3))
+    assert resistance == pytest.approx(500e3)
+    assert mismatch == pytest.approx(2.0)
+    assert common == pytest.approx(1e6)
+    assert measure.pin_resistances(pin_points(495e3, 505e3))[1] == pytest.approx(-2.0)
+
+
+def test_pin_resistances_fail_on_order_or_shape():
+    points = pin_points()
+    with pytest.raises(BadData):
+        measure.pin_resistances(points[[1, 0, 2]])
+    with pytest.raises(BadData):
+        measure.pin_resistances(points[:2])
+
+
+def edge_record(charges, tau=2e-9, baseline=5.6e-6, stop=320e-9):
+    """d and d3 each high for 100 ns, 50 ns apart, with a current pulse of known charge at each edge."""
+    time = np.linspace(0, stop, 32001)
+    d = VDD * ((time > 100e-9) & (time < 200e-9))
+    d3 = VDD * ((time > 150e-9) & (time < 250e-9))
+    current = np.full_like(time, baseline)
+    for edge, charge in zip((100e-9, 150e-9, 200e-9, 250e-9), charges):
+        after = time >= edge
+        current[after] += charge / tau * np.exp(-(time[after] - edge) / tau)
+    return time, d, d3, current
+
+
+def test_reference_charges_known_answer():
+    time, d, d3, current = edge_record((100e-15, 40e-15, 120e-15, 60e-15))
+    charges, largest, baselines = measure.reference_charges(time, d, d3, (current, 2 * current), VDD)
+    assert charges[("d", 0)] == pytest.approx(110e-15, rel=0.01)
+    assert charges[("d3", 0)] == pytest.approx(50e-15, rel=0.01)
+    assert charges[("d", 1)] == pytest.approx(220e-15, rel=0.01)
+    assert largest == pytest.approx(240e-15, rel=0.01)
+    assert baselines[0] == pytest.approx(5.6e-6)
+
+
+def test_reference_charges_largest_in_both_orders():
+    for order in ((100e-15, 40e-15, 130e-15, 60e-15), (130e-15, 40e-15, 100e-15, 60e-15)):
+        time, d, d3, current = edge_record(order)
+        assert measure.reference_charges(time, d, d3, (current,), VDD)[1] == pytest.approx(130e-15, rel=0.01)
+
+
+def test_reference_charges_unsettled_or_missing_edge():
+    time, d, d3, current = edge_record((100e-15, 40e-15, 120e-15, 60e-15), tau=20e-9)
+    with pytest.raises(Void):
+        measure.reference_charges(time, d, d3, (current,), VDD)
+    time, d, d3, current = edge_record((100e-15, 40e-15, 120e-15, 60e-15))
+    with pytest.raises(BadData):
+        measure.reference_charges(time, d, np.zeros_like(d3), (current,), VDD)
+
+
+def test_pins_entry(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_FCLK", "10e6")
+    (tmp_path / "oppoint.txt").write_text("0.0001 0 0 0 0 0\n")
+    np.savetxt(tmp_path / "pins_dc.txt", pin_points())
+    time, d, d3, current = edge_record((100e-15, 40e-15, 100e-15, 40e-15))
+    np.savetxt(tmp_path / "pins_tran.txt", np.column_stack([time, d, time, d3, time, current, time, -current]))
+    assert measure.main(["pins"]) == 0
+    out = capsys.readouterr().out
+    assert "r_in_kohm = 500.000" in out and "r_cm_kohm = 1000.000" in out
+    assert "refh_load_ua = 5.6000" in out and "refl_load_ua = 5.6000" in out
+    assert "charge_edge_fc = 100.2" in out
+    # 5.6 uA and 140 fC every 100 ns
+    assert "ref_busy_ua = 7.0" in out
+    (tmp_path / "pins_tran.txt").unlink()
+    assert measure.main(["pins"]) == 1

@@ -139,9 +139,9 @@ design, and the design notes and the datasheet record the results.
 | `make supply-spur-nyquist` | `supply_spur_nyquist` at tt and fast, which CI runs at slow | about 25 min with 2 jobs |
 | `make chopper-study` | the model with a chopped first OTA at fs/2, fs/4 and fs/8, and the chopper switch bench | about 6 min with 2 jobs |
 | `make cm-cost` | `dc_accuracy` counted from cycle 17 and from cycle 33, and `startup`, at every corner and input | about 31 min with 2 jobs |
-| `make cm-range` | `dc_accuracy` at the ends of the input common-mode range, slow and fast | CMRANGETIME |
-| `make pins` | PINSDESC | PINSTIME |
-| `make pin-limits` | `dc_accuracy` at slow and fast with the pin table's largest source and reference impedances | PINLIMITSTIME |
+| `make cm-range` | `dc_accuracy` at the ends of the input common-mode range, slow and fast | about 26 min with 2 jobs |
+| `make pins` | `pins` at tt, slow and fast with 20 mismatch samples, for the input resistance matching | about 8 min with 2 jobs |
+| `make pin-limits` | `dc_accuracy` at slow and fast with the pin table's largest source resistance, and separately with its largest reference impedance | about 16 min with 2 jobs |
 
 The crossings are slow and cold (the slow corner), ff at 85 C and 1.14 V, and ss transistors with fast
 passives and ff transistors with slow passives, each at 1.14 V and 0 C and at 1.26 V and 85 C.
