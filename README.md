@@ -43,8 +43,10 @@ errors and an LVS match. Every bench that holds integrator1 runs on its capacita
 except `dc_schematic`, which holds every block as its schematic. The other blocks are schematics, and the
 From column says which view each bench held. The table comes from the `.ci/run` on a clean clone that is
 described under Set-up. The SNDR rows come from the Python model of the loop (`matin/model.py`), whose
-parameters the `model` bench takes from block simulations at each corner, and the logic rows from the
-sinc3 decimator's RTL and its routed block. The table is written by `make results` from the report of the
+parameters the `model` bench takes from block simulations at each corner, and count noise over the whole
+band from 1 Hz. The supply-spur rows run the whole modulator with a 20 mV ripple on VDD and read the spur
+from its bitstream, and `supply_spur_model` holds the model's spur against it. The logic rows come from
+the sinc3 decimator's RTL and its routed block. The table is written by `make results` from the report of the
 last run, which also writes the datasheet's table.
 
 <!-- results: made by make results from the last signoff run -->
