@@ -569,7 +569,8 @@ the summing nodes carry x1 over that gain, so the coupling at 10 kHz is about 3e
 at x1 = 0 and changes by -0.017, -0.064 and +0.071 V/V per volt of x1 at tt, slow and fast. In the loop x1
 has a mean that follows the input, and with it the spur. The model takes both terms from ``psr``'s three
 operating points, and over 16 ripple periods it lands within 2.2 dB of the transistors at slow and fast.
-With the coupling at x1 = 0 alone it read 76 dB at fast, 27 dB too optimistic.
+With the coupling at x1 = 0 alone it read 67.6 and 63.4 dB at slow and fast over one period, which is
+its own idle pattern, 16.4 and 14.3 dB above the transistors' rejection.
 
 The fit's accuracy sets what the comparison can show. Over one ripple period the loop's own idle pattern
 leaves 13 to 23 uV at 10 kHz at this input (the model's run without ripple), against 1 to 3 uV over 16
@@ -718,16 +719,16 @@ stretch gates nothing, and every other row with a negative margin stands in ``si
      - tt
      - integrator1 extracted, other blocks schematic
    * - ``sndr``
-     - 76.95 dB
+     - 75.39 dB
      - >= 70
-     - 6.95
-     - fast
+     - 5.39
+     - slow
      - model, block parameters with integrator1 extracted
    * - ``sndr_stretch``
-     - 76.95 dB
+     - 75.39 dB
      - >= 76 (stretch)
-     - 0.95
-     - fast
+     - -0.61
+     - slow
      - model, block parameters with integrator1 extracted
    * - ``model_agreement``
      - 6.3 %
@@ -765,6 +766,24 @@ stretch gates nothing, and every other row with a negative margin stands in ``si
      - 0
      - tt
      - routed decimator
+   * - ``supply_spur``
+     - 49.18 dB
+     - >= 40
+     - 9.18
+     - fast
+     - integrator1 extracted, other blocks schematic; model beside it
+   * - ``supply_spur_nyquist``
+     - 59.88 dB
+     - >= 40
+     - 19.9
+     - slow
+     - integrator1 extracted, other blocks schematic
+   * - ``supply_spur_model``
+     - 9.266 dB
+     - <= 3
+     - -6.27
+     - tt
+     - integrator1 extracted, other blocks schematic; model beside it
    * - ``ota_hysteresis``
      - 0.000587 mV
      - <= 1
@@ -885,6 +904,42 @@ stretch gates nothing, and every other row with a negative margin stands in ``si
      - 3.3
      - fast vin_cm=0.47
      - schematic
+   * - ``ota_gain_cm``
+     - 35.23 dB
+     - >= 30
+     - 5.23
+     - fast vcm=0.55
+     - integrator1 extracted, other blocks schematic
+   * - ``ota_ugf_cm``
+     - 2.057 dB
+     - >= 0
+     - 2.06
+     - slow vcm=0.65
+     - integrator1 extracted, other blocks schematic
+   * - ``pin_r_in``
+     - 455 kohm
+     - >= 450
+     - 4.96
+     - fast
+     - integrator1 extracted, other blocks schematic
+   * - ``pin_ref_current``
+     - 7.67 uA
+     - <= 8
+     - 0.33
+     - fast
+     - integrator1 extracted, other blocks schematic
+   * - ``pin_edge_charge``
+     - 67.26 fC
+     - <= 100
+     - 32.7
+     - slow
+     - integrator1 extracted, other blocks schematic
+   * - ``power_corners``
+     - 1.176 mW
+     - <= 1 (stretch)
+     - -0.176
+     - fast
+     - integrator1 extracted, other blocks schematic
 
 .. end of results
 

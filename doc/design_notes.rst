@@ -203,10 +203,11 @@ is in the design now.
      - Failure and cause
      - Fix
    * - ``supply_spur``
-     - With the coupling that ``psr`` reads at x1 = 0, the model gave 76.2 dB of whole-loop rejection at
-       fast against 49.2 dB on the transistors. ``psr`` at x1 = -59 and +59 mV reads 47 to 50 dB at slow
-       and fast, because the OTA's gain moves with VDD and the summing nodes carry x1 over that gain. In
-       the loop x1 has a mean that follows the input.
+     - With the coupling that ``psr`` reads at x1 = 0 (63.7 and 76.2 dB at slow and fast), the model's
+       one-period spur read 67.6 and 63.4 dB, its own idle pattern, against 51.2 and 49.2 dB on the
+       transistors. ``psr`` at x1 = -59 and +59 mV reads 47 to 50 dB at slow and fast, because the OTA's
+       gain moves with VDD and the summing nodes carry x1 over that gain. In the loop x1 has a mean that
+       follows the input.
      - The model takes a coupling c + s x1, with c and s solved from ``psr``'s three operating points
        (magnitudes only, so s carries its sign against c). It then reads 49.9 dB at fast and 53.5 dB at
        slow, against 49.2 and 51.2 dB on the transistors.

@@ -59,18 +59,21 @@ last run, which also writes the datasheet's table.
 | `ota_gain` | 36.718 dB (at least 30) at fast; 3 values from 36.718 to 40.671 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
 | `ota_ugf` | 114.172 MHz (at least 50) at slow; 3 values from 114.17 to 182.75 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
 | `psr` | 41.033 dB (at least 40) at slow sample 19; 60 values from 41.033 to 58.725 | met | integrator1 extracted, other blocks schematic | `psr` |
-| `psr_stretch` | 41.033 dB (at least 55) at slow sample 19; 60 values from 41.033 to 58.725, 52 outside | stretch, missed on the schematic | integrator1 extracted, other blocks schematic | `psr` |
+| `psr_stretch` | 41.033 dB (at least 55) at slow sample 19; 60 values from 41.033 to 58.725, 52 outside | stretch, missed | integrator1 extracted, other blocks schematic | `psr` |
 | `stability_int1` | 83.71 deg (at least 45) at slow; 3 values from 83.71 to 85.53 | met | integrator1 extracted, other blocks schematic | `stability` |
 | `stability_int2` | 82.81 deg (at least 45) at slow; 3 values from 82.81 to 84.63 | met | integrator1 extracted, other blocks schematic | `stability` |
 | `power` | 0.839387 mW (at most 1) at tt | met | integrator1 extracted, other blocks schematic | `power` |
-| `sndr` | 76.95 dB (at least 70) at fast; 3 values from 76.95 to 77.58 | met | model, block parameters with integrator1 extracted | `model` |
-| `sndr_stretch` | 76.95 dB (at least 76) at fast; 3 values from 76.95 to 77.58 | stretch, met on the schematic | model, block parameters with integrator1 extracted | `model` |
+| `sndr` | 75.39 dB (at least 70) at slow; 3 values from 75.39 to 75.88 | met | model, block parameters with integrator1 extracted | `model` |
+| `sndr_stretch` | 75.39 dB (at least 76) at slow; 3 values from 75.39 to 75.88, 3 outside | stretch, missed | model, block parameters with integrator1 extracted | `model` |
 | `model_agreement` | 6.3 % (at most 10) at slow; 3 values from 1.82 to 6.3 | met | model against the modulator with integrator1 extracted | `agreement` |
 | `logic_bench` | 0 failures (at most 0) at tt | met | RTL | `decimator` |
 | `logic_reset` | 0 outputs (at most 0) at tt | met | RTL | `decimator` |
 | `logic_setup_slack` | 40.9397 ns (at least 0) at tt | met | routed decimator | `flow` |
 | `logic_hold_slack` | 0.163218 ns (at least 0) at tt | met | routed decimator | `flow` |
 | `logic_route` | 0 violations (at most 0) at tt | met | routed decimator | `flow` |
+| `supply_spur` | 49.184 dB (at least 40) at fast; 3 values from 49.184 to 75.063 | met | integrator1 extracted, other blocks schematic; model beside it | `supply_spur` |
+| `supply_spur_nyquist` | 59.882 dB (at least 40) at slow | met | integrator1 extracted, other blocks schematic | `supply_spur_nyquist` |
+| `supply_spur_model` | 9.266 dB (at most 3) at tt; 3 values from 0.719 to 9.266, 1 outside | open | integrator1 extracted, other blocks schematic; model beside it | `supply_spur` |
 | `ota_hysteresis` | 0.000587 mV (at most 1) at slow sample 20; 60 values from 1.67e-05 to 0.000587 | met | schematic | `ota_dc` |
 | `ota_gnet` | 3.195404 uS (at least 0) at slow, 3sigma of 20 samples; 6 values from 3.1954 to 15.245 | met | schematic | `ota_dc` |
 | `ota_linear_range` | 86.02543 mV (at least 125) at slow; 3 values from 86.025 to 99.53, 3 outside | open | schematic | `ota_dc` |
@@ -91,6 +94,12 @@ last run, which also writes the datasheet's table.
 | `quantizer_power` | 2.66938 uW (at most 60) at tt vin_cm=0.69; 3 values from 2.5247 to 2.6694 | met | schematic | `quantizer` |
 | `quantizer_offset` | 10.7308 mV (at least -15, at most 15) at fast vin_cm=0.69 sample 11; 120 values from -10.353 to 10.731 | met | schematic | `quantizer_offset` |
 | `quantizer_kickback` | 1.70268 mV (at most 5) at fast vin_cm=0.47; 9 values from 0.70848 to 1.7027 | met | schematic | `quantizer` |
+| `ota_gain_cm` | 35.227 dB (at least 30) at fast vcm=0.55; 6 values from 35.227 to 41.107 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
+| `ota_ugf_cm` | 2.057 dB (at least 0) at slow vcm=0.65; 6 values from 2.057 to 4.121 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
+| `pin_r_in` | 454.961 kohm (at least 450) at fast; 3 values from 454.96 to 547.46 | met | integrator1 extracted, other blocks schematic | `pins` |
+| `pin_ref_current` | 7.6697 uA (at most 8) at fast; 3 values from 6.714 to 7.6697 | met | integrator1 extracted, other blocks schematic | `pins` |
+| `pin_edge_charge` | 67.258 fC (at most 100) at slow; 3 values from 66.203 to 67.258 | met | integrator1 extracted, other blocks schematic | `pins` |
+| `power_corners` | 1.17565 mW (at most 1) at fast; 3 values from 0.5408 to 1.1757, 1 outside | stretch, missed | integrator1 extracted, other blocks schematic | `power` |
 
 <!-- end of results -->
 
@@ -118,11 +127,15 @@ make test
 
 One `dc_accuracy` run (160 cycles after a 1 us reset, 16.8 us of transient) takes 3 min 45 s to 4 min 15 s
 on one thread with integrator1 extracted, and 3 min with every block as its schematic. One `model` run
-takes about a minute, most of it in the block simulations, and one `agreement` run about 5 minutes. The
-whole `signoff run signoff/matin.toml` took 19 min of simulation and 6 min for the three planted faults on
+takes about a minute, most of it in the block simulations, and one `agreement` run about 5 minutes. One
+`supply_spur` run takes 20 to 24 minutes on one thread (its transient of 1 088 cycles, then the model's
+block runs, 20 `psr` samples and the model), and `supply_spur_nyquist` about 22 minutes. The whole
+`signoff run signoff/matin.toml` took 35 min of simulation and 6 min for the three planted faults on
 8 cores, and `signoff run signoff/integrator1.toml` (layout, DRC, LVS, extraction, its row and the layout
-fault) about 25 s. `.ci/run` does everything that CI does, and took 25 min 47 s on a clean clone with an
-empty HOME on 8 cores (28 min 38 s in an earlier run of the same benches). After a run, `make results` rewrites the table above and the datasheet's, `make plots` the
+fault) about 20 s. signoff starts the runs in row order, so the four supply transients begin about
+12 minutes in, after the locked rows. `.ci/run` does everything that CI does, and took 42 min 1 s on a
+clean clone with an empty HOME on 8 cores (48 min 35 s in an earlier run in which the supply rows stood
+last). After a run, `make results` rewrites the table above and the datasheet's, `make plots` the
 datasheet curves (it needs matplotlib, and `make model-long` first for the SNDR against level) and
 `make layout-plot` the picture of the layout.
 
