@@ -620,16 +620,21 @@ ENTRIES = {"model": run_model, "agreement": run_agreement, "levels": run_levels,
            "sweep": run_sweep, "limits": run_limits}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in ENTRIES:
-        print(f"usage: python3 -m matin.extract {{{','.join(ENTRIES)}}}", file=sys.stderr)
+def run_entry(module, entries, argv):
+    """Run the entry that argv[1] names; exit status 1 with the reason when a run or figure fails."""
+    if len(argv) != 2 or argv[1] not in entries:
+        print(f"usage: python3 -m {module} {{{','.join(entries)}}}", file=sys.stderr)
         return 2
     try:
-        ENTRIES[argv[1]]()
+        entries[argv[1]]()
     except (BadData, Void, model.ModelError) as reason:
         print(f"error: {reason}", file=sys.stderr)
         return 1
     return 0
+
+
+def main(argv):
+    return run_entry("matin.extract", ENTRIES, argv)
 
 
 if __name__ == "__main__":

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from matin import measure, model, spectrum
-from matin.extract import Runner, _corner, _parameters, _runner, supply_coupling
-from matin.measure import BadData, Void
+from matin.extract import Runner, _corner, _parameters, _runner, run_entry, supply_coupling
+from matin.measure import BadData
 
 # Ripple and record
 RIPPLE          = 0.020     # V peak on VDD
@@ -68,8 +68,9 @@ def window(bits, periods=1):
 
 def transistor_bits(runner, corner, ripple_frequency):
     """Bitstream of the whole modulator with the ripple on VDD, one bit a cycle from reset release."""
-    where, log = runner.run("supply_spur", {"vin_fs": SPUR_INPUT, "ripple": RIPPLE, "ripple_frequency": ripple_frequency,
-                                            "settle_cycles": SETTLE_CYCLES, "record_cycles": RECORD_CYCLES})
+    settings = {"vin_fs": SPUR_INPUT, "ripple": RIPPLE, "ripple_frequency": ripple_frequency,
+                "settle_cycles": SETTLE_CYCLES, "record_cycles": RECORD_CYCLES}
+    where, _ = runner.run("supply_spur", settings)
     table = measure.read_table(where / "bitstream.txt", 6)
     if not (np.array_equal(table[:, 0], table[:, 2]) and np.array_equal(table[:, 0], table[:, 4])):
         raise BadData("bitstream.txt holds vectors on different time points")
@@ -186,15 +187,7 @@ ENTRIES = {"ripple": run_ripple, "nyquist": run_nyquist}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ENTRIES:
-        print(f"usage: python3 -m matin.spur {{{','.join(ENTRIES)}}}", file=sys.stderr)
-        return 2
-    try:
-        ENTRIES[argv[1]]()
-    except (BadData, Void, model.ModelError) as reason:
-        print(f"error: {reason}", file=sys.stderr)
-        return 1
-    return 0
+    return run_entry("matin.spur", ENTRIES, argv)
 
 
 if __name__ == "__main__":
