@@ -133,9 +133,9 @@ block runs, 20 `psr` samples and the model), and `supply_spur_nyquist` about 22 
 `signoff run signoff/matin.toml` took 35 min of simulation and 6 min for the three planted faults on
 8 cores, and `signoff run signoff/integrator1.toml` (layout, DRC, LVS, extraction, its row and the layout
 fault) about 20 s. signoff starts the runs in row order, so the four supply transients begin about
-12 minutes in, after the locked rows. `.ci/run` does everything that CI does, and took 42 min 1 s on a
-clean clone with an empty HOME on 8 cores (48 min 35 s in an earlier run in which the supply rows stood
-last). After a run, `make results` rewrites the table above and the datasheet's, `make plots` the
+12 minutes in, after the locked rows. `.ci/run` does everything that CI does, and took 39 min 54 s on a
+clean clone with an empty HOME on 8 cores (42 min 1 s and 48 min 35 s in two earlier runs of the same
+benches, the slower one with the supply rows last). After a run, `make results` rewrites the table above and the datasheet's, `make plots` the
 datasheet curves (it needs matplotlib, and `make model-long` first for the SNDR against level) and
 `make layout-plot` the picture of the layout.
 
