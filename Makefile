@@ -7,7 +7,6 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-LAYOUT   := build/layout/integrator1.gds
 CONFIG   := signoff/matin.toml
 PYTHON   ?= python3
 PYTHON_EXE ?= python3
@@ -30,25 +29,30 @@ build/xschem/%.spice: xschem/%.sch
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
-# integrator1 layout
+# Layouts
 # Magic exits 0 after a script error, so the GDS is removed first and must
-# exist afterwards. It has no EXTBlock over the rppd units until the KLayout
-# step adds it.
-layout: $(LAYOUT)
+# exist afterwards. Magic writes no EXTBlock over the rppd units, so the
+# blocks with resistors get it from a KLayout step.
+LAYOUT_CELLS := integrator1 integrator2 quantizer dac
+RPPD_CELLS   := integrator1 integrator2
+LAYOUTS      := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-$(LAYOUT): layout/integrator1.tcl layout/extblock.py
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p $(@D)
 	rm -f $@
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/integrator1.tcl) \
-	    </dev/null >integrator1.log 2>&1
-	@test -s $@ || { tail -20 $(@D)/integrator1.log; echo "$@ was not written"; exit 1; }
-	@grep -E '^(integrator1|M[NP][0-9]):' $(@D)/integrator1.log || true
-	$(PYTHON_EXE) layout/extblock.py $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >$*.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "$@ was not written"; exit 1; }
+	@grep -E '^($*|M[NP][0-9]+):' $(@D)/$*.log || true
+	$(if $(filter $*,$(RPPD_CELLS)),$(PYTHON_EXE) layout/extblock.py $@)
 
-# Picture of the layout for the datasheet
-layout-plot: $(LAYOUT)
-	KLAYOUT_PATH=$(KLAYOUT) klayout -zz -r layout/plot.py -rd gds=$(LAYOUT) \
-	    -rd png=doc/plots/integrator1_layout.png -rd lyp=$(KLAYOUT)/tech/sg13g2.lyp
+# Pictures of the layouts for the datasheet
+layout-plot: $(LAYOUTS)
+	for cell in $(LAYOUT_CELLS); do \
+	    KLAYOUT_PATH=$(KLAYOUT) klayout -zz -r layout/plot.py -rd gds=build/layout/$$cell.gds \
+	        -rd png=doc/plots/$${cell}_layout.png -rd lyp=$(KLAYOUT)/tech/sg13g2.lyp || exit 1; \
+	done
 
 # Modulator at typical
 tt: netlists layout

@@ -35,25 +35,20 @@ vdiff  diff   0      PWL(
 + )
 
 * ----------------------------------------------------------------------------
-* Comparator, latch and clock buffers
+* Quantizer
 * ----------------------------------------------------------------------------
 
-* The quantizer's decision path, with its two flip-flops replaced by their
-* pin capacitance from the kit's typical Liberty. The flip-flops take five
-* sixths of the simulation time and cannot move the threshold, so the offset
-* is read from q rather than d.
-xdecide  clk  x2p  x2n  q  qn  clkb  clkc  vddq 0  quantizer_decision
-
-cff1clk  clkb  0    2.8f
-cff2clk  clkc  0    2.8f
-cff1d    q     0    1.55f
+* The whole quantizer, so that the drawn block is simulated with its own
+* wiring. The flip-flops cannot move the threshold, so the offset is read
+* from the latch output q rather than from d.
+xq       clk  vddq  x2p  x2n  d  dn  d3  d3n  vddq 0  quantizer
 
 * ----------------------------------------------------------------------------
 * Offset from the ramps
 * ----------------------------------------------------------------------------
 
 .control
-save v(q) v(x2p) v(x2n)
+save v(xq.q) v(x2p) v(x2n)
 tran 1n $&tstop
 
 * The threshold lies between the last decision before q changes and the one
@@ -64,8 +59,8 @@ let x2d = v(x2p) - v(x2n)
 let missing = 0
 let tu = -1
 let tw = -1
-meas tran tu when v(q)=$&vhalf rise=1 from=$&tup0 > /dev/null
-meas tran tw when v(q)=$&vhalf fall=1 from=$&tdown0 > /dev/null
+meas tran tu when v(xq.q)=$&vhalf rise=1 from=$&tup0 > /dev/null
+meas tran tw when v(xq.q)=$&vhalf fall=1 from=$&tdown0 > /dev/null
 if tu lt 0 | tw lt 0
   let missing = missing + 1
 end

@@ -19,9 +19,10 @@ is exactly half a period. A third DAC path, one period later and of opposite sig
 integrator, compensates it, and the sampled loop equals NTF(z) = (1 - z^-1)^2.
 
 Every figure in this datasheet comes from simulation in ngspice with the kit's models, through ``signoff
-run signoff/matin.toml`` unless another run is named. The first integrator is drawn in Magic and simulated
-as its capacitance-only extraction, and every other block as its schematic with junction areas and
-estimated wire loads. Each figure says which. The SNDR comes from a Python model of the loop whose
+run signoff/matin.toml`` unless another run is named. The four blocks of the core (integrator1,
+integrator2, the quantizer and the DAC) are drawn in Magic and simulated as their capacitance-only
+extractions, with the routes between them as estimated wire loads, and the all-schematic run adds
+junction areas and estimated wire loads inside the blocks. Each figure says which. The SNDR comes from a Python model of the loop whose
 parameters are taken from block simulations at each corner, and its in-band noise is an estimate from
 ``.noise``. ``signoff/pending`` lists every row that is not met.
 

@@ -233,6 +233,84 @@ is in the design now.
      - Not fixed. A record long enough to lift it would take about six hours on one thread. The row
        ``supply_spur_model`` stands open at tt.
 
+1.7 Drawn core
+~~~~~~~~~~~~~~
+
+integrator2, the quantizer and the DAC were drawn after integrator1, each with its own configuration, and
+the modulator's benches then hold all four extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Bench or check
+     - Failure and cause
+     - Fix
+   * - ``integrator2`` DRC
+     - Magic's cap_cmim generator clamps w and l at 30 um without a message, so C2's first 36.5 um unit
+       came out smaller than the schematic's.
+     - C2 is split into four 18.22 um units per side in the schematic, as C1 is, and drawn as a
+       common-centroid row with end dummies.
+   * - ``integrator2`` DRC
+     - The T-network shunts are shorter than the 100 kohm units. With their own guard rings, their
+       ring contact bars fell out of step with the neighbouring rows' bars (CntB.a1, b, b2 and h1, about
+       900 to 1 800 errors each).
+     - The shunts are drawn without a ring, between their neighbours' rings. The rings then fall into
+       three groups, each tied to vss on Metal1.
+   * - ``int2_rc``
+     - R21 C2 read from abs(H) at 50 kHz came out 1 to 9 % high and missed at slow (0.522 us). The DAC
+       T-networks load the summing nodes to about 45 kohm, so the finite OTA gain puts the
+       integrator's leak at 7 to 22 kHz and adds a real part to 1/H. The leak is in the schematic too.
+     - The time constant is read from the imaginary part of 1/H, which the leak does not touch
+       (0.432, 0.517 and 0.361 us at tt, slow and fast). The model takes the leak from ``model_paths``.
+   * - R22 fault
+     - LVS compares rppd lengths, so a T-network shunt at the wrong length in the schematic alone stops
+       the modulator's run at LVS once integrator2 is drawn, and never reaches ``sndr``.
+     - The planted slip sizes the R22 shunt at R23's length in the schematic and the layout alike.
+       ``int2_r22_ratio`` catches it on the block and ``sndr`` in the loop.
+   * - ``pins``
+     - The largest reference charge per edge rose from 66 to 79 fC at slow (``pin_edge_charge``) and the
+       busiest reference load at fast from 7.67 to 7.87 uA against 8 uA (``pin_ref_current``). Runs with
+       one block drawn at a time show that the DAC's extraction alone moves it: each output carries
+       7.6 fF to refh and 4.6 fF to refl where its Metal4 riser and Metal3 track cross the reference
+       rails.
+     - Both rows hold. The DAC keeps its compact plan, because the reference pins' limits in the pin
+       table (100 ohm with 100 pF) still hold the span within 1.6 mV.
+   * - ``quantizer_decision_time``
+     - The first quantizer layout decided wrongly up to +-20 mV. A clkc track ran beside core_p only and
+       gave it 0.69 fF more clock coupling than core_n.
+     - The cross-coupled pairs sit on the axis with core_n and core_p as mirror images on one track, and
+       the precharge gates are fed by a Metal1 strap from the clkc trunks.
+   * - ``quantizer_decision_time``
+     - With the drains on the halves' outer stripes, drain_n carried 0.35 fF more to vss than drain_p,
+       a systematic offset of 4.2 mV at tt.
+     - The drains take the stripes between each half's tail stripes, vss shields run beside the drain
+       and input tracks, and the drain_n track runs 0.1 um further at each end to match the drain_p
+       risers, a length fitted on the extraction.
+   * - ``quantizer_offset``
+     - Simulated as the whole drawn quantizer, one of 40 samples at fast read 16.9 mV at 0.69 V
+       against +-15 mV. The extraction orders the devices differently, so every sample draws anew,
+       and the 4/0.5 um input pair had a sigma of 5.5 mV at fast and 0.69 V, so the old draws had
+       passed with 2.7 sigma of room.
+     - The input pair is 12/0.5 um in 12 fingers: sigma 3.6 mV at fast and 0.69 V on the schematic
+       (20 samples), kickback 2.9 mV against 5 mV and decision time 0.88 ns at slow. A pair of 4/2 or
+       8/1 um halves the sigma less and raises the kickback to 6 to 7 mV. The drawn pair is 24 fingers
+       of 1/0.5 um, each with its own draw: 40 samples at tt and 0.69 V (seed 7) read a sigma of
+       4.4 mV extracted and 4.7 mV on the schematic, means -0.9 and -1.0 mV, so the drawing adds no
+       offset that the samples can tell from their spread.
+   * - ``psr``
+     - The worst of 20 samples at slow fell from 41.0 dB (sample 19) to 39.5 dB (sample 6, at x1 =
+       -59 mV). Nominal devices read the same 47.1 dB at x1 = -59 mV with the loads schematic or drawn.
+       The bench places the three DACs ahead of integrator1, so their extraction changes the order of
+       the draws and integrator1 draws a new set of 20. ``make psr-200`` had shown 4 of 200 samples
+       under 40 dB at slow, so the row had passed on its old draws by chance.
+     - Not fixed, and listed in ``signoff/pending``. At x1 = -59 mV the coupling follows x1 over the
+       loaded gain. Cross-coupled PMOS loads of 21.44 to 23.4 um, run on the schematic without
+       mismatch, move the nominal figure with the gain at slow (38.3 dB at 30.4 dB of gain, 59.0 dB at
+       66 dB), but the stronger loads lower the fast corner's figure (44.9 dB against 47.9 dB) and
+       take the G_net margin at slow below zero. A chopped first OTA (section 3.5) or a loop change that takes the input's DC off x1 is
+       needed.
+
 2. Design attempts on the OTA
 -----------------------------
 

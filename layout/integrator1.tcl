@@ -6,46 +6,10 @@
 # Sizes
 # ----------------------------------------------------------------------------
 
-# OTA devices from xschem/ota.sch and reset switches from
-# spice/integrator1.spice: kind, W (um), L (um), fingers
-array set size {
-    MP1  {pmos  72.96   2.75  12}
-    MP2  {pmos  72.96   2.75  12}
-    MP3  {pmos  22.8    1.67   4}
-    MP6  {pmos  22.8    1.67   4}
-    MP4  {pmos  21.44   1.67   4}
-    MP5  {pmos  21.44   1.67   4}
-    MN1  {nmos  23.72   5.2    4}
-    MN2  {nmos  23.72   5.2    4}
-    MN3  {nmos   4.88   4.1    2}
-    MN6  {nmos   4.88   4.1    2}
-    MN4  {nmos   4.84   4.1    2}
-    MN5  {nmos   4.84   4.1    2}
-    MRN  {nmos   1.0    0.13   1}
-    MRP  {pmos   2.0    0.13   1}
-    MSN  {nmos   4.0    0.13   1}
-    MSP  {pmos   6.0    0.13   1}
-}
-
 # R1 and C1 units (um)
-set r1_width   0.5
-set r1_length  196.6
-set c1_side    18.22
-
-# Gate and drain of each OTA device, sources on the rails
-array set nets {
-    MP1 {gp   outn}    MN1 {gp   outn}
-    MP2 {gn   outp}    MN2 {gn   outp}
-    MP3 {outp outn}    MN3 {outp outn}
-    MP6 {outn outp}    MN6 {outn outp}
-    MP4 {outn outn}    MN4 {outn outn}
-    MP5 {outp outp}    MN5 {outp outp}
-}
-
-# Rows of pairs, each drawn as halves A B B A. The input pair comes first, at
-# the west end, where the gate tracks are joined and labelled.
-set row_pmos {{MP1 MP2} {MP3 MP6} {MP4 MP5}}
-set row_nmos {{MN1 MN2} {MN3 MN6} {MN4 MN5}}
+set r1_width   0.5      ;# rppd minimum
+set r1_length  196.6    ;# 100 kohm unit
+set c1_side    18.22    ;# four units per side for 2 pF
 
 # R1 rows from the bottom: dummy, p side, n side, dummy. Each path is a
 # series chain entered at its first row.
@@ -62,237 +26,17 @@ set c1_columns {d p n n p p n n p d}
 
 # Floorplan (um)
 set centre        114.0
-set r1_bottom     2.0
+set rows_bottom   2.0   ;# R1 rows
 set c1_pitch      21.0
 set fet_gap       1.5
 set pair_gap      3.0
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-set stdcells $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+set top_cell integrator1
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # ----------------------------------------------------------------------------
 # Drawing procedures
 # ----------------------------------------------------------------------------
-
-proc snap {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-# The box stays in the old cell's coordinates after a load until it is set again
-proc edit {cell} {
-    load $cell
-    box values 0 0 0 0
-}
-
-proc top {} {
-    edit integrator1
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
-        [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# Via with a pad on each metal
-array set via_metals {
-    via1 {metal1 metal2}  via2 {metal2 metal3}  via3 {metal3 metal4}
-    via4 {metal4 metal5}  via5 {metal5 metal6}
-}
-proc via {cut x y {pad 0.4}} {
-    global via_metals
-    lassign $via_metals($cut) below above
-    if {$cut eq "via5"} {
-        # TopVia1 needs 0.42 um of TopMetal1 around it and a TopMetal1 pad
-        # at least 1.64 um wide
-        rect metal5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
-        rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-        rect via5 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
-        return
-    }
-    set half [expr {$pad / 2.0}]
-    rect $below [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    rect $above [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Stacked vias from Metal(lower) up to Metal(upper)
-proc stack {x y lower upper} {
-    for {set level $lower} {$level < $upper} {incr level} {
-        via via$level $x $y
-    }
-}
-
-proc label_box {cell name} {
-    edit $cell
-    findlabel $name
-    set area [box values]
-    top
-    return $area
-}
-
-proc label_point {cell name} {
-    return [lrange [label_box $cell $name] 0 1]
-}
-
-# TopMetal1 down to Metal4 through a Metal5 landing
-proc drop {x y step} {
-    via via5 $x $y
-    via via4 $x [expr {$y + $step}]
-    vwire metal5 $x $y [expr {$y + $step}] 0.4
-}
-
-proc place {cell name x y {orient 0}} {
-    box position [snap $x] [snap $y]
-    getcell $cell child 0 0 $orient
-    identify $name
-}
-
-proc pin_label {name layer x y index} {
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
-    label $name c $layer
-    port make $index
-}
-
-# Half of a split device: kind, fingers, finger width, length. An even
-# finger count is halved and an odd one keeps its count at half width.
-proc half {name} {
-    global size reported
-    lassign $size($name) kind width length fingers
-    if {$fingers % 2 == 0} {
-        set count [expr {$fingers / 2}]
-        set finger [expr {$width / $fingers}]
-    } else {
-        set count $fingers
-        set finger [expr {$width / (2.0 * $fingers)}]
-    }
-    # Fingers go on the 10 nm grid, and none under 0.3 um, where the PCells
-    # draw broken devices
-    set finger [expr {round($finger * 100) / 100.0}]
-    if {$finger < 0.3} {
-        error "$name: finger of $finger um is under 0.3 um"
-    }
-    set drawn [expr {2 * $count * $finger}]
-    if {abs($drawn - $width) > 1e-6 && ![info exists reported($name)]} {
-        puts "$name: drawn W [format %.3f $drawn] um for $width um"
-        set reported($name) 1
-    }
-    return [list $kind $count $finger $length]
-}
-
-# Generated transistor and its geometry from the cell's labels
-proc fet {kind count finger length} {
-    global fets
-    set key "$kind $count $finger $length"
-    if {[info exists fets($key)]} {
-        return $fets($key)
-    }
-    # Gates are contacted on the channel side: below a PMOS, above an NMOS
-    if {$kind eq "pmos"} {
-        set contacts {topc 0 botc 1}
-    } else {
-        set contacts {topc 1 botc 0}
-    }
-    set cell [magic::gencell_makecell sg13g2::sg13_lv_$kind w $finger l $length \
-        nf $count {*}$contacts guard 0 viagate 0]
-    if {$count == 1} {
-        set names {D S G}
-    } else {
-        set names {D0 S1 G0}
-    }
-    lassign [label_point $cell [lindex $names 0]] first centre
-    lassign [label_point $cell [lindex $names 1]] second
-    lassign [label_point $cell [lindex $names 2]] - gate
-    set fets($key) [dict create cell $cell kind $kind count $count finger $finger \
-        first $first pitch [expr {$second - $first}] centre $centre gate $gate]
-    return $fets($key)
-}
-
-# Places a transistor with its first stripe at x and its gate contacts at
-# gate_y. Drains and gate go down (PMOS) or up (NMOS) to the channel tracks
-# on Metal2, and sources the other way to the rail.
-proc transistor {name device x gate_y gate_net drain_net} {
-    global track rail track_x
-    dict with device {}
-    set origin_y [expr {$gate_y - $gate}]
-    place $cell $name [expr {$x - $first}] $origin_y
-    set diffusion_y [expr {$origin_y + $centre}]
-    set side [expr {$kind eq "pmos" ? -1 : 1}]
-
-    for {set stripe 0} {$stripe <= $count} {incr stripe} {
-        set stripe_x [expr {$x + $stripe * $pitch}]
-        if {$stripe % 2 == 0} {
-            set end $track($kind,$drain_net)
-            vwire metal2 $stripe_x $diffusion_y $end
-            via via2 $stripe_x $end
-            lappend track_x($kind,$drain_net) $stripe_x
-        } else {
-            vwire metal2 $stripe_x $diffusion_y $rail($kind)
-            via via1 $stripe_x $rail($kind)
-        }
-    }
-
-    # Gate strap over every finger's contact, with the via on the middle finger
-    set strap_far [expr {$gate_y + $side * 0.405}]
-    set strap_near [expr {$gate_y - $side * 0.105}]
-    rect metal1 [expr {$x + 0.2}] $strap_near [expr {$x + $count * $pitch - 0.2}] $strap_far
-    set gate_x [expr {$x + (($count - 1) / 2 + 0.5) * $pitch}]
-    set via_y [expr {$gate_y + $side * 0.15}]
-    via via1 $gate_x $via_y
-    vwire metal2 $gate_x $via_y $track($kind,$gate_net)
-    via via2 $gate_x $track($kind,$gate_net)
-    lappend track_x($kind,$gate_net) $gate_x
-    return [expr {$x + $count * $pitch}]
-}
-
-# Row of common-centroid pairs centred on centre_x; returns its x extent
-proc transistor_row {pairs centre_x gate_y} {
-    global nets fet_gap pair_gap
-    set halves {}
-    set span [expr {-$pair_gap}]
-    foreach pair $pairs {
-        lassign $pair a b
-        foreach name [list $a $b $b $a] suffix {a a b b} {
-            set device [fet {*}[half $name]]
-            lappend halves $name$suffix $name $device
-            set span [expr {$span + [dict get $device count] * [dict get $device pitch] + $fet_gap}]
-        }
-        set span [expr {$span - $fet_gap + $pair_gap}]
-    }
-    set x [expr {$centre_x - $span / 2.0}]
-    set left $x
-    set in_pair 0
-    foreach {instance name device} $halves {
-        lassign $nets($name) gate_net drain_net
-        set x [transistor $instance $device $x $gate_y $gate_net $drain_net]
-        incr in_pair
-        set x [expr {$x + ($in_pair % 4 == 0 ? $pair_gap : $fet_gap)}]
-    }
-    return [list $left [expr {$x - $pair_gap}]]
-}
-
-# R1 row centre and C1 column centre
-proc row_y {row} {
-    global r1_bottom r1_pitch
-    return [expr {$r1_bottom + $row * $r1_pitch}]
-}
-
-proc column_x {column} {
-    global centre c1_pitch c1_columns
-    return [expr {$centre + ($column - ([llength $c1_columns] - 1) / 2.0) * $c1_pitch}]
-}
 
 # Series join of two R1 rows at one end: rows next to each other are
 # strapped at the heads, others meet on a Metal3 track just outside them
@@ -311,27 +55,11 @@ proc r1_join {row1 row2 end} {
     vwire metal3 $line [row_y $row1] [row_y $row2]
 }
 
-# Point on a pin of the placed kit inverter, as parts of the pin's width and height
-proc on_inverter {name x_part y_part} {
-    global inverter inverter_x inverter_y
-    lassign $inverter($name) x1 y1 x2 y2
-    return [list [snap [expr {$inverter_x + $x1 + $x_part * ($x2 - $x1)}]] \
-        [snap [expr {$inverter_y + $y1 + $y_part * ($y2 - $y1)}]]]
-}
-
-# Tap strip of psd or nsd with its contact
-proc tap {diffusion contact x1 x2 y} {
-    rect $diffusion $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.13}] [expr {$x2 - 0.07}] [expr {$y + 0.13}]
-}
-
 # ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
 
-gds readonly true
-gds read $stdcells
-top
+start
 
 set r1_cell [magic::gencell_makecell sg13g2::rppd w $r1_width l $r1_length bar 0]
 set c1_cell [magic::gencell_makecell sg13g2::cap_cmim w $c1_side l $c1_side]
@@ -339,88 +67,24 @@ top
 
 # rppd units abut on their fixed bounding box, which lays neighbouring
 # guard rings on top of each other
-edit $r1_cell
-units internal
-box values {*}[property FIXED_BBOX]
-units microns
-lassign [box values] x1 - x2
-set r1_pitch [expr {$x2 - $x1}]
-top
+set row_pitch [fixed_width $r1_cell]
 lassign [label_point $r1_cell R1] - r1_head
 
 # ----------------------------------------------------------------------------
 # Vertical plan
 # ----------------------------------------------------------------------------
 
-set r1_top [expr {[row_y [expr {$r1_rows - 1}]] + $r1_pitch / 2.0}]
+set r1_top [expr {[row_y [expr {$r1_rows - 1}]] + $row_pitch / 2.0}]
 
-# C1 row with its buses: Metal5 bottom-plate buses next to the plates and
-# TopMetal1 top-plate buses 3 um outside them. The gap keeps their
-# coupling, which adds to C1, small.
-set plate [expr {$c1_side / 2.0 + 0.6}]
-set c1_y [expr {$r1_top + 9.0 + $plate}]
-set bus_m5_north [expr {$c1_y + $plate + 1.5}]
-set bus_tm_north [expr {$c1_y + $plate + 6.0}]
-set bus_m5_south [expr {$c1_y - $plate - 1.5}]
-set bus_tm_south [expr {$c1_y - $plate - 6.0}]
-
-# OTA: vss rail, NMOS, eight channel tracks, PMOS, vdd rail
-# Reach: from the gate contacts to the far edge of the widest diffusion
-foreach kind {nmos pmos} prefix {MN MP} {
-    set reach($kind) 0
-    foreach name [array names nets $prefix*] {
-        set device [fet {*}[half $name]]
-        set extent [expr {abs([dict get $device gate] - [dict get $device centre]) + [dict get $device finger] / 2.0}]
-        set reach($kind) [expr {max($reach($kind), $extent)}]
-    }
-}
-set rail(nmos) [expr {$bus_tm_north + 4.0}]
-set gate_y(nmos) [expr {$rail(nmos) + 1.5 + $reach(nmos)}]
-
-# Each gate track faces only the output that its own inverter drives (gn
-# outp, gp outn), because coupling to the other output is positive feedback
-# around the OTA. Tracks of different nets are 1.1 um apart, which keeps the
-# coupling that adds to C1 and to the output load small.
-set first_track [expr {$gate_y(nmos) + 1.2}]
-foreach net {gn outp outn gp} offset {0 1.5 3.0 4.5} {
-    set track(nmos,$net) [expr {$first_track + $offset}]
-}
-foreach net {gp outn outp gn} offset {5.4 6.9 8.4 9.9} {
-    set track(pmos,$net) [expr {$first_track + $offset}]
-}
-set gate_y(pmos) [expr {$track(pmos,gn) + 1.2}]
-set rail(pmos) [expr {$gate_y(pmos) + $reach(pmos) + 1.5}]
-
-# Local tracks of the reset block on heights that the gate tracks leave free
-set track(reset,sump) $track(nmos,gn)
-set track(reset,sumn) $track(nmos,gp)
+# C1 row, its buses and the OTA above them
+set c1_y [capacitor_plan $c1_side $r1_top]
 
 # ----------------------------------------------------------------------------
 # OTA
 # ----------------------------------------------------------------------------
 
 set ota_centre [expr {$centre - 25.0}]
-lassign [transistor_row $row_pmos $ota_centre $gate_y(pmos)] pmos_left pmos_right
-lassign [transistor_row $row_nmos $ota_centre $gate_y(nmos)] nmos_left nmos_right
-set ota_left [expr {min($pmos_left, $nmos_left)}]
-set ota_right [expr {max($pmos_right, $nmos_right)}]
-
-# Channel tracks, each as long as its vias need, joined across the two
-# channels at the west end
-set jumper_x [expr {$ota_left - 1.5}]
-set track_west [expr {$jumper_x - 4 * 1.0}]
-set outn_x [expr {$ota_centre + 12.0}]
-lappend track_x(nmos,outn) $outn_x
-foreach net {gp gn outn outp} {
-    foreach kind {nmos pmos} {
-        set track_east($kind,$net) [tcl::mathfunc::max {*}$track_x($kind,$net)]
-        hwire metal3 $track_west $track_east($kind,$net) $track($kind,$net) 0.4
-    }
-    vwire metal2 $jumper_x $track(nmos,$net) $track(pmos,$net)
-    via via2 $jumper_x $track(nmos,$net)
-    via via2 $jumper_x $track(pmos,$net)
-    set jumper_x [expr {$jumper_x - 1.0}]
-}
+set ota [draw_ota $ota_centre [expr {$ota_centre + 12.0}]]
 
 # ----------------------------------------------------------------------------
 # Resistors
@@ -463,170 +127,27 @@ foreach {input rows} $r1_paths {
 # Capacitors
 # ----------------------------------------------------------------------------
 
-set column 0
-foreach kind $c1_columns {
-    set x [column_x $column]
-    place $c1_cell c1_$column$kind $x $c1_y
-    switch $kind {
-        p {
-            # Top plate north to sump, bottom plate north to outn
-            rect metal6 [expr {$x - 5.5}] [expr {$c1_y + 8.0}] [expr {$x - 2.5}] [expr {$bus_tm_north + 1.0}]
-            rect metal5 [expr {$x + 2.5}] [expr {$c1_y + 9.0}] [expr {$x + 5.5}] [expr {$bus_m5_north + 0.5}]
-        }
-        n {
-            # Top plate south to sumn, bottom plate south to outp
-            rect metal6 [expr {$x + 2.5}] [expr {$c1_y - 8.0}] [expr {$x + 5.5}] [expr {$bus_tm_south - 1.0}]
-            rect metal5 [expr {$x - 5.5}] [expr {$c1_y - 9.0}] [expr {$x - 2.5}] [expr {$bus_m5_south - 0.5}]
-        }
-        d {
-            # Both plates joined outward and taken down to the R1 guard ring
-            set outward [expr {$x < $centre ? -1 : 1}]
-            set via_x [expr {$x + $outward * ($plate + 1.5)}]
-            rect metal6 [expr {$x + $outward * 8.0}] [expr {$c1_y - 1.0}] [expr {$via_x + $outward * 1.0}] [expr {$c1_y + 1.0}]
-            rect metal5 [expr {$x + $outward * 9.0}] [expr {$c1_y - 2.1}] [expr {$via_x + $outward * 0.6}] [expr {$c1_y + 0.6}]
-            via via5 $via_x $c1_y
-            via via4 $via_x [expr {$c1_y - 1.7}]
-            set ring_x [expr {$x - $outward * 2.0}]
-            set jog_y [expr {$r1_top + 2.0}]
-            vwire metal4 $via_x [expr {$c1_y - 1.7}] $jog_y
-            hwire metal4 $via_x $ring_x $jog_y
-            vwire metal4 $ring_x $jog_y $r1_top
-            stack $ring_x $r1_top 1 4
-        }
-    }
-    incr column
-}
-
-# Buses
-set p_columns {}
-set n_columns {}
-foreach kind $c1_columns index [lsearch -all $c1_columns *] {
-    if {$kind eq "p"} {lappend p_columns [column_x $index]}
-    if {$kind eq "n"} {lappend n_columns [column_x $index]}
-}
+lassign [capacitor_row $c1_cell c1_ $c1_columns $c1_pitch $c1_y $r1_top] p_columns n_columns
 set sump_x [expr {$centre - $r1_head - 9.9}]
 set sumn_x [expr {$centre + $r1_head + 9.9}]
 set outp_x [expr {$sumn_x + 2.5}]
-hwire metal5 [expr {[lindex $p_columns 0] + 2.5}] [expr {[lindex $p_columns end] + 5.5}] $bus_m5_north 1.0
-hwire metal6 [expr {$sump_x - 1.0}] [expr {[lindex $p_columns end] - 2.5}] $bus_tm_north 2.0
-hwire metal5 [expr {[lindex $n_columns 0] - 5.5}] [expr {$outp_x + 0.5}] $bus_m5_south 1.0
-hwire metal6 [expr {[lindex $n_columns 0] + 2.5}] [expr {$sumn_x + 1.0}] $bus_tm_south 2.0
-
-# ----------------------------------------------------------------------------
-# Reset gates
-# ----------------------------------------------------------------------------
-
-# Transmission gates, PMOS in the OTA PMOS row and NMOS in its NMOS row,
-# joined on Metal2 across the channel. The summing-node gate is the wider one.
-set reset_x [expr {$ota_right + 4.0}]
-foreach name {out sum} drain {outp sump} source {outn sumn} pmos {MRP MSP} nmos {MRN MSN} {
-    lassign $size($pmos) kind width length fingers
-    set switch_p [fet $kind $fingers $width $length]
-    lassign $size($nmos) kind width length fingers
-    set switch_n [fet $kind $fingers $width $length]
-    set x $reset_x
-    place [dict get $switch_p cell] mrp_$name [expr {$x - [dict get $switch_p first]}] \
-        [expr {$gate_y(pmos) - [dict get $switch_p gate]}]
-    place [dict get $switch_n cell] mrn_$name [expr {$x - [dict get $switch_n first]}] \
-        [expr {$gate_y(nmos) - [dict get $switch_n gate]}]
-    set top_y [expr {$gate_y(pmos) - [dict get $switch_p gate] + [dict get $switch_p centre]}]
-    set bottom_y [expr {$gate_y(nmos) - [dict get $switch_n gate] + [dict get $switch_n centre]}]
-    set pitch [dict get $switch_n pitch]
-    set tg_x($name) [list $x [expr {$x + $pitch}]]
-    foreach stripe_x [list $x [expr {$x + $pitch}]] net [list $drain $source] {
-        vwire metal2 $stripe_x $top_y $bottom_y 0.26
-        if {$name eq "out"} {
-            via via2 $stripe_x $track(nmos,$net) 0.26
-        } else {
-            via via2 $stripe_x $track(reset,$net) 0.26
-        }
-    }
-    set reset_x [expr {$reset_x + 6.0}]
-}
-set reset_right [expr {[lindex $tg_x(sum) 1] + 2.0}]
-
-# Inverter from the kit, east of the well, between the gate straps. Its vias
-# go on the pins' own Metal1: the Y via high on the pin, clear of the A via,
-# and the supply vias at opposite ends of the rails.
-foreach name {A Y VDD VSS} {
-    set inverter($name) [label_box sg13g2_inv_1 $name]
-}
-lassign $inverter(VSS) - vss_bottom - vss_top
-lassign $inverter(VDD) - vdd_bottom - vdd_top
-set inverter_x [expr {$reset_right + 2.0}]
-set inverter_y [expr {($gate_y(nmos) + $gate_y(pmos) - $vss_bottom - $vdd_top) / 2.0}]
-place sg13g2_inv_1 rstinv $inverter_x $inverter_y
-set pin_a [on_inverter A 0.5 0.5]
-set pin_y [on_inverter Y 0.5 0.8]
-set pin_vdd [on_inverter VDD 0.14 0.5]
-set pin_vss [on_inverter VSS 0.86 0.5]
-
-# ----------------------------------------------------------------------------
-# Taps
-# ----------------------------------------------------------------------------
-
-set well_left [expr {$ota_left - 1.0}]
-set well_right $reset_right
-tap nsd nsc $well_left $well_right $rail(pmos)
-tap psd psc $well_left $well_right $rail(nmos)
-rect nwell [expr {$well_left - 0.5}] [expr {$gate_y(pmos) - 0.8}] \
-    [expr {$well_right + 0.5}] [expr {$rail(pmos) + 0.7}]
+capacitor_buses $p_columns $n_columns $sump_x $sumn_x $outp_x
 
 # ----------------------------------------------------------------------------
 # Routing
 # ----------------------------------------------------------------------------
 
-# Supply rails
 set vss_x [expr {$sump_x - 2.5}]
-hwire metal1 $vss_x [expr {[lindex $pin_vss 0] + 0.3}] $rail(nmos) 0.6
-hwire metal1 [expr {$well_left - 3.0}] [expr {[lindex $pin_vdd 0] + 3.0}] $rail(pmos) 0.6
+set ota_pins [ota_wiring $ota $vss_x $outp_x $sumn_x $bus_m5_north $bus_m5_south $bus_tm_north]
 
 # vss from the R1 guard ring to the OTA rail
-set ring_y [expr {[row_y 0] - $r1_pitch / 2.0}]
+set ring_y [expr {[row_y 0] - $row_pitch / 2.0}]
 hwire metal1 $vss_x [expr {$r1_west + 0.5}] $ring_y
 stack $vss_x $ring_y 1 4
 vwire metal4 $vss_x $ring_y $rail(nmos)
 stack $vss_x $rail(nmos) 1 4
 
-# Inverter pins
-foreach point [list $pin_a $pin_y $pin_vdd $pin_vss] {
-    lassign $point x y
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
-}
-vwire metal2 [lindex $pin_vdd 0] [lindex $pin_vdd 1] $rail(pmos)
-via via1 [lindex $pin_vdd 0] $rail(pmos)
-vwire metal2 [lindex $pin_vss 0] [lindex $pin_vss 1] $rail(nmos)
-via via1 [lindex $pin_vss 0] $rail(nmos)
-
-# rst on the NMOS switch gates, rstb on the PMOS switch gates
-set gate_west [expr {[lindex $tg_x(out) 0] + [dict get $switch_n pitch] / 2.0}]
-rect metal1 $gate_west [expr {$gate_y(nmos) - 0.105}] [expr {[lindex $pin_a 0] + 0.2}] [expr {$gate_y(nmos) + 0.105}]
-rect metal1 $gate_west [expr {$gate_y(pmos) - 0.105}] [expr {[lindex $pin_y 0] + 0.2}] [expr {$gate_y(pmos) + 0.105}]
-vwire metal2 [lindex $pin_a 0] [lindex $pin_a 1] $gate_y(nmos)
-via via1 [lindex $pin_a 0] $gate_y(nmos)
-vwire metal2 [lindex $pin_y 0] [lindex $pin_y 1] $gate_y(pmos)
-via via1 [lindex $pin_y 0] $gate_y(pmos)
-
-# Output tracks to the switches and east to outp's trunk
-hwire metal3 $track_east(nmos,outn) [lindex $tg_x(out) 1] $track(nmos,outn) 0.4
-hwire metal3 $track_east(nmos,outp) $outp_x $track(nmos,outp) 0.4
-set sump_riser [expr {[lindex $tg_x(out) 1] + 3.0}]
-hwire metal3 $sump_riser [lindex $tg_x(sum) 0] $track(reset,sump) 0.4
-hwire metal3 [lindex $tg_x(sum) 1] $sumn_x $track(reset,sumn) 0.4
-
-# outn: north Metal5 bus up to the OTA
-via via4 $outn_x $bus_m5_north
-vwire metal4 $outn_x $bus_m5_north $track(nmos,outn)
-via via3 $outn_x $track(nmos,outn)
-
-# outp: south Metal5 bus, east trunk up to the OTA
-via via4 $outp_x $bus_m5_south
-vwire metal4 $outp_x $bus_m5_south $track(nmos,outp)
-via via3 $outp_x $track(nmos,outp)
-
-# sump: R1 exits at the west heads, west trunk up to the north bus, then
-# from the bus up to its switch
+# sump: R1 exits at the west heads, west trunk up to the north bus
 lassign $r1_exit(inp) row
 lassign $r1_exit(dacp) other
 vwire metal2 $r1_west [row_y $row] [row_y $other]
@@ -634,11 +155,8 @@ hwire metal2 $r1_west $sump_x [row_y $other]
 stack $sump_x [row_y $other] 2 4
 drop $sump_x $bus_tm_north -1.0
 vwire metal4 $sump_x [row_y $other] [expr {$bus_tm_north - 1.0}]
-drop $sump_riser $bus_tm_north 1.0
-vwire metal4 $sump_riser [expr {$bus_tm_north + 1.0}] $track(reset,sump)
-via via3 $sump_riser $track(reset,sump)
 
-# sumn: R1 exits at the east heads, east trunk past the south bus up to its switch
+# sumn: R1 exits at the east heads, east trunk past the south bus up to its track
 lassign $r1_exit(inn) row
 lassign $r1_exit(dacn) other
 vwire metal2 $r1_east [row_y $row] [row_y $other]
@@ -646,7 +164,6 @@ hwire metal2 $r1_east $sumn_x [row_y $other]
 stack $sumn_x [row_y $other] 2 4
 drop $sumn_x $bus_tm_south -1.0
 vwire metal4 $sumn_x [row_y $other] $track(reset,sumn)
-via via3 $sumn_x $track(reset,sumn)
 
 # R1 inputs out to the block edges
 set east_edge [expr {$outp_x + 1.0}]
@@ -668,12 +185,7 @@ foreach input {inp dacp inn dacn} {
 
 set pin(sump) [list metal4 $sump_x [expr {($c1_y + $bus_tm_north) / 2.0}]]
 set pin(sumn) [list metal4 $sumn_x [expr {($c1_y + $bus_tm_north) / 2.0}]]
-foreach net {gp gn outp outn} {
-    set pin($net) [list metal3 [expr {$track_west + 0.1}] $track(nmos,$net)]
-}
-set pin(rst) [list metal1 [expr {[lindex $tg_x(sum) 1] + 1.0}] $gate_y(nmos)]
-set pin(vdd) [list metal1 [expr {[lindex $pin_vdd 0] + 2.0}] $rail(pmos)]
-set pin(vss) [list metal1 [expr {$vss_x + 1.0}] $rail(nmos)]
+array set pin $ota_pins
 
 set index 1
 foreach net {inp inn dacp dacn sump sumn gp gn outp outn rst vdd vss} {
@@ -685,9 +197,4 @@ foreach net {inp inn dacp dacn sump sumn gp gn outp outn rst vdd vss} {
 # Output
 # ----------------------------------------------------------------------------
 
-select top cell
-lassign [box values] x1 y1 x2 y2
-puts [format "integrator1: %.2f x %.2f um" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-file mkdir $root/build/layout
-gds write $root/build/layout/integrator1.gds
-quit -noprompt
+finish

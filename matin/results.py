@@ -16,10 +16,14 @@ SHEET_END   = ".. end of results"
 
 
 def specs(configuration):
-    """Every row, locked ones first, from the configuration and what it includes."""
+    """Every row, locked ones first, then the included own rows and the configuration's."""
     text = tomllib.loads(Path(configuration).read_text())
-    locked = tomllib.loads(Path(text["include"]).read_text()).get("spec", [])
-    return locked + text.get("spec", [])
+    included = text["include"] if isinstance(text["include"], list) else [text["include"]]
+    included.sort(key=lambda path: not path.endswith(".limits.toml"))
+    found = []
+    for path in included:
+        found += tomllib.loads(Path(path).read_text()).get("spec", [])
+    return found + text.get("spec", [])
 
 
 def rows(configuration):
@@ -43,36 +47,55 @@ def worst(values, low=None, high=None):
     return min(values, key=lambda item: margin(item[0], low, high))
 
 
+CORE = ("integrator1", "integrator2", "quantizer", "dac")
+
+
 def drawn_benches(configuration, runs):
-    """Benches whose runs held the extracted integrator1.
+    """{bench: drawn blocks that its runs held as their extraction}.
 
     signoff's values.csv calls a run schematic while any block of it is a schematic, so the run folders'
-    cell netlists are read instead. A command bench writes its own deck, and dc_schematic reads every
-    schematic ahead of the configured netlist, so a command bench never counts.
+    cell netlists are read instead. A command bench writes its own deck from the configured netlist of
+    the cells that it lists, and dc_schematic reads every schematic ahead of it, so it holds none.
     """
     text = tomllib.loads(Path(configuration).read_text())
-    commands = {bench["name"] for bench in text.get("bench", []) if "command" in bench}
-    drawn = set()
+    layouts = {cell["name"] for cell in text.get("cell", []) if cell.get("layout")}
+    drawn = {}
+    for bench in text.get("bench", []):
+        if "command" in bench and bench["name"] != "dc_schematic":
+            cells = bench.get("cell", [])
+            cells = cells if isinstance(cells, list) else [cells]
+            drawn[bench["name"]] = {cell for cell in cells if cell in layouts}
     for cells in Path(runs).glob("*/*/cells.spice"):
         bench = cells.parent.parent.name
-        if bench not in commands and "extracted by Magic" in cells.read_text():
-            drawn.add(bench)
+        if bench not in drawn:
+            found = re.findall(r"^\* (\w+), extracted by Magic", cells.read_text(), re.M)
+            drawn.setdefault(bench, set()).update(found)
     return drawn
+
+
+def held(blocks):
+    """Words for the drawn blocks that a run held extracted."""
+    if set(CORE) <= blocks:
+        return "core extracted"
+    if not blocks:
+        return "schematic"
+    return ", ".join(sorted(blocks)) + " extracted, other blocks schematic"
 
 
 def source(bench, netlist, drawn):
     """What a figure comes from: the model, the RTL, the routed block, a schematic or an extraction."""
-    special = {"model": "model, block parameters with integrator1 extracted",
-               "agreement": "model against the modulator with integrator1 extracted",
-               "supply_spur": "integrator1 extracted, other blocks schematic; model beside it",
-               "supply_spur_nyquist": "integrator1 extracted, other blocks schematic",
+    blocks = drawn.get(bench, set())
+    special = {"model": f"model, block parameters with the {held(blocks)}",
+               "agreement": f"model against the modulator with the {held(blocks)}",
+               "supply_spur": f"{held(blocks)}; model beside it",
                "decimator": "RTL", "flow": "routed decimator"}
     if bench in special:
-        return special[bench]
-    view = {"schematic": "schematic", "layout": "extracted layout", "configured": "configured netlist"}.get(netlist, "")
-    if view == "schematic" and bench in drawn:
-        view = "integrator1 extracted, other blocks schematic"
-    return view
+        return special[bench].replace("the schematic", "schematics")
+    if netlist == "schematic" and not blocks:
+        return "schematic"
+    if netlist in ("schematic", "layout"):
+        return held(blocks) if blocks else "extracted layout"
+    return {"configured": "configured netlist"}.get(netlist, "")
 
 
 def pending(path):

@@ -40,9 +40,17 @@ xr23sh    r23p    r23n    vss  rppd  w=0.5u l=40.5u  b=0 m=1
 * Integrating capacitors and OTA
 * ----------------------------------------------------------------------------
 
-* C2 = 2 pF, crossed as in integrator1
-xc2p      sump    outn         cap_cmim  w=36.5u l=36.5u m=1
-xc2n      sumn    outp         cap_cmim  w=36.5u l=36.5u m=1
+* C2 = 2 pF per side as four 18.22 um units, crossed as in integrator1. The
+* units are C1's, which the generator draws without raising its 30 um limit,
+* and they let C2 be drawn as a common-centroid array.
+xc2p1     sump    outn         cap_cmim  w=18.22u l=18.22u m=1
+xc2p2     sump    outn         cap_cmim  w=18.22u l=18.22u m=1
+xc2p3     sump    outn         cap_cmim  w=18.22u l=18.22u m=1
+xc2p4     sump    outn         cap_cmim  w=18.22u l=18.22u m=1
+xc2n1     sumn    outp         cap_cmim  w=18.22u l=18.22u m=1
+xc2n2     sumn    outp         cap_cmim  w=18.22u l=18.22u m=1
+xc2n3     sumn    outp         cap_cmim  w=18.22u l=18.22u m=1
+xc2n4     sumn    outp         cap_cmim  w=18.22u l=18.22u m=1
 
 xota      gp gn outp outn vdd vss  ota
 
@@ -61,17 +69,5 @@ xmron     outp    rst     outn vss  sg13_lv_nmos  w=1u l=0.13u ng=1 m=1
 xmrop     outp    rstb    outn vdd  sg13_lv_pmos  w=2u l=0.13u ng=1 m=1
 xmrsn     sump    rst     sumn vss  sg13_lv_nmos  w=4u l=0.13u ng=1 m=1
 xmrsp     sump    rstb    sumn vdd  sg13_lv_pmos  w=6u l=0.13u ng=1 m=1
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-
-* Summing nodes gather four resistor heads and a reset gate on about 80 um
-* of metal. The outputs add the OTA's own wiring (three drains and two gates
-* on about 100 um), the C2 plate lead and the route to the comparator.
-xwsp      sump    vss  cparasitic  C=8f
-xwsn      sumn    vss  cparasitic  C=8f
-xwop      outp    vss  cparasitic  C=20f
-xwon      outn    vss  cparasitic  C=20f
 
 .ends integrator2

@@ -2,9 +2,6 @@
 * quantizer.spice          StrongARM quantizer with retiming flip-flops
 * ----------------------------------------------------------------------------
 
-* The decision path is a subcircuit of its own, because the offset bench
-* simulates it without the flip-flops.
-
 .subckt quantizer_decision clk inp inn q qn clkb clkc vdd vss
 
 * ----------------------------------------------------------------------------

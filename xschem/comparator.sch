@@ -63,14 +63,14 @@ C {lab_pin.sym} 380 -50 0 0 {name=l36 lab=core_n}
 C {lab_pin.sym} 420 -80 0 1 {name=l37 lab=core_p}
 C {lab_pin.sym} 420 -20 0 1 {name=l38 lab=drain_p}
 C {lab_pin.sym} 420 -50 0 1 {name=l39 lab=vss}
-T {4u/0.5u: 2 um2 keeps offset near 4 mV sigma, larger area raises kickback into x2} 40 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12u/0.5u: 6 um2 for offset sigma near 4.5 mV at 0.69 V against 15 mV, kickback into x2 near 2 mV} 40 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.5u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l40 lab=inp}
 C {lab_pin.sym} 20 70 0 1 {name=l41 lab=drain_n}
 C {lab_pin.sym} 20 130 0 1 {name=l42 lab=tail}
 C {lab_pin.sym} 20 100 0 1 {name=l43 lab=vss}
-T {4u/0.5u: 2 um2 keeps offset near 4 mV sigma, larger area raises kickback into x2} 440 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M2 l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12u/0.5u: 6 um2 for offset sigma near 4.5 mV at 0.69 V against 15 mV, kickback into x2 near 2 mV} 440 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=M2 l=0.5u w=12u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 100 0 0 {name=l44 lab=inn}
 C {lab_pin.sym} 420 70 0 1 {name=l45 lab=drain_p}
 C {lab_pin.sym} 420 130 0 1 {name=l46 lab=tail}
@@ -129,31 +129,3 @@ C {lab_pin.sym} 1280 -50 0 0 {name=l80 lab=mid_p}
 C {lab_pin.sym} 1320 -80 0 1 {name=l81 lab=outp}
 C {lab_pin.sym} 1320 -20 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1320 -50 0 1 {name=l83 lab=vss}
-T {1 fF: cross-coupled wiring} 940 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 150 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 120 0 1 {name=l84 lab=core_n}
-C {lab_pin.sym} 900 180 0 1 {name=l85 lab=vss}
-T {1 fF: cross-coupled wiring} 1090 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 300 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1050 270 0 1 {name=l86 lab=core_p}
-C {lab_pin.sym} 1050 330 0 1 {name=l87 lab=vss}
-T {0.5 fF: short local strap} 1240 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 150 0 0 {name=C3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1200 120 0 1 {name=l88 lab=drain_n}
-C {lab_pin.sym} 1200 180 0 1 {name=l89 lab=vss}
-T {0.5 fF: short local strap} 1390 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1350 300 0 0 {name=C4 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1350 270 0 1 {name=l90 lab=drain_p}
-C {lab_pin.sym} 1350 330 0 1 {name=l91 lab=vss}
-T {0.5 fF: short local strap} 1540 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 150 0 0 {name=C5 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1500 120 0 1 {name=l92 lab=tail}
-C {lab_pin.sym} 1500 180 0 1 {name=l93 lab=vss}
-T {2 fF: about 20 um of route to the latch} 1690 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1650 300 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1650 270 0 1 {name=l94 lab=outn}
-C {lab_pin.sym} 1650 330 0 1 {name=l95 lab=vss}
-T {2 fF: about 20 um of route to the latch} 1840 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 150 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1800 120 0 1 {name=l96 lab=outp}
-C {lab_pin.sym} 1800 180 0 1 {name=l97 lab=vss}

@@ -45,12 +45,3 @@ C {lab_pin.sym} 540 0 0 1 {name=p22 lab=vdd}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 20 160 0 0 {name=x1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -20 160 0 0 {name=p23 lab=d}
 C {lab_pin.sym} 60 160 0 1 {name=p24 lab=db}
-C {sg13g2_pr/cap_cpara.sym} 1000 -140 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 -170 0 1 {name=p25 lab=d}
-C {lab_pin.sym} 1000 -110 0 1 {name=p26 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 -40 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 -70 0 1 {name=p27 lab=db}
-C {lab_pin.sym} 1000 -10 0 1 {name=p28 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 60 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 30 0 1 {name=p29 lab=out}
-C {lab_pin.sym} 1000 90 0 1 {name=p30 lab=vss}

@@ -62,11 +62,3 @@ C {lab_pin.sym} 580 150 0 0 {name=l35 lab=q}
 C {lab_pin.sym} 620 120 0 1 {name=l36 lab=stack_qn}
 C {lab_pin.sym} 620 180 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 620 150 0 1 {name=l38 lab=vss}
-T {2 fF: route to FF1 D} 1240 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 -200 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 -230 0 1 {name=l39 lab=q}
-C {lab_pin.sym} 1200 -170 0 1 {name=l40 lab=vss}
-T {2 fF: route to FF1 D} 1440 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 -200 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1400 -230 0 1 {name=l41 lab=qn}
-C {lab_pin.sym} 1400 -170 0 1 {name=l42 lab=vss}

@@ -37,17 +37,20 @@ second integrator with the opposite sign, compensates it.
 The following table lists every row of the specification and the project's own rows, with the worst value
 over the corners (tt = 1.2 V/27 C, slow = ss/1.14 V/0 C with slow passives, fast = ff/1.26 V/85 C with fast
 passives) and over 20 fixed-seed mismatch samples where the row has them. Each figure was made by
-`signoff run signoff/matin.toml` through the bench in the last column. integrator1 is drawn in Magic
-(`layout/integrator1.tcl`) and passes its own configuration, `signoff/integrator1.toml`, with zero DRC
-errors and an LVS match. Every bench that holds integrator1 runs on its capacitance-only extraction,
-except `dc_schematic`, which holds every block as its schematic. The other blocks are schematics, and the
-From column says which view each bench held. The table comes from the `.ci/run` on a clean clone that is
-described under Set-up. The SNDR rows come from the Python model of the loop (`matin/model.py`), whose
-parameters the `model` bench takes from block simulations at each corner, and count noise over the whole
-band from 1 Hz. The supply-spur rows run the whole modulator with a 20 mV ripple on VDD and read the spur
-from its bitstream, and `supply_spur_model` holds the model's spur against it. The logic rows come from
-the sinc3 decimator's RTL and its routed block. The table is written by `make results` from the report of the
-last run, which also writes the datasheet's table.
+`signoff run signoff/matin.toml` through the bench in the last column. The four blocks of the core are
+drawn in Magic (`layout/integrator1.tcl`, `layout/integrator2.tcl`, `layout/quantizer.tcl` and
+`layout/dac.tcl`), and each passes its own configuration (`signoff/integrator1.toml`,
+`signoff/integrator2.toml`, `signoff/quantizer.toml`, `signoff/dac.toml`) with zero DRC errors and an LVS
+match. Every bench that holds a drawn block runs on its capacitance-only extraction, except
+`dc_schematic`, which holds every block as its schematic with estimated wire loads. The `ota_dc` rows
+judge the OTA cell alone, which has no layout of its own, so they stay on its schematic. The From column
+says which view each bench held. The table comes from the `.ci/run` on a clean clone that is described
+under Set-up. The SNDR rows come from the Python model of the loop (`matin/model.py`), whose parameters
+the `model` bench takes from block simulations at each corner, and count noise over the whole band from
+1 Hz. The supply-spur rows run the whole modulator with a 20 mV ripple on VDD and read the spur from its
+bitstream, and `supply_spur_model` holds the model's spur against it. The logic rows come from the sinc3
+decimator's RTL and its routed block. The table is written by `make results` from the report of the last
+run, which also writes the datasheet's table.
 
 <!-- results: made by make results from the last signoff run -->
 
@@ -168,12 +171,12 @@ The repository is laid out as follows.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: `ota`, `comparator`, `sr_latch`, `dac_switch` |
-| `layout/` | Magic Tcl script of integrator1, its EXTBlock step and its picture |
+| `layout/` | Magic Tcl scripts of integrator1, integrator2, the quantizer and the DAC, the drawing procedures that they share, the EXTBlock step and the picture script |
 | `spice/` | `integrator1`, `integrator2`, `quantizer`, `dac`, `modulator` |
 | `benches/` | ngspice testbenches, one per sign-off bench, with shared fragments in `include/`, the decimator's SystemVerilog testbenches in `decimator/` and the long-run configurations in `long/` |
 | `rtl/` | the sinc3 decimator |
 | `flow/` | the decimator's OpenROAD-flow-scripts settings, constraints and run script |
 | `matin/` | the modulator model and the bench that takes its parameters from block simulations, the supply-spur bench, the chopper study, the FFT, SNDR and tone-fit code, the decimator's bit-true reference and its case generator, the measures that the benches call, the netlist reader that finds integrator1's devices by connection, the long-run summaries, the results tables and the plot script |
-| `signoff/` | sign-off configurations of the modulator and of the drawn integrator1, locked limits and the pending list |
+| `signoff/` | sign-off configurations of the modulator and of the four drawn blocks, locked limits, the supply rows that the modulator's configuration reads first (`rows/`) and the pending list |
 | `tests/` | unit tests of the measures, the model, the spectrum code and the decimator reference, planted faults in `faults/`, and in `cases/` a flat, renamed integrator1 with the configuration that runs the benches on it and the decimator's test vectors, which `make decimator-cases` writes from model bitstreams |
 | `doc/` | datasheet, review table, design notes and plots |
