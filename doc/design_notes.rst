@@ -298,6 +298,22 @@ the modulator's benches then hold all four extractions.
        of 1/0.5 um, each with its own draw: 40 samples at tt and 0.69 V (seed 7) read a sigma of
        4.4 mV extracted and 4.7 mV on the schematic, means -0.9 and -1.0 mV, so the drawing adds no
        offset that the samples can tell from their spread.
+   * - ``sndr``, ``model_agreement``, ``supply_spur``
+     - On the first clean run with the whole core drawn, every command bench stopped at the model's
+       ``ota_dc`` block run: the drawn integrators are flat extractions, so the configured netlist no
+       longer held the ``ota`` subcircuit that the integrators' schematics had brought in.
+     - The command benches list the OTA cell beside the four drawn blocks. The run folders show the four
+       extractions and the OTA schematic in every block run of the model.
+   * - ``sndr``
+     - The model then refused the DAC3 path: its current's first moment from the edge of d3 fell from
+       +0.28 ns to -0.10 ns at tt (``dac_path`` inside ``model``). The drawn integrator2 has 0.43 fF
+       from dac3p to sumn and 0.36 fF from dac3n to sump, where each DAC3 head lies beside a
+       summing-node head in the resistor rows, and that charge of about 0.5 fC arrives at the edge,
+       ahead of the 1 uA of resistor current. DAC2 moved the same way, from 0.57 to 0.52 ns.
+     - The coupling is a real part of the path, so the layout keeps it and the model takes it: a
+       first moment under 0.1 ns is a 0.1 ns RC line with a lead, i = k (c - lead dc/dt), which keeps
+       the measured moment (``tests/test_model.py``), and a lead past the clock edge is refused.
+       ``sndr`` reads 75.90 dB at tt against 75.88 dB before the drawing.
    * - ``psr``
      - The worst of 20 samples at slow fell from 41.0 dB (sample 19) to 39.5 dB (sample 6, at x1 =
        -59 mV). Nominal devices read the same 47.1 dB at x1 = -59 mV with the loads schematic or drawn.

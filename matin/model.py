@@ -100,10 +100,16 @@ def check(params):
     for name in ("gain1", "gain2"):
         if not getattr(p, name) > 1:
             raise ModelError(f"{name} is {getattr(p, name)}")
-    for name in ("leak1", "leak2", "tau_ota1", "tau_ota2", "tau_dac1", "tau_dac2", "tau_dac3", "t_ff1", "t_ff2"):
+    for name in ("leak1", "leak2", "tau_ota1", "tau_ota2", "t_ff1", "t_ff2"):
         value = getattr(p, name)
         if not (math.isfinite(value) and value >= 0):
             raise ModelError(f"{name} is {value}")
+    # A DAC current may lead its d edge, where charge couples straight into the
+    # summing node, but never its clock edge
+    for name, t_ff in (("tau_dac1", p.t_ff1), ("tau_dac2", p.t_ff1), ("tau_dac3", p.t_ff2)):
+        value = getattr(p, name)
+        if not (math.isfinite(value) and value + t_ff > 0):
+            raise ModelError(f"{name} is {value}, which leads the clock edge")
     if not 0.4 <= p.duty <= 0.6:
         raise ModelError(f"clock duty {p.duty} is outside 0.4 to 0.6")
     if p.t_ff2 >= p.duty * p.period or p.duty * p.period + p.t_ff1 >= p.period:
@@ -142,9 +148,23 @@ def check(params):
 # an RC line whose current answers a step as 1/(1 + s tau + 0.3 (s tau)^2)
 # to second order, with tau its first moment. A plain lag would round the
 # integrator's turning points too much and a pure delay too little.
+#
+# Wiring capacitance from a DAC output to the summing node brings part of the
+# charge in at the edge, and can put the first moment ahead of the edge of d.
+# Below TAU_LINE the line keeps tau_line = TAU_LINE and the current into the
+# integrator takes a lead of lead = tau - TAU_LINE, as c - lead dc/dt, which
+# keeps the first moment at tau:
+#
+#   i = k (c - lead r/tau_line)
 STATES = 10
 INPUTS = 5
 RC_LINE = 0.3
+TAU_LINE = 0.1e-9
+
+
+def dac_line(tau):
+    """(tau_line, lead) of a DAC path whose current has first moment tau."""
+    return (tau, 0.0) if tau >= TAU_LINE else (TAU_LINE, tau - TAU_LINE)
 
 
 def _rate(tau, what):
@@ -174,12 +194,14 @@ def loop_matrices(p):
     # DAC currents
     for c, r, tau, k, row, w in ((4, 7, p.tau_dac1, p.k_dac1, 0, 1), (5, 8, p.tau_dac2, p.k_dac2, 2, 1),
                                  (6, 9, p.tau_dac3, p.k_dac3, 2, 2)):
-        rate = _rate(tau, "DAC delay")
+        line, lead = dac_line(tau)
+        rate = _rate(line, "DAC delay")
         a[c, r] = rate
         a[r, c] = -rate / RC_LINE
         a[r, r] = -rate / RC_LINE
         b[r, w] = rate / RC_LINE
         a[row, c] = k
+        a[row, r] = -k * lead * rate
     return a, b
 
 
@@ -326,7 +348,7 @@ def simulate(params, amplitude=0.5, frequency=0.0, cycles=4096, seed=1, noise=Tr
     # need a matrix exponential per cycle and per path.
     sensitivities = (p.edge_supply1, p.edge_supply2, p.edge_supply3)
     moving = bool(jitter) or bool((ripple or supply_rms) and any(sensitivities))
-    kicks = [1 / (RC_LINE * tau) for tau in (p.tau_dac1, p.tau_dac2, p.tau_dac3)]
+    kicks = [1 / (RC_LINE * dac_line(tau)[0]) for tau in (p.tau_dac1, p.tau_dac2, p.tau_dac3)]
     largest_shift = ts / 8
 
     def supply_at(time, cycle):

@@ -16,14 +16,10 @@ SHEET_END   = ".. end of results"
 
 
 def specs(configuration):
-    """Every row, locked ones first, then the included own rows and the configuration's."""
+    """Every row, locked ones first, from the configuration and what it includes."""
     text = tomllib.loads(Path(configuration).read_text())
-    included = text["include"] if isinstance(text["include"], list) else [text["include"]]
-    included.sort(key=lambda path: not path.endswith(".limits.toml"))
-    found = []
-    for path in included:
-        found += tomllib.loads(Path(path).read_text()).get("spec", [])
-    return found + text.get("spec", [])
+    locked = tomllib.loads(Path(text["include"]).read_text()).get("spec", [])
+    return locked + text.get("spec", [])
 
 
 def rows(configuration):

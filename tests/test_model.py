@@ -82,22 +82,44 @@ def test_discretisation_is_exact_for_an_integrator_lag():
     assert gamma[1, 3] == pytest.approx(math.exp(-12 / 5) - 1, rel=1e-9)
 
 
-def test_dac_path_current_keeps_its_first_moment():
-    tau = 8e-9
-    p = replace(model.ideal_parameters(), tau_dac1=tau)
+def dac1_step(p, step, count):
+    """States after each of count steps of d from -1 to 1 into DAC1."""
     a, b = model.loop_matrices(p)
-    step = 0.5e-9
     phi, gamma = model.discretise(a, b, step)
     state = np.zeros(model.STATES)
     state[4] = -1.0
     w = np.array((0.0, 1.0, 0.0, 0.0, 0.0))
-    moment = 0.0
-    for index in range(2000):
-        before = state[4]
+    states = []
+    for index in range(count):
         state = phi @ state + gamma @ w
-        moment += (1.0 - 0.5 * (before + state[4])) / 2 * step
-    assert state[4] == pytest.approx(1.0, abs=1e-6)
+        states.append(state)
+    return states
+
+
+def test_dac_path_current_keeps_its_first_moment():
+    tau, step = 8e-9, 0.5e-9
+    states = dac1_step(replace(model.ideal_parameters(), tau_dac1=tau), step, 2000)
+    levels = [-1.0] + [state[4] for state in states]
+    moment = sum((1.0 - 0.5 * (before + after)) / 2 * step for before, after in zip(levels, levels[1:]))
+    assert states[-1][4] == pytest.approx(1.0, abs=1e-6)
     assert moment == pytest.approx(tau, rel=1e-3)
+
+
+@pytest.mark.parametrize("tau", [8e-9, 0.02e-9, -0.1e-9])
+def test_dac_charge_keeps_its_first_moment(tau):
+    # The charge into z1 after a step of d from -1 to 1 falls short of the
+    # ideal by twice the first moment, a lead included
+    p = replace(model.ideal_parameters(), tau_dac1=tau, t_ff1=0.3e-9)
+    step, count = 0.05e-9, 2000
+    state = dac1_step(p, step, count)[-1]
+    moment = (count * step - state[0] / p.k_dac1) / 2
+    assert moment == pytest.approx(tau, rel=1e-3, abs=1e-14)
+
+
+def test_dac_lead_beyond_the_clock_edge_fails():
+    p = replace(model.ideal_parameters(), tau_dac3=-0.2e-9, t_ff2=0.1e-9)
+    with pytest.raises(model.ModelError):
+        model.simulate(p, 0.5, 5e3, 16)
 
 
 def test_residual_table_interpolates_and_runs_on():

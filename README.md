@@ -177,6 +177,6 @@ The repository is laid out as follows.
 | `rtl/` | the sinc3 decimator |
 | `flow/` | the decimator's OpenROAD-flow-scripts settings, constraints and run script |
 | `matin/` | the modulator model and the bench that takes its parameters from block simulations, the supply-spur bench, the chopper study, the FFT, SNDR and tone-fit code, the decimator's bit-true reference and its case generator, the measures that the benches call, the netlist reader that finds integrator1's devices by connection, the long-run summaries, the results tables and the plot script |
-| `signoff/` | sign-off configurations of the modulator and of the four drawn blocks, locked limits, the supply rows that the modulator's configuration reads first (`rows/`) and the pending list |
+| `signoff/` | sign-off configurations of the modulator and of the four drawn blocks, locked limits and the pending list |
 | `tests/` | unit tests of the measures, the model, the spectrum code and the decimator reference, planted faults in `faults/`, and in `cases/` a flat, renamed integrator1 with the configuration that runs the benches on it and the decimator's test vectors, which `make decimator-cases` writes from model bitstreams |
 | `doc/` | datasheet, review table, design notes and plots |
