@@ -82,8 +82,10 @@ The first rising edge after release carries ``d`` in its reset state, and rising
 decision taken at edge k - 1. The decimator takes ``clk``, ``rst_n`` and ``bs`` and gives ``code`` and
 ``valid`` (section 4.5).
 
-The analog pins load their sources as the following table lists. The figures come from the blocks as
-schematics with integrator1 extracted, at tt, slow and fast, and the last column names the run.
+The analog pins load their sources as the following table lists. The figures come from the core
+extracted at tt, slow and fast, in the clean-clone run of section 7 where the run is a bench of
+``signoff/matin.toml``; the ``make`` targets were run before the core past integrator1 was drawn, with
+the other blocks as schematics, and were not repeated. The last column names the run.
 
 .. list-table::
    :header-rows: 1
@@ -111,11 +113,11 @@ schematics with integrator1 extracted, at tt, slow and fast, and the last column
      - 5.76 to 5.99 uA out of ``vrefh``, 4.79 to 6.72 uA into ``vrefl``
      - ``pins``
    * - reference charge per DAC edge
-     - 65.6 to 67.1 fC per edge of ``d`` (DAC1 and DAC2), 26.1 to 26.8 fC per edge of ``d3`` (DAC3),
+     - 78.3 to 79.6 fC per edge of ``d`` (DAC1 and DAC2), 32.6 to 33.3 fC per edge of ``d3`` (DAC3),
        for each reference
      - ``pins`` (row ``pin_edge_charge``)
    * - reference current with the busiest bitstream
-     - at most 7.67 uA (fast, ``vrefl``)
+     - at most 7.87 uA (fast, ``vrefl``)
      - ``pins`` (row ``pin_ref_current``)
    * - largest reference source resistance
      - 100 ohm each, with at least 100 pF to ``vss`` at each pin
@@ -143,7 +145,7 @@ flows through the DAC2 and DAC3 T-network shunts, and the difference between the
 through R21 into integrator1's outputs, whose common mode follows the corner. A resistance in each
 reference shrinks the span by the sum of the two currents times that resistance. With 100 ohm and 8 uA
 this is at most 1.6 mV, or 0.13 % of full scale at half scale. With 100 pF at each pin, one edge steps the
-reference by at most 0.7 mV, which recovers in 10 ns.
+reference by at most 0.8 mV, which recovers in 10 ns.
 
 Power covers the modulator's supply pin: the integrators, the quantizer with its clock buffers, the DAC
 switches and the bitstream buffer. It does not cover the decimator, the bitstream load, the reference and
@@ -196,9 +198,12 @@ The loop coefficients are set by resistor ratios against C1 = C2 = 2 pF, as the 
      - T-network, 100 kohm arms, 20.7 kohm shunt
 
 The T-networks carry the DAC2 and DAC3 currents through 100 kohm arms, so their delay is that of one arm
-rather than of the whole resistance. The measured current delays are 8.0 ns for DAC1, 0.57 ns for DAC2 and
-0.28 ns for DAC3 at tt (bench ``dac_path``, integrator1 extracted). The DAC1 delay adds to the
-half-period loop delay. The model takes every measured delay. A scan of R22 and R23 on the model gained at
+rather than of the whole resistance. The measured current delays, the first moments of each path's
+current from the edge of ``d`` or ``d3``, are 8.0, 0.52 and -0.10 ns for DAC1, DAC2 and DAC3 at tt (bench
+``dac_path``, core extracted). In the drawn integrator2 each DAC3 head lies beside a summing-node head,
+and about 0.8 fF between them brings part of DAC3's charge in at the edge, so its first moment lies
+ahead of the edge of ``d3``, though still after the clock edge. The DAC1 delay adds to the half-period
+loop delay. The model takes every measured delay, a leading one as an RC line with a lead (section 5). A scan of R22 and R23 on the model gained at
 most 0.45 dB of SNDR at any corner, so they were left as built (``make model-long``, model).
 
 4. Blocks
@@ -266,10 +271,15 @@ at tt, slow and fast. The linear range, measured at integrator1's and integrator
 4.2 Quantizer
 ~~~~~~~~~~~~~
 
-The comparator is a StrongARM latch with 4/0.5 um input devices (four fingers), a 2/0.13 um tail and
+The comparator is a StrongARM latch with 12/0.5 um input devices (twelve fingers), a 2/0.13 um tail and
 1/0.26 um cross-coupled pairs, followed by two inverters per side that keep the SR latch's state-dependent
-load off the regenerating nodes. The flip-flops are the kit's ``sg13g2_dfrbp_1``. The following table
-lists the quantizer figures (bench ``quantizer``, schematic).
+load off the regenerating nodes. The input pair's area sets the offset against its kickback into x2: the
+first 4/0.5 um pair left one sample of 40 at 16.9 mV against +-15 mV once drawn, and pairs of 4/2 or
+8/1 um raised the kickback to 6 to 7 mV (design notes, section 1.7). The flip-flops are the kit's
+``sg13g2_dfrbp_1``. The following table lists the quantizer figures, worst over the three input common
+modes of 0.47, 0.6 and 0.69 V (bench ``quantizer`` and, for the offset, ``quantizer_offset`` with 20
+samples at 0.47 and 0.69 V; the drawn quantizer extracted, clean-clone ``signoff run
+signoff/matin.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -281,29 +291,29 @@ lists the quantizer figures (bench ``quantizer``, schematic).
      - fast
      - Limit
    * - decision time at +-1 mV (ns)
-     - 0.54
-     - 0.82
-     - 0.39
+     - 0.80
+     - 1.23
+     - 0.58
      - 10
    * - falling clock edge to ``d`` (ns)
      - 0.32
      - 0.44
-     - 0.24
+     - 0.23
      - 0.5
    * - differential kickback on x2 (mV)
-     - 1.10
-     - 0.96
-     - 1.31
+     - 2.06
+     - 1.91
+     - 2.64
      - 5
    * - supply power (uW)
-     - 2.6
-     - 2.3
-     - 3.3
+     - 3.9
+     - not run
+     - not run
      - 60 at tt
-   * - input offset, 20 samples at tt (mV)
-     - -8.2 to +9.7, sigma 4.2
-     -
-     -
+   * - input offset, worst of 20 samples (mV)
+     - -9.8 to +12.2
+     - -8.3 to +11.7
+     - -11.9 to +13.7
      - +-15
 
 4.3 DAC
@@ -312,26 +322,97 @@ lists the quantizer figures (bench ``quantizer``, schematic).
 Each DAC side is a pair of transmission gates to the references. Because the output only ever sits at
 0.9 V or 0.3 V, each gate has one large device that does the work (a 12/0.13 um PMOS to 0.9 V and a
 6/0.13 um NMOS to 0.3 V) and a 1/0.13 um complementary device. A kit inverter makes the complement of ``d``
-inside the cell. The worst on-resistance is 352 ohm at slow against the 500 ohm share of the DC error, and
-the output follows ``d`` within 0.24 ns (bench ``dac_path``, schematic).
+inside the cell. On the drawn DAC in the modulator's bench the worst on-resistance is 352 ohm at slow
+against the 500 ohm share of the DC error, the output crosses the common mode within 0.25 ns of
+``d`` and a DAC edge disturbs the references by at most 11.9 mV behind their 10 ohm source (bench
+``dac_path``, the core extracted). Each output carries 7.6 fF to ``refh`` and 4.6 fF to ``refl`` where
+its riser crosses the reference rails, which raises the reference charge per edge to the figures of the
+pin table.
 
-4.4 Layout of integrator1
-~~~~~~~~~~~~~~~~~~~~~~~~~
+4.4 Layout
+~~~~~~~~~~
 
-integrator1 is drawn by ``layout/integrator1.tcl`` in Magic, from the kit's device generators, and takes
-224 x 103 um (23 034 um2). The OTA sits in one PMOS row and one NMOS row, with INV1 and INV2, the diode
-loads and the cross-coupled loads each drawn as common-centroid pairs of halves (A B B A). C1 is a row of
-ten 18.22 um cap_cmim units, four per side interleaved as p n n p p n n p with a dummy at each end, and R1
-is an array of twenty 100 kohm rppd units, the input and DAC1 paths interleaved, with a dummy row at
-each edge. The reset gates and the kit inverter sit beside the OTA. ``signoff run
-signoff/integrator1.toml`` shows zero DRC errors, an LVS match and a capacitance-only extraction, and its
-own row, R1 C1 from the response at 50 kHz, reads 0.90, 1.07 and 1.27 us at fast, tt and slow against
-0.7 to 1.3 us (bench ``int1_rc``, extracted).
+The four blocks of the core are drawn by one Magic Tcl script each (``layout/integrator1.tcl``,
+``layout/integrator2.tcl``, ``layout/quantizer.tcl``, ``layout/dac.tcl``) from the kit's device
+generators and standard cells, with the drawing procedures that they share in ``layout/draw.tcl``; no
+router or generator library is used. ``make layout`` writes the GDS files into ``build/layout``. Each
+block has its own configuration, and ``signoff run`` on it shows zero DRC errors, an LVS match and a
+capacitance-only extraction, and judges one row on the block alone. The following table lists them
+(clean-clone ``.ci/run``, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 12 28 30
+
+   * - Block
+     - Size (um)
+     - Wiring (fF)
+     - Own row (bench)
+     - Fast, tt, slow
+   * - integrator1
+     - 224.26 x 102.97
+     - 1 020
+     - R1 C1 from the response at 50 kHz, 0.7 to 1.3 us (``int1_rc``)
+     - 0.90, 1.07, 1.27 us
+   * - integrator2
+     - 224.26 x 93.25
+     - 835
+     - R21 C2, 0.28 to 0.52 us; R22 and R23 against R21, 2.65 to 2.81 and 5.67 to 6.03; DAC3's sign
+       against R21's, -1 (``int2_rc``)
+     - R21 C2 0.361, 0.432, 0.517 us; R22 2.729 at every corner; R23 5.827, 5.828, 5.830; sign -1
+   * - quantizer
+     - 33.80 x 30.78
+     - 121
+     - decision time at +-1 mV, at most 10 ns, with a check that q and d take every input's sign
+       (``quantizer_decision``)
+     - 0.53, 0.70, 1.00 ns
+   * - DAC
+     - 23.60 x 17.87
+     - 47.5
+     - switch on-resistance, at most 500 ohm, and delay, at most 0.5 ns (``dac_switching``)
+     - 234, 289, 352 ohm; 0.11, 0.15, 0.20 ns
+
+The matching that each block needs is drawn as follows.
+
+- integrator1: the OTA sits in one PMOS row and one NMOS row, with INV1 and INV2, the diode loads and the
+  cross-coupled loads each drawn as common-centroid pairs of halves (A B B A). C1 is a row of ten
+  18.22 um cap_cmim units, four per side interleaved as p n n p p n n p with a dummy at each end, and R1
+  is an array of twenty 100 kohm rppd units, the input and DAC1 paths interleaved, with a dummy row at
+  each edge. The reset gates and the kit inverter sit beside the OTA.
+- integrator2: the same OTA, reset gates and inverter, drawn by the same procedures. R21 and both
+  T-networks are fourteen 100 kohm units and the two shunts (57.8 and 20.7 kohm, drawn without guard
+  rings of their own between their neighbours' rings), in rows of one width with a dummy row at each
+  edge. R21's two sides take the outer rows and each T-network's arms lie next to its shunt. The paths
+  into sump have their ends at the west heads and their middle nodes at the east, the paths into sumn
+  the other way round. C2 is split into four
+  18.22 um units per side, drawn as C1 is.
+- quantizer: the input pair is four halves A B B A of six 1/0.5 um fingers, with the drains on the
+  stripes between each half's tail stripes and vss shields beside the drain and input tracks. The
+  cross-coupled pairs sit on the axis, and core_n and core_p are mirror images on one track, so that
+  each sees the same clock and drain coupling. The SR latch and the output inverters are mirrored about
+  the same axis, and the kit flip-flops, clock inverter and clock buffer sit in two rows above.
+- DAC: one side is drawn and placed twice, the second mirrored, so both sides are alike, and both
+  outputs leave on Metal4 risers of the same length at mirrored places toward the resistor heads.
 
 .. figure:: plots/integrator1_layout.png
 
    Layout of integrator1 (``make layout-plot``). R1 is at the bottom, C1 in the middle and the OTA with
    the reset gates at the top.
+
+.. figure:: plots/integrator2_layout.png
+
+   Layout of integrator2 (``make layout-plot``). R21 and the T-networks are at the bottom, C2 in the
+   middle and the OTA with the reset gates at the top.
+
+.. figure:: plots/quantizer_layout.png
+
+   Layout of the quantizer (``make layout-plot``). The input pair is at the bottom, the cross-coupled
+   pairs and precharge devices above it, then the output inverters and SR latch, and the kit cells at
+   the top.
+
+.. figure:: plots/dac_layout.png
+
+   Layout of the DAC (``make layout-plot``). The two sides are mirror images about the middle.
 
 4.5 Decimator
 ~~~~~~~~~~~~~
@@ -391,7 +472,9 @@ DAC edges, with four steps in each half period for the OTA curves. Each integrat
 capacitor, fed by its resistor paths and drained by the summing-node voltage that the OTA needs to hold
 its output, and the output follows that charge through the integrator's own delay. The summing-node
 voltage follows the OTA's static transfer curve, so finite gain and compression are both in the loop.
-Each DAC path is an RC line whose current answers a DAC edge with its measured first moment. The
+Each DAC path is an RC line whose current answers a DAC edge with its measured first moment; a moment
+under 0.1 ns, where wiring capacitance brings charge in at the edge, is a 0.1 ns line whose current
+takes a lead of the difference, and a moment that would lead the clock edge is refused. The
 comparator decides at the rising edge with its measured offset, ``d`` moves a flip-flop delay after the
 falling edge and ``d3`` a flip-flop delay after the next rising edge. Input-referred noise can be played
 in as a seeded sequence shaped to the density of ``.noise``. The supply reaches the input through the
@@ -399,7 +482,7 @@ coupling that ``psr`` measures, which grows in proportion to x1, because the OTA
 the summing nodes carry x1 over that gain. A supply ripple also moves the DAC edges by the flip-flop and
 switch delays' dependence on VDD, and clock jitter moves them at random (section 6).
 
-The bench ``model`` simulates the blocks that the model needs at the corner, with integrator1 extracted,
+The bench ``model`` simulates the blocks that the model needs at the corner, with the core extracted,
 and takes the parameters from them as the following table lists. The path gains and signs come from the
 AC response of the held integrators, so a wiring slip moves the model.
 
@@ -437,8 +520,8 @@ AC response of the held integrators, so a wiring slip moves the model.
      - 10 Hz to 20 kHz, its first slope continued below 10 Hz and flat above 20 kHz
 
 The parameters and results at each corner are listed below (benches ``model`` and ``agreement`` of the
-clean-clone ``signoff run signoff/matin.toml``, integrator1 extracted, other blocks schematic). The gains are per clock period and, for the
-DAC paths, per unit of the decision.
+clean-clone ``signoff run signoff/matin.toml``, core extracted). The gains are per clock period and,
+for the DAC paths, per unit of the decision.
 
 .. list-table::
    :header-rows: 1
@@ -453,21 +536,21 @@ DAC paths, per unit of the decision.
      - 0.0765, -0.0459 V
      - 0.1099, -0.0660 V
    * - x1 to x2, DAC2, DAC3 path gain
-     - 0.230, -0.0505 V, 0.0237 V
-     - 0.192, -0.0422 V, 0.0197 V
-     - 0.277, -0.0609 V, 0.0285 V
+     - 0.228, -0.0501 V, 0.0234 V
+     - 0.190, -0.0418 V, 0.0196 V
+     - 0.274, -0.0602 V, 0.0282 V
    * - OTA gains, integrator1 and integrator2
      - 39.6, 42.7 dB
      - 40.7, 45.2 dB
      - 36.7, 40.3 dB
    * - integrator delays
-     - 6.4, 5.9 ns
-     - 7.6, 7.0 ns
-     - 6.1, 5.8 ns
+     - 6.4, 6.2 ns
+     - 7.6, 7.4 ns
+     - 6.1, 6.1 ns
    * - DAC1, DAC2, DAC3 current delays
-     - 8.0, 0.57, 0.28 ns
-     - 8.8, 0.68, 0.37 ns
-     - 7.2, 0.49, 0.23 ns
+     - 8.0, 0.52, -0.10 ns
+     - 8.8, 0.63, -0.05 ns
+     - 7.2, 0.43, -0.12 ns
    * - input noise, 1 Hz to 20 kHz, total and white part (from ``.noise``)
      - 33.6, 25.9 uV
      - 35.5, 25.8 uV
@@ -477,8 +560,8 @@ DAC paths, per unit of the decision.
      - 1.78 kHz
      - 1.28 kHz
    * - peak x1, x2 at -6 dBFS, single-ended
-     - 79, 36 mV
-     - 69, 30 mV
+     - 81, 37 mV
+     - 73, 30 mV
      - 105, 56 mV
    * - SNDR at -6 dBFS, noise from 1 Hz (rows ``sndr`` and ``sndr_stretch``)
      - 75.9 dB
@@ -487,15 +570,15 @@ DAC paths, per unit of the decision.
    * - SNDR at -6 dBFS, white part of the noise only
      - 78.1 dB
      - 78.0 dB
-     - 77.4 dB
+     - 77.3 dB
    * - SNDR of the noiseless run
-     - 92.3 dB
+     - 93.4 dB
      - 91.1 dB
-     - 87.9 dB
+     - 86.9 dB
    * - peak x1 swing against the transistors (row ``model_agreement``)
-     - 2.8 %
-     - 6.3 %
-     - 1.8 %
+     - 2.9 %
+     - 4.5 %
+     - 1.9 %
 
 The SNDR is taken from a noiseless run of 65 536 cycles after 1 024 settling cycles, with a 4.84 kHz tone
 on an odd bin and a Blackman window. Noise and distortion are the run's error over the whole 20 kHz band
@@ -507,9 +590,8 @@ from ``.noise``, because ngspice has no periodic noise analysis and its devices 
 so the SNDR is set mostly by the R1 resistors and the first OTA, whose flicker noise costs 2.0 to 2.6 dB.
 The stretch SNDR of 76 dB is therefore missed at every corner, by 0.6 dB at slow. The earlier count, with
 the noise played in and counted from 469 Hz, is still printed by the bench as a cross-check and reads 1.5
-to 1.8 dB higher. The figures of this table come from ``signoff sim signoff/matin.toml model --corner
-tt,slow,fast`` (model, block parameters with integrator1 extracted), except the agreement row, which the
-clean-clone run of section 7 made (``signoff run signoff/matin.toml``).
+to 1.8 dB higher. The figures of this table come from the benches ``model`` and ``agreement`` of the clean-clone run
+of section 7 (model, block parameters with the core extracted).
 
 The agreement run starts the model from the transistors' x1, x2, ``d`` and ``d3`` at cycle 33 of a
 mid-scale run, with their offsets and no noise, and compares the peak of x1 over cycles 33 to 160. The model's one-period steps of x1 and x2 agree with the
@@ -526,14 +608,15 @@ on the whole loop with a ripple near the band, and ``supply_spur_nyquist`` with 
 6.1 Supply-ripple spur of the whole loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The whole modulator, integrator1 extracted and the other blocks as schematics, runs with a DC input of
+The whole modulator, with the core extracted, runs with a DC input of
 0.37 of full scale and a sine ripple of 20 mV peak in series with VDD, from the start of the run. After
 reset and 64 settling cycles the bitstream is recorded over 1 024 cycles, exactly one period of a 10 kHz
 ripple. DC, sine and cosine at 10 kHz are fitted to the bipolar bitstream with Hann weights, the
 amplitude is referred to the input through the 0.6 V span, and the rejection is 20 log10(20 mV / spur).
 A ripple at 5.13 MHz is read the same way at 10 kHz, where the bitstream's content at fs/2 folds it. The
-following table lists the figures (bench ``supply_spur`` with ``signoff sim`` at each corner, and
-``supply_spur_nyquist`` at slow; tt and fast of the latter from ``make supply-spur-nyquist``).
+following table lists the figures (benches ``supply_spur`` and, at slow, ``supply_spur_nyquist`` of the
+clean-clone run of section 7, core extracted; tt and fast of the latter from ``make supply-spur-nyquist``,
+run with integrator1 extracted and the other blocks as schematics before the rest of the core was drawn).
 
 .. list-table::
    :header-rows: 1
@@ -544,48 +627,50 @@ following table lists the figures (bench ``supply_spur`` with ``signoff sim`` at
      - slow
      - fast
    * - rejection of a 10 kHz ripple, transistors (row ``supply_spur``)
-     - 75.1 dB (3.5 uV)
-     - 51.2 dB (54.8 uV)
-     - 49.2 dB (69.5 uV)
-   * - same ripple, model with the nominal coupling
-     - 65.8 dB (10.3 uV)
-     - 53.5 dB (42.5 uV)
+     - 61.3 dB (17.3 uV), at the fit's floor
+     - 51.9 dB (50.6 uV)
      - 49.9 dB (64.0 uV)
+   * - same ripple, model with the nominal coupling
+     - 64.7 dB (11.7 uV)
+     - 53.6 dB (41.9 uV)
+     - 49.8 dB (64.6 uV)
    * - difference, model against transistors (row ``supply_spur_model``)
-     - 9.3 dB
-     - 2.2 dB
-     - 0.7 dB
+     - 3.4 dB
+     - 1.6 dB
+     - 0.1 dB
    * - same ripple, model with the worst ``psr`` sample's coupling
-     - 50.9 dB (sample 19)
-     - 52.1 dB (sample 19)
-     - 44.4 dB (sample 9)
+     - 47.0 dB (sample 6)
+     - 46.6 dB (sample 6)
+     - 43.3 dB (sample 6)
    * - rejection of a 5.13 MHz ripple, transistors (row ``supply_spur_nyquist`` at slow)
-     - 61.7 dB (16.4 uV)
-     - 59.9 dB (20.3 uV)
-     - 66.8 dB (9.1 uV)
+     - 61.7 dB (16.4 uV), older run
+     - 71.5 dB (5.3 uV)
+     - 66.8 dB (9.1 uV), older run
 
 The whole loop rejects the ripple by less than the first integrator's ``psr`` at x1 = 0 suggests (64 to
 76 dB on nominal devices), because the supply coupling grows with x1. The OTA's gain moves with VDD, and
 the summing nodes carry x1 over that gain, so the coupling at 10 kHz is about 3e-4, 6.5e-4 and 1.5e-4 V/V
 at x1 = 0 and changes by -0.017, -0.064 and +0.071 V/V per volt of x1 at tt, slow and fast. In the loop x1
 has a mean that follows the input, and with it the spur. The model takes both terms from ``psr``'s three
-operating points, and over 16 ripple periods it lands within 2.2 dB of the transistors at slow and fast.
-With the coupling at x1 = 0 alone it read 67.6 and 63.4 dB at slow and fast over one period, which is
-its own idle pattern, 16.4 and 14.3 dB above the transistors' rejection.
+operating points, and over 16 ripple periods it lands within 1.6 dB of the transistors at slow and fast.
+In an earlier run with integrator1 extracted and the other blocks as schematics, the model with the
+coupling at x1 = 0 alone read 67.6 and 63.4 dB at slow and fast over one period, which is its own idle
+pattern, 16.4 and 14.3 dB above the transistors' rejection.
 
 The fit's accuracy sets what the comparison can show. Over one ripple period the loop's own idle pattern
-leaves 13 to 23 uV at 10 kHz at this input (the model's run without ripple), against 1 to 3 uV over 16
+leaves 13 to 29 uV at 10 kHz at this input (the model's run without ripple), against under 1 uV over 16
 periods. The row's bound of 3 dB is the error of a one-period reading of a spur 2.4 times that floor,
-20 log10(1 + 1/2.4). At slow and fast the spur stands 2.4 and 5.3 times over it. At tt the nominal devices
-reject the ripple by 75 dB, so the transistors' spur lies under the floor and the difference of 9.3 dB
-reads the floor rather than the model. Lifting it would take about 16 ripple periods of transistor run
+20 log10(1 + 1/2.4). At slow and fast the spur stands 1.8 and 4.9 times over it. At tt the
+transistors' spur of 17.3 uV equals the floor of 17.0 uV, so the reading of 61.3 dB is the floor rather
+than a rejection, and the difference of 3.4 dB reads the floor rather than the model. Lifting it would take about 16 ripple periods of transistor run
 (six hours on one thread) or a ripple beyond the supply range, so ``supply_spur_model`` stands in
 ``signoff/pending`` with that reason. The worst ``psr`` sample draws its mismatch in the ``psr`` deck, whose
 netlist differs from the modulator's, so the same draw cannot be run on the whole loop. The model with that
-sample's coupling predicts 44.4 dB at fast for the whole loop.
+sample's coupling predicts 43.3 dB at fast for the whole loop.
 
-One ``supply_spur`` transient of 1 088 cycles after a 1 us reset took 1 188 to 1 340 s on one thread
-(fast, slow, tt, with the machine loaded), and the bench another 2 minutes for the model's block runs,
+One ``supply_spur`` transient of 1 088 cycles after a 1 us reset took 2 037 to 2 135 s on one thread
+with the core extracted (clean-clone run, every core loaded), against 1 188 to 1 340 s with integrator1
+alone extracted, and the bench another 2 minutes for the model's block runs,
 the 20 ``psr`` samples and the model. 88 % of ngspice's time is spent evaluating the devices, at about 210
 accepted and 45 rejected time steps per clock cycle. The supply benches set a largest time step of 1 ns
 instead of the 0.5 ns of the other modulator benches, which cut a 96-cycle trial from 185 s to 127 s with
@@ -594,7 +679,8 @@ the same bitstream, while 4 ns changed its last bits.
 6.2 Supply noise, ripple near fs/2 and clock jitter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model (``make model-limits``, block parameters with integrator1 extracted) gives the largest
+The model (``make model-limits``, block parameters with integrator1 extracted and the other blocks as
+schematics, run before the rest of the core was drawn and not repeated) gives the largest
 disturbance of each kind that keeps the ``sndr`` row at 70 dB, each found by ten bisection steps with fixed
 seeds. A supply ripple moves the DAC edges by the FF1 or FF2 delay plus the switch delay per volt, measured
 by ``dac_path`` at the corner's supply +-30 mV. Clock jitter moves every edge by its own Gaussian error.
@@ -664,7 +750,7 @@ stretch gates nothing, and every other row with a negative margin stands in ``si
      - <= 1
      - 0.663
      - fast vin_fs=-0.5
-     - integrator1 extracted, other blocks schematic
+     - core extracted
    * - ``dc_error_schematic``
      - 0.2404 % of FS
      - <= 1
@@ -676,67 +762,67 @@ stretch gates nothing, and every other row with a negative margin stands in ``si
      - <= 32
      - 18
      - fast vin_fs=-0.5
-     - integrator1 extracted, other blocks schematic
+     - core extracted
    * - ``ota_gain``
      - 36.72 dB
      - >= 30
      - 6.72
      - fast
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``ota_ugf``
-     - 114.2 MHz
+     - 113.8 MHz
      - >= 50
-     - 64.2
+     - 63.8
      - slow
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``psr``
-     - 41.03 dB
+     - 39.51 dB
      - >= 40
-     - 1.03
-     - slow sample 19
-     - integrator1 extracted, other blocks schematic
+     - -0.486
+     - slow sample 6
+     - dac, integrator1, integrator2 extracted
    * - ``psr_stretch``
-     - 41.03 dB
+     - 39.51 dB
      - >= 55 (stretch)
-     - -14
-     - slow sample 19
-     - integrator1 extracted, other blocks schematic
+     - -15.5
+     - slow sample 6
+     - dac, integrator1, integrator2 extracted
    * - ``stability_int1``
-     - 83.71 deg
+     - 83.72 deg
      - >= 45
      - 38.7
      - slow
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``stability_int2``
-     - 82.81 deg
+     - 83.96 deg
      - >= 45
-     - 37.8
+     - 39
      - slow
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``power``
-     - 0.8394 mW
+     - 0.8404 mW
      - <= 1
-     - 0.161
+     - 0.16
      - tt
-     - integrator1 extracted, other blocks schematic
+     - core extracted
    * - ``sndr``
-     - 75.39 dB
+     - 75.35 dB
      - >= 70
-     - 5.39
-     - slow
-     - model, block parameters with integrator1 extracted
+     - 5.35
+     - fast
+     - model, block parameters with the core extracted
    * - ``sndr_stretch``
-     - 75.39 dB
+     - 75.35 dB
      - >= 76 (stretch)
-     - -0.61
-     - slow
-     - model, block parameters with integrator1 extracted
+     - -0.65
+     - fast
+     - model, block parameters with the core extracted
    * - ``model_agreement``
-     - 6.3 %
+     - 4.49 %
      - <= 10
-     - 3.7
+     - 5.51
      - slow
-     - model against the modulator with integrator1 extracted
+     - model against the modulator with the core extracted
    * - ``logic_bench``
      - 0 failures
      - <= 0
@@ -768,23 +854,23 @@ stretch gates nothing, and every other row with a negative margin stands in ``si
      - tt
      - routed decimator
    * - ``supply_spur``
-     - 49.18 dB
+     - 49.9 dB
      - >= 40
-     - 9.18
+     - 9.9
      - fast
-     - integrator1 extracted, other blocks schematic; model beside it
+     - core extracted; model beside it
    * - ``supply_spur_nyquist``
-     - 59.88 dB
+     - 71.49 dB
      - >= 40
-     - 19.9
+     - 31.5
      - slow
-     - integrator1 extracted, other blocks schematic
+     - core extracted
    * - ``supply_spur_model``
-     - 9.266 dB
+     - 3.422 dB
      - <= 3
-     - -6.27
+     - -0.422
      - tt
-     - integrator1 extracted, other blocks schematic; model beside it
+     - core extracted; model beside it
    * - ``ota_hysteresis``
      - 0.000587 mV
      - <= 1
@@ -804,17 +890,17 @@ stretch gates nothing, and every other row with a negative margin stands in ``si
      - slow
      - schematic
    * - ``int1_offset``
-     - 1.237 mV
+     - 0.8651 mV
      - -1.35 to 1.35
-     - 0.113
-     - fast sample 9
-     - integrator1 extracted, other blocks schematic
+     - 0.485
+     - fast sample 18
+     - dac, integrator1, integrator2 extracted
    * - ``ota_ugf_margin``
-     - 2.137 dB
+     - 2.134 dB
      - >= 2
-     - 0.137
+     - 0.134
      - slow
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``ota2_linear_range``
      - 73.43 mV
      - >= 90
@@ -826,158 +912,162 @@ stretch gates nothing, and every other row with a negative margin stands in ``si
      - <= 25
      - 3.58
      - slow
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``stability_cm1``
-     - 66.43 deg
+     - 66.44 deg
      - >= 45
      - 21.4
      - tt
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``stability_cm2``
-     - 64.97 deg
+     - 66.14 deg
      - >= 45
-     - 20
+     - 21.1
      - slow
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``cm_settle``
      - 53 cycles
      - <= 32
      - -21
      - tt vin_fs=-0.5
-     - integrator1 extracted, other blocks schematic
+     - core extracted
    * - ``dac_ron``
      - 351.9 ohm
      - <= 500
      - 148
      - slow
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``dac_delay``
-     - 0.242 ns
+     - 0.252 ns
      - <= 0.5
-     - 0.258
+     - 0.248
      - slow
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``dac_glitch``
-     - 10.43 mV
+     - 11.88 mV
      - <= 20
-     - 9.57
+     - 8.12
      - fast
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``quantizer_delay``
-     - 1.121 ns
+     - 1.233 ns
      - <= 10
-     - 8.88
+     - 8.77
      - slow vin_cm=0.47
-     - schematic
+     - dac, quantizer extracted
    * - ``quantizer_d_delay``
-     - 0.441 ns
+     - 0.436 ns
      - <= 0.5
-     - 0.059
+     - 0.064
      - slow vin_cm=0.47
-     - schematic
+     - dac, quantizer extracted
    * - ``quantizer_sign``
      - 0 decisions
      - <= 0
      - 0
      - tt vin_cm=0.47
-     - schematic
+     - dac, quantizer extracted
    * - ``quantizer_reset``
      - 0 outputs
      - <= 0
      - 0
      - tt vin_cm=0.47
-     - schematic
+     - dac, quantizer extracted
    * - ``quantizer_power``
-     - 2.669 uW
+     - 3.866 uW
      - <= 60
-     - 57.3
+     - 56.1
      - tt vin_cm=0.69
-     - schematic
+     - dac, quantizer extracted
    * - ``quantizer_offset``
-     - 10.73 mV
+     - 13.72 mV
      - -15 to 15
-     - 4.27
-     - fast vin_cm=0.69 sample 11
-     - schematic
+     - 1.28
+     - fast vin_cm=0.69 sample 19
+     - quantizer extracted
    * - ``quantizer_kickback``
-     - 1.703 mV
+     - 2.64 mV
      - <= 5
-     - 3.3
-     - fast vin_cm=0.47
-     - schematic
+     - 2.36
+     - fast vin_cm=0.69
+     - dac, quantizer extracted
    * - ``ota_gain_cm``
      - 35.23 dB
      - >= 30
      - 5.23
      - fast vcm=0.55
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``ota_ugf_cm``
-     - 2.057 dB
+     - 2.053 dB
      - >= 0
-     - 2.06
+     - 2.05
      - slow vcm=0.65
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``pin_r_in``
      - 455 kohm
      - >= 450
      - 4.96
      - fast
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``pin_ref_current``
-     - 7.67 uA
+     - 7.867 uA
      - <= 8
-     - 0.33
+     - 0.133
      - fast
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``pin_edge_charge``
-     - 67.26 fC
+     - 79.87 fC
      - <= 100
-     - 32.7
+     - 20.1
      - slow
-     - integrator1 extracted, other blocks schematic
+     - dac, integrator1, integrator2 extracted
    * - ``power_corners``
-     - 1.176 mW
+     - 1.177 mW
      - <= 1 (stretch)
-     - -0.176
+     - -0.177
      - fast
-     - integrator1 extracted, other blocks schematic
+     - core extracted
 
 .. end of results
 
-The figures below were taken from the same run, except the SNDR against level, which ``make model-long``
-made.
+The figures below were taken from the same run by ``make plots``, except the SNDR against level, which
+``make model-long`` made before the core past integrator1 was drawn and which was not repeated.
 
 .. figure:: plots/model_spectrum.png
 
    Model spectrum at -6 dBFS at the corner with the lowest SNDR, 65 536 cycles, Blackman window (bench
-   ``model``, model with block parameters from integrator1 extracted).
+   ``model``, model with block parameters from the core extracted).
 
 .. figure:: plots/sndr_levels.png
 
-   Model SNDR in 20 kHz against input level at each corner (``make model-long``, model).
+   Model SNDR in 20 kHz against input level at each corner (``make model-long``, model, block parameters
+   with integrator1 extracted and the other blocks as schematics).
 
 .. figure:: plots/modulator_tt.png
 
-   Integrator states and bitstream at +0.5 of full scale, tt, from reset (bench ``dc_accuracy``,
-   integrator1 extracted).
+   Integrator states and bitstream at +0.5 of full scale, tt, from reset (bench ``dc_accuracy``, core
+   extracted).
 
 .. figure:: plots/ota_gain.png
 
-   OTA gain in place in integrator1, with integrator2 as its load (bench ``ota_ac``, integrator1
-   extracted).
+   OTA gain in place in integrator1, with integrator2 as its load (bench ``ota_ac``, integrators and
+   DACs extracted).
 
 .. figure:: plots/loop_gain.png
 
    Loop gains of both integrators at the sum-to-gate break, by double injection (bench ``stability``,
-   integrator1 extracted, integrator2 schematic). The low-frequency rise comes from the input resistors, which load the summing node, and
+   integrators and DACs extracted). The low-frequency rise comes from the input resistors, which load the summing node, and
    phase margin is taken at the last 0 dB crossing.
 
 8. Verification
 ---------------
 
 The corners are tt (1.2 V, 27 C), slow (ss, 1.14 V, 0 C, slow resistors and capacitors) and fast (ff,
-1.26 V, 85 C, fast resistors and capacitors). Mismatch runs use 20 fixed seeds. Every row that names
-integrator1 runs on its extraction, and the whole schematic is judged at tt by ``dc_schematic``.
+1.26 V, 85 C, fast resistors and capacitors). Mismatch runs use 20 fixed seeds. Every bench that holds
+a drawn block runs on its extraction, so the modulator's benches run on the whole extracted core with
+the routes between the blocks as estimated wire loads, and the whole schematic is judged at tt by
+``dc_schematic``. The ``ota_dc`` rows judge the OTA cell alone on its schematic, because it has no
+layout of its own; the extracted integrators carry it into every other bench.
 
 Longer runs were made once outside CI on this design, and the design notes give their results: ``make
 psr-200`` (supply rejection at slow with 200 samples), ``make dc-mismatch`` (the DC error with 6 mismatch
@@ -985,16 +1075,21 @@ samples at +-0.5 of full scale at slow and fast), ``make crossings`` (the block 
 at the range crossings), ``make model-long`` (the model's SNDR against level, a 262 144-cycle spectrum, the
 R22 and R23 scan and the R C and duty sweep), ``make model-limits`` (section 6.2), ``make
 supply-spur-nyquist`` (section 6.1), ``make chopper-study``, ``make cm-cost``, ``make cm-range``, ``make
-pins`` and ``make pin-limits`` (section 2). The supply rejection of 200 samples at slow had 4 samples
-below 40 dB (worst 38.0 dB, mean 44.9 dB), so the row is met on its 20 fixed samples with a yield near
-98 % per sample at slow.
+pins`` and ``make pin-limits`` (section 2). These long runs were made before the core past integrator1
+was drawn and were not repeated on the extracted core. The supply rejection of 200 samples at slow had 4
+samples below 40 dB (worst 38.0 dB, mean 44.9 dB), a yield near 98 % per sample at slow. With the core
+extracted, the DAC extraction changes the order of the mismatch draws, and one of the 20 fixed samples at
+slow reads 39.5 dB, so the ``psr`` row is missed and stands in ``signoff/pending``.
 
 The SNDR rows are judged on the model, with every block parameter simulated at the corner and no
 transistor-level SNDR run, because a 65 536-cycle transient is far beyond the CI time. The model is held
 to the transistors on the peak x1 swing of a mid-scale run (``model_agreement``) and on the whole loop's
-10 kHz supply spur (``supply_spur_model``). Three planted faults are caught in CI: an OTA wiring slip
-(``dc_error_schematic``), an R22 T-network shunt at R23's length (``sndr``, 46 dB at tt) and a comb with
-two words of delay (``logic_bench``), and a layout fault is caught by LVS in ``signoff/integrator1.toml``.
+10 kHz supply spur (``supply_spur_model``). Three planted faults are caught by the modulator's
+configuration in CI: an OTA wiring slip (``dc_error_schematic``), an R22 T-network shunt at R23's length
+in the schematic and the layout alike (``sndr``, 45.8 to 46.4 dB), and a comb with two words of delay
+(``logic_bench``). The drawn blocks' configurations catch a C1 dummy moved into the sump side (LVS,
+``signoff/integrator1.toml``), DAC3's two entries exchanged in integrator2 (LVS) and the same R22 shunt
+slip (``int2_r22_ratio``, ``signoff/integrator2.toml``).
 
 The following were not run: a transistor-level SNDR record, the supply spur at a mismatch sample of the
 whole loop (the ``psr`` samples' draws cannot be repeated in the modulator's netlist), a supply spur

@@ -102,8 +102,9 @@ The following table lists the cases of the first review.
      - may break sndr
      - R22 and R23 may be T-networks of unit resistors, each path's delay is measured at the corner and
        given to the model, and R22 and R23 are tuned on the model.
-     - ``dac_path`` (path delays, read by ``model`` at every corner); ``model`` (sndr at every corner);
-       the R22 and R23 scan of ``make model-long``
+     - ``dac_path`` (path delays, read by ``model`` at every corner on the extracted core, where
+       DAC3's current leads its edge by the coupling of the drawn integrator2, -0.10, -0.05 and -0.12 ns at tt,
+       slow and fast); ``model`` (sndr at every corner); the R22 and R23 scan of ``make model-long``
 
 3. Second review
 ----------------
@@ -176,7 +177,8 @@ testbenches and waveforms. The following table lists the cases found and what wa
      - A third OTA design aimed at the common mode (recorded in the design notes). Integrator2's OTA is
        judged at its own gate bias and the quantizer over 0.47 to 0.69 V.
      - ``ota_dc`` (rows ``ota_linear_range`` and ``ota2_linear_range``); ``quantizer`` and
-       ``quantizer_offset`` over the input common mode
+       ``quantizer_offset`` over the input common mode on the extracted quantizer (kickback at most
+       2.64 mV, offset at most 13.7 mV of 20 samples)
    * - 16
      - The common mode is held by a loop through the load inverters and C1 that no bench excited, and the
        old reset parked each OTA at its trip point, so x1's common mode relaxed by 90 mV after release.
@@ -295,7 +297,8 @@ the cases found and what was done with each.
        sees R1 to a virtual ground, while the datasheet said only "low-impedance source".
      - degrades margin; a user trap
      - Pin-table figures from the ``pins`` bench: input resistance 455 to 547 kohm (matching sigma
-       0.064 %), reference load up to 6.72 uA (7.67 uA with the busiest bitstream), 67 fC per DAC edge.
+       0.064 %), reference load up to 6.72 uA (7.87 uA with the busiest bitstream and the core
+       extracted), 80 fC per DAC edge with the core extracted (67 fC before the DAC was drawn).
        The largest source resistance is 1 kohm per side and the largest reference resistance 100 ohm with
        100 pF, and ``dc_accuracy`` with either stays at or below 0.385 % of full scale.
      - ``pins`` (own rows ``pin_r_in``, ``pin_ref_current``, ``pin_edge_charge``); ``make pins``;

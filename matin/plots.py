@@ -34,7 +34,7 @@ def ota_gain(runs, target):
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(response)), STYLE[corner], label=corner)
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(response))), STYLE[corner])
     magnitude.legend()
-    _finish(figure, magnitude, phase, "|A| (dB)", "OTA gain in integrator1, extracted (bench ota_ac)", target)
+    _finish(figure, magnitude, phase, "|A| (dB)", "OTA gain in integrator1, integrators and DACs extracted (bench ota_ac)", target)
 
 
 def loop_gain(runs, target):
@@ -47,7 +47,7 @@ def loop_gain(runs, target):
             magnitude.semilogx(frequency, 20 * np.log10(np.abs(loop)), STYLE[corner], linestyle=line, label=label)
             phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(loop))), STYLE[corner], linestyle=line)
     magnitude.legend(fontsize=7, ncol=2)
-    _finish(figure, magnitude, phase, "|T| (dB)", "Loop gains, integrator1 extracted, integrator2 schematic (bench stability)", target)
+    _finish(figure, magnitude, phase, "|T| (dB)", "Loop gains, integrators and DACs extracted (bench stability)", target)
 
 
 def modulator(runs, target):
@@ -63,7 +63,7 @@ def modulator(runs, target):
     bits.plot(microseconds, reset_n, "C3", linewidth=0.8)
     bits.set_ylabel("bs, rst_n (V)")
     bits.set_xlabel("time (us)")
-    states.set_title("Modulator at +0.5 of full scale, tt, integrator1 extracted (bench dc_accuracy)")
+    states.set_title("Modulator at +0.5 of full scale, tt, core extracted (dc_accuracy)")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
 

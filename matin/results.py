@@ -55,7 +55,7 @@ def drawn_benches(configuration, runs):
     """
     text = tomllib.loads(Path(configuration).read_text())
     layouts = {cell["name"] for cell in text.get("cell", []) if cell.get("layout")}
-    drawn = {}
+    drawn = {"dc_schematic": set()}
     for bench in text.get("bench", []):
         if "command" in bench and bench["name"] != "dc_schematic":
             cells = bench.get("cell", [])
@@ -70,12 +70,12 @@ def drawn_benches(configuration, runs):
 
 
 def held(blocks):
-    """Words for the drawn blocks that a run held extracted."""
+    """Words for the drawn blocks that a run held extracted; a bench holds only the blocks it needs."""
     if set(CORE) <= blocks:
         return "core extracted"
     if not blocks:
         return "schematic"
-    return ", ".join(sorted(blocks)) + " extracted, other blocks schematic"
+    return ", ".join(sorted(blocks)) + " extracted"
 
 
 def source(bench, netlist, drawn):
@@ -89,7 +89,7 @@ def source(bench, netlist, drawn):
         return special[bench].replace("the schematic", "schematics")
     if netlist == "schematic" and not blocks:
         return "schematic"
-    if netlist in ("schematic", "layout"):
+    if netlist in ("schematic", "layout", "configured"):
         return held(blocks) if blocks else "extracted layout"
     return {"configured": "configured netlist"}.get(netlist, "")
 

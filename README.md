@@ -32,6 +32,17 @@ second integrator with the opposite sign, compensates it.
  bs ──► sinc3 decimator ÷256 ──► code[24:0], valid
 ```
 
+The four blocks of the core are drawn in Magic and each passes its own configuration with zero DRC
+errors, an LVS match, a capacitance-only extraction and one row on the block alone (clean-clone
+`.ci/run`, extracted; the datasheet's section 4.4 gives the matching and pictures).
+
+| Block | Size (um) | Own configuration and row, worst of tt, slow and fast |
+|---|---|---|
+| integrator1 | 224.26 x 102.97 | `signoff/integrator1.toml`: R1 C1 1.27 us (0.7 to 1.3) |
+| integrator2 | 224.26 x 93.25 | `signoff/integrator2.toml`: R21 C2 0.517 us (0.28 to 0.52), R22 and R23 ratios 2.729 and 5.830 (2.65 to 2.81, 5.67 to 6.03) |
+| quantizer | 33.80 x 30.78 | `signoff/quantizer.toml`: decision time at +-1 mV 1.00 ns (at most 10) |
+| DAC | 23.60 x 17.87 | `signoff/dac.toml`: on-resistance 352 ohm (at most 500), delay 0.20 ns (at most 0.5) |
+
 ## Results
 
 The following table lists every row of the specification and the project's own rows, with the worst value
@@ -44,7 +55,8 @@ drawn in Magic (`layout/integrator1.tcl`, `layout/integrator2.tcl`, `layout/quan
 match. Every bench that holds a drawn block runs on its capacitance-only extraction, except
 `dc_schematic`, which holds every block as its schematic with estimated wire loads. The `ota_dc` rows
 judge the OTA cell alone, which has no layout of its own, so they stay on its schematic. The From column
-says which view each bench held. The table comes from the `.ci/run` on a clean clone that is described
+says which view each bench held; a bench holds only the blocks that it needs, and the column names the
+drawn blocks that it held extracted. The table comes from the `.ci/run` on a clean clone that is described
 under Set-up. The SNDR rows come from the Python model of the loop (`matin/model.py`), whose parameters
 the `model` bench takes from block simulations at each corner, and count noise over the whole band from
 1 Hz. The supply-spur rows run the whole modulator with a 20 mV ripple on VDD and read the spur from its
@@ -56,53 +68,53 @@ run, which also writes the datasheet's table.
 
 | Row | Worst value and where | Status | From | Bench |
 |---|---|---|---|---|
-| `dc_error` | 0.3365 % of FS (at most 1) at fast vin_fs=-0.5; 9 values from 0.0481 to 0.3365 | met | integrator1 extracted, other blocks schematic | `dc_accuracy` |
+| `dc_error` | 0.3365 % of FS (at most 1) at fast vin_fs=-0.5; 9 values from 0 to 0.3365 | met | core extracted | `dc_accuracy` |
 | `dc_error_schematic` | 0.2404 % of FS (at most 1) at tt vin_fs=-0.5; 3 values from 0 to 0.2404 | met | schematic | `dc_schematic` |
-| `startup` | 14 cycles (at most 32) at fast vin_fs=-0.5; 9 values from 9 to 14 | met | integrator1 extracted, other blocks schematic | `startup` |
-| `ota_gain` | 36.718 dB (at least 30) at fast; 3 values from 36.718 to 40.671 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
-| `ota_ugf` | 114.172 MHz (at least 50) at slow; 3 values from 114.17 to 182.75 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
-| `psr` | 41.033 dB (at least 40) at slow sample 19; 60 values from 41.033 to 58.725 | met | integrator1 extracted, other blocks schematic | `psr` |
-| `psr_stretch` | 41.033 dB (at least 55) at slow sample 19; 60 values from 41.033 to 58.725, 52 outside | stretch, missed | integrator1 extracted, other blocks schematic | `psr` |
-| `stability_int1` | 83.71 deg (at least 45) at slow; 3 values from 83.71 to 85.53 | met | integrator1 extracted, other blocks schematic | `stability` |
-| `stability_int2` | 82.81 deg (at least 45) at slow; 3 values from 82.81 to 84.63 | met | integrator1 extracted, other blocks schematic | `stability` |
-| `power` | 0.839387 mW (at most 1) at tt | met | integrator1 extracted, other blocks schematic | `power` |
-| `sndr` | 75.39 dB (at least 70) at slow; 3 values from 75.39 to 75.88 | met | model, block parameters with integrator1 extracted | `model` |
-| `sndr_stretch` | 75.39 dB (at least 76) at slow; 3 values from 75.39 to 75.88, 3 outside | stretch, missed | model, block parameters with integrator1 extracted | `model` |
-| `model_agreement` | 6.3 % (at most 10) at slow; 3 values from 1.82 to 6.3 | met | model against the modulator with integrator1 extracted | `agreement` |
+| `startup` | 14 cycles (at most 32) at fast vin_fs=-0.5; 9 values from 9 to 14 | met | core extracted | `startup` |
+| `ota_gain` | 36.719 dB (at least 30) at fast; 3 values from 36.719 to 40.67 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
+| `ota_ugf` | 113.844 MHz (at least 50) at slow; 3 values from 113.84 to 182.08 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
+| `psr` | 39.514 dB (at least 40) at slow sample 6; 60 values from 39.514 to 60.12, 1 outside | open | dac, integrator1, integrator2 extracted | `psr` |
+| `psr_stretch` | 39.514 dB (at least 55) at slow sample 6; 60 values from 39.514 to 60.12, 54 outside | stretch, missed | dac, integrator1, integrator2 extracted | `psr` |
+| `stability_int1` | 83.72 deg (at least 45) at slow; 3 values from 83.72 to 85.53 | met | dac, integrator1, integrator2 extracted | `stability` |
+| `stability_int2` | 83.96 deg (at least 45) at slow; 3 values from 83.96 to 85.75 | met | dac, integrator1, integrator2 extracted | `stability` |
+| `power` | 0.840385 mW (at most 1) at tt | met | core extracted | `power` |
+| `sndr` | 75.35 dB (at least 70) at fast; 3 values from 75.35 to 75.9 | met | model, block parameters with the core extracted | `model` |
+| `sndr_stretch` | 75.35 dB (at least 76) at fast; 3 values from 75.35 to 75.9, 3 outside | stretch, missed | model, block parameters with the core extracted | `model` |
+| `model_agreement` | 4.49 % (at most 10) at slow; 3 values from 1.9 to 4.49 | met | model against the modulator with the core extracted | `agreement` |
 | `logic_bench` | 0 failures (at most 0) at tt | met | RTL | `decimator` |
 | `logic_reset` | 0 outputs (at most 0) at tt | met | RTL | `decimator` |
 | `logic_setup_slack` | 40.9397 ns (at least 0) at tt | met | routed decimator | `flow` |
 | `logic_hold_slack` | 0.163218 ns (at least 0) at tt | met | routed decimator | `flow` |
 | `logic_route` | 0 violations (at most 0) at tt | met | routed decimator | `flow` |
-| `supply_spur` | 49.184 dB (at least 40) at fast; 3 values from 49.184 to 75.063 | met | integrator1 extracted, other blocks schematic; model beside it | `supply_spur` |
-| `supply_spur_nyquist` | 59.882 dB (at least 40) at slow | met | integrator1 extracted, other blocks schematic | `supply_spur_nyquist` |
-| `supply_spur_model` | 9.266 dB (at most 3) at tt; 3 values from 0.719 to 9.266, 1 outside | open | integrator1 extracted, other blocks schematic; model beside it | `supply_spur` |
+| `supply_spur` | 49.903 dB (at least 40) at fast; 3 values from 49.903 to 61.265 | met | core extracted; model beside it | `supply_spur` |
+| `supply_spur_nyquist` | 71.494 dB (at least 40) at slow | met | core extracted | `supply_spur_nyquist` |
+| `supply_spur_model` | 3.422 dB (at most 3) at tt; 3 values from 0.092 to 3.422, 1 outside | open | core extracted; model beside it | `supply_spur` |
 | `ota_hysteresis` | 0.000587 mV (at most 1) at slow sample 20; 60 values from 1.67e-05 to 0.000587 | met | schematic | `ota_dc` |
 | `ota_gnet` | 3.195404 uS (at least 0) at slow, 3sigma of 20 samples; 6 values from 3.1954 to 15.245 | met | schematic | `ota_dc` |
 | `ota_linear_range` | 86.02543 mV (at least 125) at slow; 3 values from 86.025 to 99.53, 3 outside | open | schematic | `ota_dc` |
-| `int1_offset` | 1.2368 mV (at least -1.35, at most 1.35) at fast sample 9; 60 values from -0.82178 to 1.2368 | met | integrator1 extracted, other blocks schematic | `offset` |
-| `ota_ugf_margin` | 2.137 dB (at least 2) at slow; 3 values from 2.137 to 4.067 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
+| `int1_offset` | 0.86511 mV (at least -1.35, at most 1.35) at fast sample 18; 60 values from -0.86395 to 0.86511 | met | dac, integrator1, integrator2 extracted | `offset` |
+| `ota_ugf_margin` | 2.134 dB (at least 2) at slow; 3 values from 2.134 to 4.063 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
 | `ota2_linear_range` | 73.43395 mV (at least 90) at fast; 3 values from 73.434 to 84.539, 3 outside | open | schematic | `ota_dc` |
-| `ota_noise` | 21.4248 uV (at most 25) at slow; 3 values from 18.916 to 21.425 | met | integrator1 extracted, other blocks schematic | `noise` |
-| `stability_cm1` | 66.43 deg (at least 45) at tt; 3 values from 66.43 to 66.84 | met | integrator1 extracted, other blocks schematic | `stability` |
-| `stability_cm2` | 64.97 deg (at least 45) at slow; 3 values from 64.97 to 65.73 | met | integrator1 extracted, other blocks schematic | `stability` |
-| `cm_settle` | 53 cycles (at most 32) at tt vin_fs=-0.5; 9 values from 51 to 53, 9 outside | open | integrator1 extracted, other blocks schematic | `startup` |
-| `dac_ron` | 351.949 ohm (at most 500) at slow; 3 values from 234.17 to 351.95 | met | integrator1 extracted, other blocks schematic | `dac_path` |
-| `dac_delay` | 0.242 ns (at most 0.5) at slow; 3 values from 0.117 to 0.242 | met | integrator1 extracted, other blocks schematic | `dac_path` |
-| `dac_glitch` | 10.4348 mV (at most 20) at fast; 3 values from 6.0455 to 10.435 | met | integrator1 extracted, other blocks schematic | `dac_path` |
-| `quantizer_delay` | 1.121 ns (at most 10) at slow vin_cm=0.47; 9 values from 0.373 to 1.121 | met | schematic | `quantizer` |
-| `quantizer_d_delay` | 0.441 ns (at most 0.5) at slow vin_cm=0.47; 9 values from 0.237 to 0.441 | met | schematic | `quantizer` |
-| `quantizer_sign` | 0 decisions (at most 0) at tt vin_cm=0.47; 9 values from 0 to 0 | met | schematic | `quantizer` |
-| `quantizer_reset` | 0 outputs (at most 0) at tt vin_cm=0.47; 9 values from 0 to 0 | met | schematic | `quantizer` |
-| `quantizer_power` | 2.66938 uW (at most 60) at tt vin_cm=0.69; 3 values from 2.5247 to 2.6694 | met | schematic | `quantizer` |
-| `quantizer_offset` | 10.7308 mV (at least -15, at most 15) at fast vin_cm=0.69 sample 11; 120 values from -10.353 to 10.731 | met | schematic | `quantizer_offset` |
-| `quantizer_kickback` | 1.70268 mV (at most 5) at fast vin_cm=0.47; 9 values from 0.70848 to 1.7027 | met | schematic | `quantizer` |
-| `ota_gain_cm` | 35.227 dB (at least 30) at fast vcm=0.55; 6 values from 35.227 to 41.107 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
-| `ota_ugf_cm` | 2.057 dB (at least 0) at slow vcm=0.65; 6 values from 2.057 to 4.121 | met | integrator1 extracted, other blocks schematic | `ota_ac` |
-| `pin_r_in` | 454.961 kohm (at least 450) at fast; 3 values from 454.96 to 547.46 | met | integrator1 extracted, other blocks schematic | `pins` |
-| `pin_ref_current` | 7.6697 uA (at most 8) at fast; 3 values from 6.714 to 7.6697 | met | integrator1 extracted, other blocks schematic | `pins` |
-| `pin_edge_charge` | 67.258 fC (at most 100) at slow; 3 values from 66.203 to 67.258 | met | integrator1 extracted, other blocks schematic | `pins` |
-| `power_corners` | 1.17565 mW (at most 1) at fast; 3 values from 0.5408 to 1.1757, 1 outside | stretch, missed | integrator1 extracted, other blocks schematic | `power` |
+| `ota_noise` | 21.4248 uV (at most 25) at slow; 3 values from 18.916 to 21.425 | met | dac, integrator1, integrator2 extracted | `noise` |
+| `stability_cm1` | 66.44 deg (at least 45) at tt; 3 values from 66.44 to 66.85 | met | dac, integrator1, integrator2 extracted | `stability` |
+| `stability_cm2` | 66.14 deg (at least 45) at slow; 3 values from 66.14 to 66.85 | met | dac, integrator1, integrator2 extracted | `stability` |
+| `cm_settle` | 53 cycles (at most 32) at tt vin_fs=-0.5; 9 values from 51 to 53, 9 outside | open | core extracted | `startup` |
+| `dac_ron` | 351.949 ohm (at most 500) at slow; 3 values from 234.17 to 351.95 | met | dac, integrator1, integrator2 extracted | `dac_path` |
+| `dac_delay` | 0.252 ns (at most 0.5) at slow; 3 values from 0.12 to 0.252 | met | dac, integrator1, integrator2 extracted | `dac_path` |
+| `dac_glitch` | 11.8828 mV (at most 20) at fast; 3 values from 6.34 to 11.883 | met | dac, integrator1, integrator2 extracted | `dac_path` |
+| `quantizer_delay` | 1.233 ns (at most 10) at slow vin_cm=0.47; 9 values from 0.519 to 1.233 | met | dac, quantizer extracted | `quantizer` |
+| `quantizer_d_delay` | 0.436 ns (at most 0.5) at slow vin_cm=0.47; 9 values from 0.234 to 0.436 | met | dac, quantizer extracted | `quantizer` |
+| `quantizer_sign` | 0 decisions (at most 0) at tt vin_cm=0.47; 9 values from 0 to 0 | met | dac, quantizer extracted | `quantizer` |
+| `quantizer_reset` | 0 outputs (at most 0) at tt vin_cm=0.47; 9 values from 0 to 0 | met | dac, quantizer extracted | `quantizer` |
+| `quantizer_power` | 3.86594 uW (at most 60) at tt vin_cm=0.69; 3 values from 3.4896 to 3.8659 | met | dac, quantizer extracted | `quantizer` |
+| `quantizer_offset` | 13.722 mV (at least -15, at most 15) at fast vin_cm=0.69 sample 19; 120 values from -11.871 to 13.722 | met | quantizer extracted | `quantizer_offset` |
+| `quantizer_kickback` | 2.64046 mV (at most 5) at fast vin_cm=0.69; 9 values from 1.5813 to 2.6405 | met | dac, quantizer extracted | `quantizer` |
+| `ota_gain_cm` | 35.227 dB (at least 30) at fast vcm=0.55; 6 values from 35.227 to 41.107 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
+| `ota_ugf_cm` | 2.053 dB (at least 0) at slow vcm=0.65; 6 values from 2.053 to 4.117 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
+| `pin_r_in` | 454.961 kohm (at least 450) at fast; 3 values from 454.96 to 547.46 | met | dac, integrator1, integrator2 extracted | `pins` |
+| `pin_ref_current` | 7.8665 uA (at most 8) at fast; 3 values from 6.9093 to 7.8665 | met | dac, integrator1, integrator2 extracted | `pins` |
+| `pin_edge_charge` | 79.872 fC (at most 100) at slow; 3 values from 79.098 to 79.872 | met | dac, integrator1, integrator2 extracted | `pins` |
+| `power_corners` | 1.1769 mW (at most 1) at fast; 3 values from 0.54155 to 1.1769, 1 outside | stretch, missed | core extracted | `power` |
 
 <!-- end of results -->
 
@@ -120,7 +132,8 @@ The project is judged by `signoff`, which must be installed on the machine. Only
 The tools are ngspice, xschem, Magic, KLayout (with its Python module in `$PYTHON_EXE`), Icarus Verilog,
 Yosys, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
 with NumPy, GNU make and `signoff`. On a fresh machine the first command
-draws integrator1 and runs the modulator at typical with it extracted, printing the DC error, and the
+draws the four blocks of the core and runs the modulator at typical with them extracted, printing the DC
+error, and the
 second passes the tests:
 
 ```
@@ -128,19 +141,23 @@ make tt
 make test
 ```
 
-One `dc_accuracy` run (160 cycles after a 1 us reset, 16.8 us of transient) takes 3 min 45 s to 4 min 15 s
-on one thread with integrator1 extracted, and 3 min with every block as its schematic. One `model` run
-takes about a minute, most of it in the block simulations, and one `agreement` run about 5 minutes. One
-`supply_spur` run takes 20 to 24 minutes on one thread (its transient of 1 088 cycles, then the model's
-block runs, 20 `psr` samples and the model), and `supply_spur_nyquist` about 22 minutes. The whole
-`signoff run signoff/matin.toml` took 35 min of simulation and 6 min for the three planted faults on
-8 cores, and `signoff run signoff/integrator1.toml` (layout, DRC, LVS, extraction, its row and the layout
-fault) about 20 s. signoff starts the runs in row order, so the four supply transients begin about
-12 minutes in, after the locked rows. `.ci/run` does everything that CI does, and took 39 min 54 s on a
-clean clone with an empty HOME on 8 cores (42 min 1 s and 48 min 35 s in two earlier runs of the same
-benches, the slower one with the supply rows last). After a run, `make results` rewrites the table above and the datasheet's, `make plots` the
-datasheet curves (it needs matplotlib, and `make model-long` first for the SNDR against level) and
-`make layout-plot` the picture of the layout.
+One `dc_accuracy` run (160 cycles after a 1 us reset, 16.8 us of transient) took 7 to 8 minutes on one
+thread with the core extracted and every core of the machine loaded (3 min 45 s to 4 min 15 s with
+integrator1 alone extracted, 3 min with every block as its schematic). One `model` run takes under two
+minutes, most of it in the block simulations, and one `agreement` run about 8 minutes. One `supply_spur`
+transient of 1 088 cycles took 34 to 36 minutes on one thread, and the bench 2 minutes more for the
+model's block runs, 20 `psr` samples and the model; `supply_spur_nyquist` took 37 minutes. Each drawn
+block's own `signoff run` (layout, DRC, LVS, extraction, its row and its planted layout faults) takes
+under a minute. signoff starts the runs in the order of the rows, the locked rows first, so the four
+supply transients begin about 13 minutes in. `.ci/run` does everything that CI does, and took 63 min
+38 s on a clean clone with an empty HOME on 8 cores, with 420 core-minutes of simulation: `supply_spur`
+115, `dc_accuracy` 69, `quantizer_offset` 67 (the whole drawn quantizer, 120 runs), `startup` 38,
+`supply_spur_nyquist` 37, `agreement` 26, `power` 13 and the planted faults 15. That misses the 40 minutes
+aimed at for the drawn core and the specification's 30 minutes; the extracted core made the modulator
+transients 1.5 to 2 times slower than with integrator1 alone drawn (39 min 54 s and about 225
+core-minutes then). After a run, `make results` rewrites the table above and the datasheet's, `make
+plots` the datasheet curves (it needs matplotlib, and `make model-long` first for the SNDR against level)
+and `make layout-plot` the pictures of the layouts.
 
 Longer runs stay outside CI and are made once on the final design. Each writes a summary to
 `build/runs/NAME.txt` and fails if any run gave no value. Their configurations in `benches/long/` include
