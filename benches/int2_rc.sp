@@ -38,7 +38,7 @@ rdac3n    dac3n_src  dac3n   50
 
 xint2     inp inn dac2p dac2n dac3p dac3n sump sumn sump sumn outp outn rst vdd vss  integrator2
 
-* Comparator input pair (4 um x 0.5 um) and its route
+* Quantizer input, an estimate of the comparator pair's gates and the route
 cloadp    outp       0   20f
 cloadn    outn       0   20f
 
