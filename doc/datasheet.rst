@@ -131,7 +131,8 @@ the other blocks as schematics, and were not repeated. The last column names the
 
 The first OTA has no common-mode feedback, so its gates sit at the mean of the input and DAC common modes,
 and the input common mode sets its bias. Over 0.55 V to 0.65 V the loaded gain stays at 35.2 dB or more,
-the gain at 50 MHz at 2.06 dB or more, and the DC error at 0.385 % of full scale or less at slow and fast.
+the gain at 50 MHz at 2.41 dB or more at tt, slow and fast (0.50 dB with slow transistors at 1.14 V and
+85 C, ``make crossings``), and the DC error at 0.385 % of full scale or less at slow and fast.
 
 A source resistance Rs in series with R1 scales the input by R1/(R1 + Rs). With 1 kohm against the
 smallest R1 (455 kohm at fast) that is 0.22 % of gain, or 0.11 % of full scale at half scale. A difference
@@ -501,7 +502,7 @@ AC response of the held integrators, so a wiring slip moves the model.
      - excess phase of the response to a summing-node current at 1 MHz
    * - OTA centre gain of integrator1
      - ``ota_ac``
-     - in place, extracted
+     - gain at 1 kHz with the loop open at the gates, extracted
    * - OTA static curves
      - ``ota_dc``
      - integrator1's OTA with R21 as load, integrator2's OTA at its own gate bias
@@ -1050,8 +1051,8 @@ The figures below were taken from the same run by ``make plots``, except the SND
 
 .. figure:: plots/ota_gain.png
 
-   OTA gain in place in integrator1, with integrator2 as its load (bench ``ota_ac``, integrators and
-   DACs extracted).
+   OTA gain in integrator1 with the loop open at the gates, C1 into a summing node loaded by a replica
+   OTA input, and integrator2 as its load (bench ``ota_ac``, integrators and DACs extracted).
 
 .. figure:: plots/loop_gain.png
 
@@ -1075,8 +1076,10 @@ samples at +-0.5 of full scale at slow and fast), ``make crossings`` (the block 
 at the range crossings), ``make model-long`` (the model's SNDR against level, a 262 144-cycle spectrum, the
 R22 and R23 scan and the R C and duty sweep), ``make model-limits`` (section 6.2), ``make
 supply-spur-nyquist`` (section 6.1), ``make chopper-study``, ``make cm-cost``, ``make cm-range``, ``make
-pins`` and ``make pin-limits`` (section 2). These long runs were made before the core past integrator1
-was drawn and were not repeated on the extracted core. The supply rejection of 200 samples at slow had 4
+pins`` and ``make pin-limits`` (section 2). ``make crossings`` was run on the extracted core, and every
+row that is met at the corners is met at its seven crossings except ``ota_ugf_margin``, which reads
+0.69 dB with slow transistors at 1.14 V and 85 C (``ota_ugf`` 54.8 MHz there). The other long runs were
+made before the core past integrator1 was drawn and were not repeated on the extracted core. The supply rejection of 200 samples at slow had 4
 samples below 40 dB (worst 38.0 dB, mean 44.9 dB), a yield near 98 % per sample at slow. With the core
 extracted, the DAC extraction changes the order of the mismatch draws, and one of the 20 fixed samples at
 slow reads 39.5 dB, so the ``psr`` row is missed and stands in ``signoff/pending``.

@@ -385,8 +385,8 @@ resistive load, met its 90 mV only in the second design, whose loaded gain fell 
 ``ota2_linear_range`` stays open with the same three records.
 
 The search also met two limits that bound every later design. A large INV1 adds transcapacitance from
-gate to drain, and above about 300 um2 per input device the in-place gain no longer falls through unity
-at any frequency, so the unity-gain frequency is undefined. The supply rejection under mismatch follows
+gate to drain, and above about 300 um2 per input device the gain of the closed integrator, which the
+search read, no longer fell through unity at any frequency. The supply rejection under mismatch follows
 the offset, because each sample's offset moves with VDD by a few mV per volt (2 Vos at the integrator
 input). In the kit's mismatch model the length and mobility terms add to the threshold term, and the
 rejection of 20 samples spreads from about 40 to 60 dB. The worst sample on the extracted integrator1 is
@@ -397,16 +397,18 @@ at slow.
 3. Runs outside CI
 ------------------
 
-The long runs were made once on the present design, with integrator1 extracted, through the make
-targets that the README lists. Their summaries were written to ``build/runs/`` and are not committed.
+The long runs were made once on the present design through the make targets that the README lists.
+``make crossings`` was last run with the whole core extracted. The other targets were run before the core
+past integrator1 was drawn, with the other blocks as schematics. Their summaries were written to ``build/runs/`` and are not committed.
 
 3.1 Range crossings
 ~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` (575 s on 8 cores) ran each block's bench without mismatch at the crossings that the
-ranges allow: slow and cold (the slow corner), ff at 85 C and 1.14 V, and ss transistors with fast
-passives and ff transistors with slow passives, each at 1.14 V and 0 C and at 1.26 V and 85 C. The
-following table lists the worst figure of each row over the six crossings.
+``make crossings`` (34 min on 8 cores, core extracted) ran each block's bench without mismatch at the
+crossings that the ranges allow: slow and cold (the slow corner), the slow corner at 85 C, ff at 85 C and
+1.14 V, and ss transistors with fast passives and ff transistors with slow passives, each at 1.14 V and
+0 C and at 1.26 V and 85 C. The following table lists the worst figure of each row over the seven
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -417,39 +419,43 @@ following table lists the worst figure of each row over the six crossings.
      - Where
      - Limit
    * - ``ota_gain`` (dB)
-     - 36.78
+     - 36.80
      - ff, 85 C, 1.14 V
      - at least 30
    * - ``ota_ugf`` (MHz) and ``ota_ugf_margin`` (dB)
-     - 114.2 and 2.14
-     - slow
+     - 54.8 and 0.69
+     - ss, 85 C, 1.14 V
      - at least 50 and 2
+   * - ``ota_gain_cm`` (dB) and ``ota_ugf_cm`` (dB) at 0.55 and 0.65 V
+     - 35.15 and 0.50
+     - ff, 85 C, 1.14 V, 0.65 V; ss, 85 C, 1.14 V, 0.65 V
+     - at least 30 and 0
    * - ``stability_int1``, ``stability_int2`` (deg)
-     - 83.7, 82.8
-     - slow
+     - 83.7, 83.9
+     - slow; ff with slow passives, 0 C
      - at least 45
    * - ``stability_cm1``, ``stability_cm2`` (deg)
-     - 65.8, 64.7
+     - 65.8, 65.8
      - ff with slow passives, 85 C
      - at least 45
    * - ``ota_noise`` (uV)
-     - 21.7
-     - ff, 85 C, 1.14 V
+     - 23.9
+     - ss, 85 C, 1.14 V
      - at most 25
    * - ``psr`` without mismatch (dB)
-     - 44.6
-     - ff, 85 C, 1.14 V
+     - 43.4
+     - ss, 85 C, 1.14 V
      - at least 40
    * - ``dc_accuracy`` at -0.5 and +0.5 (% of FS)
-     - 0.29
-     - ff with slow passives, 0 C
+     - 0.38
+     - ff, 85 C, 1.14 V
      - at most 1
    * - ``quantizer_delay``, ``quantizer_d_delay`` (ns)
-     - 1.12, 0.44
+     - 1.23, 0.44
      - slow, 0.47 V input common mode
      - at most 10 and 0.5
    * - ``dac_ron`` (ohm), ``dac_glitch`` (mV)
-     - 378, 10.6
+     - 378, 11.9
      - ss with fast passives, 85 C; ff with slow passives, 85 C
      - at most 500 and 20
    * - ``ota_linear_range``, ``ota2_linear_range`` (mV)
@@ -457,8 +463,11 @@ following table lists the worst figure of each row over the six crossings.
      - ff, 85 C, 1.14 V
      - at least 125 and 90
 
-Every row that is met at the corners is also met at the crossings. The two linear ranges, already open in
-``signoff/pending``, are narrowest with fast transistors at a low supply.
+The OTA is slowest with slow transistors at a low supply and 85 C. There its unity-gain frequency of
+54.8 MHz still meets the specification's 50 MHz, but the gain at 50 MHz is 0.69 dB against the 2 dB of
+``ota_ugf_margin``, so that case stands in ``signoff/pending``. Every other row that is met at the corners
+is also met at the crossings. The two linear ranges, already open in ``signoff/pending``, are narrowest
+with fast transistors at a low supply.
 
 3.2 Supply rejection over 200 samples
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

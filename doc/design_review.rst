@@ -42,7 +42,8 @@ The following table lists the cases of the first review.
      - The in-place gain crosses unity at gm/(2 pi sqrt(CL (CL + 2 C1))) because C1 loads the output and
        feeds forward, which gave 31 to 33 MHz at the first gm.
      - breaks ota_ugf at slow
-     - The in-place definition is kept and gm is sized for it (at least 0.8 mS at slow).
+     - gm is sized for the crossover with C1 and the summing node as the output's load (at least 0.8 mS
+       at slow).
      - ``ota_ac`` at slow, compared with the crossover printed by ``stability``
    * - 3
      - With fast passives or a 55 % clock duty the integrator swings exceeded the inverters' linear range
@@ -333,3 +334,23 @@ the cases found and what was done with each.
        chopper edge puts the DC error at 1.20 % of full scale at fast, so no chopped circuit is started.
      - ``make psr-200``; ``make chopper-study`` (design notes, section 3.5)
 
+7. Review of the unity-gain bench
+---------------------------------
+
+The following table lists the case found in the unity-gain bench once the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run
+   * - 40
+     - ``ota_ac`` read the closed integrator's vo/vg, whose 113.8 MHz crossing at slow was C1's
+       feed-forward.
+     - overstated the margin
+     - Gates driven with the loop open, a replica OTA input on the summing nodes.
+     - ``ota_ac`` at every corner; ``make crossings``

@@ -241,7 +241,7 @@ def parameters(runner, corner):
     curve1, _ = residual_table(*transfer_curve(where / "ota_dc_curve1.txt"))
     curve2, gain2 = residual_table(*transfer_curve(where / "ota_dc_curve2.txt"))
 
-    # OTA gain in place
+    # OTA gain, loop open at the gates
     where, log = runner.run("ota_ac")
     measure.check_operating_points(where / "oppoint.txt")
     frequency, response = measure.read_complex(where / "ota_ac.txt")

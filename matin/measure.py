@@ -236,8 +236,8 @@ def unity_crossing(frequency, magnitude, last=True):
 def gain_and_ugf(frequency, response):
     """(gain in dB at the first frequency, unity-gain frequency in Hz).
 
-    In place, C1 feeds the gate forward to the output, so above the crossover the gain settles near
-    C1/(C1 + CL), just under 1, and can graze 1 again. The first fall is the OTA's own crossover.
+    The input inverters' gate-drain capacitance feeds the drive forward to the output, so above the
+    crossover the gain levels off under 1 and can graze 1 again. The first fall is the crossover.
     """
     magnitude = np.abs(response)
     ugf, _ = unity_crossing(frequency, magnitude, last=False)

@@ -34,7 +34,7 @@ def ota_gain(runs, target):
         magnitude.semilogx(frequency, 20 * np.log10(np.abs(response)), STYLE[corner], label=corner)
         phase.semilogx(frequency, np.degrees(np.unwrap(np.angle(response))), STYLE[corner])
     magnitude.legend()
-    _finish(figure, magnitude, phase, "|A| (dB)", "OTA gain in integrator1, integrators and DACs extracted (bench ota_ac)", target)
+    _finish(figure, magnitude, phase, "|A| (dB)", "OTA gain in integrator1, loop open at the gates (bench ota_ac)", target)
 
 
 def loop_gain(runs, target):

@@ -178,15 +178,15 @@ def test_single_pole_gain_and_ugf():
     assert ugf == pytest.approx(1e6 * math.sqrt(100 ** 2 - 1), rel=0.01)
 
 
-def in_place(frequency, gm=0.8e-3, load=1.2e-12, feedback=2e-12, gain=60):
+def with_feedforward(frequency, gm=0.8e-3, load=1.2e-12, feedforward=2e-12, gain=60):
     s = 2j * np.pi * frequency
-    return (s * feedback - gm) / (s * (load + feedback) + gm / gain)
+    return (s * feedforward - gm) / (s * (load + feedforward) + gm / gain)
 
 
-def test_in_place_ugf_with_feedforward():
-    # |A| falls through 1 at gm/(2 pi sqrt(CL (CL + 2 C1))) and then settles at C1/(C1 + CL).
+def test_ugf_with_feedforward():
+    # |A| falls through 1 at gm/(2 pi sqrt(CL (CL + 2 Cf))) and then settles at Cf/(Cf + CL).
     frequency = sweep(1e3, 2e9)
-    response = in_place(frequency)
+    response = with_feedforward(frequency)
     expected = 0.8e-3 / (2 * math.pi * math.sqrt(1.2e-12 * 5.2e-12))
     gain, ugf = measure.gain_and_ugf(frequency, response)
     assert gain == pytest.approx(20 * math.log10(60), abs=0.05)
@@ -195,7 +195,7 @@ def test_in_place_ugf_with_feedforward():
 
 def test_ugf_ignores_a_late_graze_of_unity():
     frequency = sweep(1e3, 2e9)
-    response = in_place(frequency, load=0.1e-12)
+    response = with_feedforward(frequency, load=0.1e-12)
     bump = 1 + 0.2 * np.exp(-np.log10(frequency / 1e9) ** 2 / 0.01)
     response = response * bump
     assert np.any(np.abs(response[frequency > 5e8]) > 1)

@@ -66,8 +66,21 @@ xdac3     data3 data3n refh refl dac3p dac3n vdd vss  dac
 xint1     in1p in1n dac1p dac1n s1p s1n g1p g1n o1p o1n rst vdd vss  integrator1
 xint2     o1p o1n dac2p dac2n dac3p dac3n s2p s2n g2p g2n o2p o2n rst vdd vss  integrator2
 
+* A deck that sets gate_drive1 = 1 after this file opens integrator1's break
+* for AC alone. A 1 MH choke still closes it at DC, so the hold sets the same
+* operating point, and vdrive1p and vdrive1n drive the gates through 1 F.
+.param gate_drive1 = 0
+.if (gate_drive1 == 1)
+lchoke1p  g1p  s1p  1meg
+lchoke1n  g1n  s1n  1meg
+cdrive1p  g1p  drive1p  1
+cdrive1n  g1n  drive1n  1
+vdrive1p  drive1p  0  dc 0 ac 0.5
+vdrive1n  drive1n  0  dc 0 ac 0.5 180
+.else
 vbreak1p  g1p  s1p  dc 0 ac 0
 vbreak1n  g1n  s1n  dc 0 ac 0
+.endif
 iinject1p 0    s1p  dc 0 ac 0
 iinject1n 0    s1n  dc 0 ac 0
 vbreak2p  g2p  s2p  dc 0 ac 0

@@ -168,7 +168,7 @@ design, and the design notes and the datasheet record the results.
 |---|---|---|
 | `make dc-mismatch` | `dc_accuracy` at -0.5 and +0.5 of full scale, slow and fast, 6 mismatch samples and the nominal run | about 12 min on 8 cores |
 | `make psr-200` | `psr` at slow with 200 mismatch samples | about 2 min on 8 cores |
-| `make crossings` | `ota_ac`, `stability`, `ota_dc`, `noise`, `quantizer`, `dac_path`, `psr` and `dc_accuracy` (at +-0.5) without mismatch at the range crossings | about 10 min on 8 cores |
+| `make crossings` | `ota_ac`, `stability`, `ota_dc`, `noise`, `quantizer`, `dac_path`, `psr` and `dc_accuracy` (at +-0.5) without mismatch at the range crossings | about 34 min on 8 cores with the core extracted |
 | `make model-long` | the model at tt, slow and fast: SNDR against level, a 262 144-cycle spectrum, the R22 and R23 scan, and R C by 0.8 to 1.2 with 45 to 55 % duty | about 7 min with 5 jobs |
 | `make model-limits` | the model's largest supply noise, supply tone, ripple near fs/2 and clock jitter that keep the `sndr` row, at tt, slow and fast | about 17 min with 2 jobs |
 | `make supply-spur-nyquist` | `supply_spur_nyquist` at tt and fast, which CI runs at slow | about 25 min with 2 jobs |
@@ -178,8 +178,9 @@ design, and the design notes and the datasheet record the results.
 | `make pins` | `pins` at tt, slow and fast with 20 mismatch samples, for the input resistance matching | about 8 min with 2 jobs |
 | `make pin-limits` | `dc_accuracy` at slow and fast with the pin table's largest source resistance, and separately with its largest reference impedance | about 16 min with 2 jobs |
 
-The crossings are slow and cold (the slow corner), ff at 85 C and 1.14 V, and ss transistors with fast
-passives and ff transistors with slow passives, each at 1.14 V and 0 C and at 1.26 V and 85 C.
+The crossings are slow and cold (the slow corner), the slow corner at 85 C, ff at 85 C and 1.14 V, and ss
+transistors with fast passives and ff transistors with slow passives, each at 1.14 V and 0 C and at 1.26 V
+and 85 C.
 
 ## Contents
 
