@@ -732,7 +732,10 @@ row guarantees, keep ripple near fs/2 below about 80 mV peak and clock jitter be
 The following table lists every row with values, with its worst figure over the corners, inputs and
 mismatch samples, its limit, the margin to that limit, where the worst figure was found and what it comes
 from (``signoff run signoff/matin.toml`` on a clean clone, written by ``make results``). A row marked
-stretch gates nothing, and every other row with a negative margin stands in ``signoff/pending``.
+stretch gates nothing, and every other row with a negative margin stands in ``signoff/pending``. In the
+last clean-clone run the supply transients were cut at their benches' 60-minute limit on a host about half
+as fast, so the three supply-spur rows come from the run before it, whose ``ota_ac`` read the closed
+integrator with a DC gain within 0.003 dB of the present one.
 
 .. results: made by make results from the last signoff run
 
@@ -771,9 +774,9 @@ stretch gates nothing, and every other row with a negative margin stands in ``si
      - fast
      - dac, integrator1, integrator2 extracted
    * - ``ota_ugf``
-     - 113.8 MHz
+     - 69.11 MHz
      - >= 50
-     - 63.8
+     - 19.1
      - slow
      - dac, integrator1, integrator2 extracted
    * - ``psr``
@@ -807,16 +810,16 @@ stretch gates nothing, and every other row with a negative margin stands in ``si
      - tt
      - core extracted
    * - ``sndr``
-     - 75.35 dB
+     - 75.39 dB
      - >= 70
-     - 5.35
-     - fast
+     - 5.39
+     - slow
      - model, block parameters with the core extracted
    * - ``sndr_stretch``
-     - 75.35 dB
+     - 75.39 dB
      - >= 76 (stretch)
-     - -0.65
-     - fast
+     - -0.61
+     - slow
      - model, block parameters with the core extracted
    * - ``model_agreement``
      - 4.49 %
@@ -897,9 +900,9 @@ stretch gates nothing, and every other row with a negative margin stands in ``si
      - fast sample 18
      - dac, integrator1, integrator2 extracted
    * - ``ota_ugf_margin``
-     - 2.134 dB
+     - 2.489 dB
      - >= 2
-     - 0.134
+     - 0.489
      - slow
      - dac, integrator1, integrator2 extracted
    * - ``ota2_linear_range``
@@ -993,15 +996,15 @@ stretch gates nothing, and every other row with a negative margin stands in ``si
      - fast vin_cm=0.69
      - dac, quantizer extracted
    * - ``ota_gain_cm``
-     - 35.23 dB
+     - 35.24 dB
      - >= 30
-     - 5.23
+     - 5.24
      - fast vcm=0.55
      - dac, integrator1, integrator2 extracted
    * - ``ota_ugf_cm``
-     - 2.053 dB
+     - 2.414 dB
      - >= 0
-     - 2.05
+     - 2.41
      - slow vcm=0.65
      - dac, integrator1, integrator2 extracted
    * - ``pin_r_in``
@@ -1089,7 +1092,7 @@ transistor-level SNDR run, because a 65 536-cycle transient is far beyond the CI
 to the transistors on the peak x1 swing of a mid-scale run (``model_agreement``) and on the whole loop's
 10 kHz supply spur (``supply_spur_model``). Three planted faults are caught by the modulator's
 configuration in CI: an OTA wiring slip (``dc_error_schematic``), an R22 T-network shunt at R23's length
-in the schematic and the layout alike (``sndr``, 45.8 to 46.4 dB), and a comb with two words of delay
+in the schematic and the layout alike (``sndr``, 45.9 to 46.4 dB), and a comb with two words of delay
 (``logic_bench``). The drawn blocks' configurations catch a C1 dummy moved into the sump side (LVS,
 ``signoff/integrator1.toml``), DAC3's two entries exchanged in integrator2 (LVS) and the same R22 shunt
 slip (``int2_r22_ratio``, ``signoff/integrator2.toml``).

@@ -177,7 +177,7 @@ is in the design now.
      - The DAC path states are scaled by their delay, and the ideal loop uses 0.1 ns delays.
 
    * - ``model``
-     - Counted from 1 Hz over the whole band, ``sndr_stretch`` reads 75.39 dB at slow and 75.42 dB at
+     - Counted from 1 Hz over the whole band, ``sndr_stretch`` reads 75.39 dB at slow and 75.43 dB at
        fast. The first OTA's 1/f noise costs 2.0 to 2.6 dB against its white part, and the earlier count
        from 469 Hz with silent DC and tone bins read 1.5 to 1.8 dB higher.
      - Not fixed. The stretch row is printed as missed. A chopped first OTA would remove the flicker

@@ -57,7 +57,9 @@ match. Every bench that holds a drawn block runs on its capacitance-only extract
 judge the OTA cell alone, which has no layout of its own, so they stay on its schematic. The From column
 says which view each bench held; a bench holds only the blocks that it needs, and the column names the
 drawn blocks that it held extracted. The table comes from the `.ci/run` on a clean clone that is described
-under Set-up. The SNDR rows come from the Python model of the loop (`matin/model.py`), whose parameters
+under Set-up. In that run the supply transients were cut at their benches' 60-minute limit, so the three
+supply-spur rows come from the clean-clone run before it (commit 01951c5), whose `ota_ac` bench read the
+closed integrator; its DC gain, the one `ota_ac` figure that the model takes, differed by at most 0.003 dB. The SNDR rows come from the Python model of the loop (`matin/model.py`), whose parameters
 the `model` bench takes from block simulations at each corner, and count noise over the whole band from
 1 Hz. The supply-spur rows run the whole modulator with a 20 mV ripple on VDD and read the spur from its
 bitstream, and `supply_spur_model` holds the model's spur against it. The logic rows come from the sinc3
@@ -71,15 +73,15 @@ run, which also writes the datasheet's table.
 | `dc_error` | 0.3365 % of FS (at most 1) at fast vin_fs=-0.5; 9 values from 0 to 0.3365 | met | core extracted | `dc_accuracy` |
 | `dc_error_schematic` | 0.2404 % of FS (at most 1) at tt vin_fs=-0.5; 3 values from 0 to 0.2404 | met | schematic | `dc_schematic` |
 | `startup` | 14 cycles (at most 32) at fast vin_fs=-0.5; 9 values from 9 to 14 | met | core extracted | `startup` |
-| `ota_gain` | 36.719 dB (at least 30) at fast; 3 values from 36.719 to 40.67 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
-| `ota_ugf` | 113.844 MHz (at least 50) at slow; 3 values from 113.84 to 182.08 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
+| `ota_gain` | 36.716 dB (at least 30) at fast; 3 values from 36.716 to 40.671 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
+| `ota_ugf` | 69.107 MHz (at least 50) at slow; 3 values from 69.107 to 94.225 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
 | `psr` | 39.514 dB (at least 40) at slow sample 6; 60 values from 39.514 to 60.12, 1 outside | open | dac, integrator1, integrator2 extracted | `psr` |
 | `psr_stretch` | 39.514 dB (at least 55) at slow sample 6; 60 values from 39.514 to 60.12, 54 outside | stretch, missed | dac, integrator1, integrator2 extracted | `psr` |
 | `stability_int1` | 83.72 deg (at least 45) at slow; 3 values from 83.72 to 85.53 | met | dac, integrator1, integrator2 extracted | `stability` |
 | `stability_int2` | 83.96 deg (at least 45) at slow; 3 values from 83.96 to 85.75 | met | dac, integrator1, integrator2 extracted | `stability` |
 | `power` | 0.840385 mW (at most 1) at tt | met | core extracted | `power` |
-| `sndr` | 75.35 dB (at least 70) at fast; 3 values from 75.35 to 75.9 | met | model, block parameters with the core extracted | `model` |
-| `sndr_stretch` | 75.35 dB (at least 76) at fast; 3 values from 75.35 to 75.9, 3 outside | stretch, missed | model, block parameters with the core extracted | `model` |
+| `sndr` | 75.39 dB (at least 70) at slow; 3 values from 75.39 to 75.9 | met | model, block parameters with the core extracted | `model` |
+| `sndr_stretch` | 75.39 dB (at least 76) at slow; 3 values from 75.39 to 75.9, 3 outside | stretch, missed | model, block parameters with the core extracted | `model` |
 | `model_agreement` | 4.49 % (at most 10) at slow; 3 values from 1.9 to 4.49 | met | model against the modulator with the core extracted | `agreement` |
 | `logic_bench` | 0 failures (at most 0) at tt | met | RTL | `decimator` |
 | `logic_reset` | 0 outputs (at most 0) at tt | met | RTL | `decimator` |
@@ -93,7 +95,7 @@ run, which also writes the datasheet's table.
 | `ota_gnet` | 3.195404 uS (at least 0) at slow, 3sigma of 20 samples; 6 values from 3.1954 to 15.245 | met | schematic | `ota_dc` |
 | `ota_linear_range` | 86.02543 mV (at least 125) at slow; 3 values from 86.025 to 99.53, 3 outside | open | schematic | `ota_dc` |
 | `int1_offset` | 0.86511 mV (at least -1.35, at most 1.35) at fast sample 18; 60 values from -0.86395 to 0.86511 | met | dac, integrator1, integrator2 extracted | `offset` |
-| `ota_ugf_margin` | 2.134 dB (at least 2) at slow; 3 values from 2.134 to 4.063 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
+| `ota_ugf_margin` | 2.489 dB (at least 2) at slow; 3 values from 2.489 to 4.822 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
 | `ota2_linear_range` | 73.43395 mV (at least 90) at fast; 3 values from 73.434 to 84.539, 3 outside | open | schematic | `ota_dc` |
 | `ota_noise` | 21.4248 uV (at most 25) at slow; 3 values from 18.916 to 21.425 | met | dac, integrator1, integrator2 extracted | `noise` |
 | `stability_cm1` | 66.44 deg (at least 45) at tt; 3 values from 66.44 to 66.85 | met | dac, integrator1, integrator2 extracted | `stability` |
@@ -109,8 +111,8 @@ run, which also writes the datasheet's table.
 | `quantizer_power` | 3.86594 uW (at most 60) at tt vin_cm=0.69; 3 values from 3.4896 to 3.8659 | met | dac, quantizer extracted | `quantizer` |
 | `quantizer_offset` | 13.722 mV (at least -15, at most 15) at fast vin_cm=0.69 sample 19; 120 values from -11.871 to 13.722 | met | quantizer extracted | `quantizer_offset` |
 | `quantizer_kickback` | 2.64046 mV (at most 5) at fast vin_cm=0.69; 9 values from 1.5813 to 2.6405 | met | dac, quantizer extracted | `quantizer` |
-| `ota_gain_cm` | 35.227 dB (at least 30) at fast vcm=0.55; 6 values from 35.227 to 41.107 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
-| `ota_ugf_cm` | 2.053 dB (at least 0) at slow vcm=0.65; 6 values from 2.053 to 4.117 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
+| `ota_gain_cm` | 35.236 dB (at least 30) at fast vcm=0.55; 6 values from 35.236 to 41.107 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
+| `ota_ugf_cm` | 2.414 dB (at least 0) at slow vcm=0.65; 6 values from 2.414 to 4.894 | met | dac, integrator1, integrator2 extracted | `ota_ac` |
 | `pin_r_in` | 454.961 kohm (at least 450) at fast; 3 values from 454.96 to 547.46 | met | dac, integrator1, integrator2 extracted | `pins` |
 | `pin_ref_current` | 7.8665 uA (at most 8) at fast; 3 values from 6.9093 to 7.8665 | met | dac, integrator1, integrator2 extracted | `pins` |
 | `pin_edge_charge` | 79.872 fC (at most 100) at slow; 3 values from 79.098 to 79.872 | met | dac, integrator1, integrator2 extracted | `pins` |
@@ -158,6 +160,13 @@ transients 1.5 to 2 times slower than with integrator1 alone drawn (39 min 54 s 
 core-minutes then). After a run, `make results` rewrites the table above and the datasheet's, `make
 plots` the datasheet curves (it needs matplotlib, and `make model-long` first for the SNDR against level)
 and `make layout-plot` the pictures of the layouts.
+
+The last clean-clone `.ci/run` (commit 979914c) ran on a host about half as fast, where one `dc_accuracy`
+run at tt took 14.6 minutes. It took 122 minutes and failed, because each supply transient was still
+running when its bench reached the 60-minute limit, so `supply_spur`, `supply_spur_nyquist` and
+`supply_spur_model` gave no value. Every other row ended as in the run above, with the new `ota_ac`
+figures; the unit tests, the four drawn blocks' configurations and the three planted faults of the
+modulator passed.
 
 Longer runs stay outside CI and are made once on the final design. Each writes a summary to
 `build/runs/NAME.txt` and fails if any run gave no value. Their configurations in `benches/long/` include
