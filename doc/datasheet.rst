@@ -732,10 +732,7 @@ row guarantees, keep ripple near fs/2 below about 80 mV peak and clock jitter be
 The following table lists every row with values, with its worst figure over the corners, inputs and
 mismatch samples, its limit, the margin to that limit, where the worst figure was found and what it comes
 from (``signoff run signoff/matin.toml`` on a clean clone, written by ``make results``). A row marked
-stretch gates nothing, and every other row with a negative margin stands in ``signoff/pending``. In the
-last clean-clone run the supply transients were cut at their benches' 60-minute limit on a host about half
-as fast, so the three supply-spur rows come from the run before it, whose ``ota_ac`` read the closed
-integrator with a DC gain within 0.003 dB of the present one.
+stretch gates nothing, and every other row with a negative margin stands in ``signoff/pending``.
 
 .. results: made by make results from the last signoff run
 

@@ -57,9 +57,7 @@ match. Every bench that holds a drawn block runs on its capacitance-only extract
 judge the OTA cell alone, which has no layout of its own, so they stay on its schematic. The From column
 says which view each bench held; a bench holds only the blocks that it needs, and the column names the
 drawn blocks that it held extracted. The table comes from the `.ci/run` on a clean clone that is described
-under Set-up. In that run the supply transients were cut at their benches' 60-minute limit, so the three
-supply-spur rows come from the clean-clone run before it (commit 01951c5), whose `ota_ac` bench read the
-closed integrator; its DC gain, the one `ota_ac` figure that the model takes, differed by at most 0.003 dB. The SNDR rows come from the Python model of the loop (`matin/model.py`), whose parameters
+under Set-up. The SNDR rows come from the Python model of the loop (`matin/model.py`), whose parameters
 the `model` bench takes from block simulations at each corner, and count noise over the whole band from
 1 Hz. The supply-spur rows run the whole modulator with a 20 mV ripple on VDD and read the spur from its
 bitstream, and `supply_spur_model` holds the model's spur against it. The logic rows come from the sinc3
@@ -90,7 +88,7 @@ run, which also writes the datasheet's table.
 | `logic_route` | 0 violations (at most 0) at tt | met | routed decimator | `flow` |
 | `supply_spur` | 49.903 dB (at least 40) at fast; 3 values from 49.903 to 61.265 | met | core extracted; model beside it | `supply_spur` |
 | `supply_spur_nyquist` | 71.494 dB (at least 40) at slow | met | core extracted | `supply_spur_nyquist` |
-| `supply_spur_model` | 3.422 dB (at most 3) at tt; 3 values from 0.092 to 3.422, 1 outside | open | core extracted; model beside it | `supply_spur` |
+| `supply_spur_model` | 3.422 dB (at most 3) at tt; 3 values from 0.149 to 3.422, 1 outside | open | core extracted; model beside it | `supply_spur` |
 | `ota_hysteresis` | 0.000587 mV (at most 1) at slow sample 20; 60 values from 1.67e-05 to 0.000587 | met | schematic | `ota_dc` |
 | `ota_gnet` | 3.195404 uS (at least 0) at slow, 3sigma of 20 samples; 6 values from 3.1954 to 15.245 | met | schematic | `ota_dc` |
 | `ota_linear_range` | 86.02543 mV (at least 125) at slow; 3 values from 86.025 to 99.53, 3 outside | open | schematic | `ota_dc` |
@@ -161,12 +159,11 @@ core-minutes then). After a run, `make results` rewrites the table above and the
 plots` the datasheet curves (it needs matplotlib, and `make model-long` first for the SNDR against level)
 and `make layout-plot` the pictures of the layouts.
 
-The last clean-clone `.ci/run` (commit 979914c) ran on a host about half as fast, where one `dc_accuracy`
-run at tt took 14.6 minutes. It took 122 minutes and failed, because each supply transient was still
-running when its bench reached the 60-minute limit, so `supply_spur`, `supply_spur_nyquist` and
-`supply_spur_model` gave no value. Every other row ended as in the run above, with the new `ota_ac`
-figures; the unit tests, the four drawn blocks' configurations and the three planted faults of the
-modulator passed.
+The table above comes from a later clean-clone `.ci/run` (commit b3f1d87) on a host about half as fast,
+where one `dc_accuracy` run at tt took 14.6 minutes and one `supply_spur` transient about 68 minutes, so
+the supply benches may run for 90 minutes. It passed (exit 0, every configuration PASS or OPEN, the three
+planted faults of the modulator caught) in 126 minutes with about 830 CPU-minutes, which is over CI's
+120-minute limit on that host.
 
 Longer runs stay outside CI and are made once on the final design. Each writes a summary to
 `build/runs/NAME.txt` and fails if any run gave no value. Their configurations in `benches/long/` include
