@@ -701,7 +701,7 @@ measured edge sensitivity linearly well beyond +-30 mV. The following table list
      - -770, -770, -678 ps/V
      - -1373, -1376, -1291 ps/V
      - -442, -422, -439 ps/V
-   * - white supply noise in 20 kHz at 0.01 V/V (the ``psr`` row's 40 dB)
+   * - white supply noise in 20 kHz at 0.01 V/V (40 dB of first-integrator supply rejection)
      - 5.98 mV rms
      - 5.87 mV rms
      - 5.87 mV rms
@@ -723,8 +723,10 @@ measured edge sensitivity linearly well beyond +-30 mV. The following table list
      - 104 ps rms
 
 A user beside a serializer should therefore keep the in-band supply noise at the modulator below about
-6 mV rms and any single in-band supply tone below 8 mV peak, which assumes only the 40 dB that the ``psr``
-row guarantees, keep ripple near fs/2 below about 80 mV peak and clock jitter below about 100 ps rms.
+6 mV rms and any single in-band supply tone below 8 mV peak, keep ripple near fs/2 below about 80 mV peak
+and clock jitter below about 100 ps rms. The two in-band limits assume 40 dB of first-integrator supply
+rejection, which the ``psr`` row misses at slow and at 1.14 V and 85 C (section 8); where the rejection
+falls short of 40 dB, the in-band supply noise that keeps 70 dB falls in proportion to the coupling.
 
 7. Characteristics
 ------------------
@@ -1082,7 +1084,8 @@ row that is met at the corners is met at its seven crossings except ``ota_ugf_ma
 made before the core past integrator1 was drawn and were not repeated on the extracted core. The supply rejection of 200 samples at slow had 4
 samples below 40 dB (worst 38.0 dB, mean 44.9 dB), a yield near 98 % per sample at slow. With the core
 extracted, the DAC extraction changes the order of the mismatch draws, and one of the 20 fixed samples at
-slow reads 39.5 dB, so the ``psr`` row is missed and stands in ``signoff/pending``.
+slow reads 39.5 dB, so the ``psr`` row is missed and stands in ``signoff/pending``. The row also fails at
+1.14 V and 85 C with typical, slow and fast transistors.
 
 The SNDR rows are judged on the model, with every block parameter simulated at the corner and no
 transistor-level SNDR run, because a 65 536-cycle transient is far beyond the CI time. The model is held

@@ -389,8 +389,8 @@ gate to drain, and above about 300 um2 per input device the gain of the closed i
 search read, no longer fell through unity at any frequency. The supply rejection under mismatch follows
 the offset, because each sample's offset moves with VDD by a few mV per volt (2 Vos at the integrator
 input). In the kit's mismatch model the length and mobility terms add to the threshold term, and the
-rejection of 20 samples spreads from about 40 to 60 dB. The worst sample on the extracted integrator1 is
-41.0 dB at slow. ``make psr-200`` records the tail. The second design's 42.0 dB was a matter of its samples
+rejection of 20 samples spreads from about 40 to 60 dB. The worst sample with integrator1 alone extracted
+was 41.0 dB at slow. ``make psr-200`` records the tail. The second design's 42.0 dB was a matter of its samples
 as well: once the netlist order changed with the reset gates and the C1 units, its 20 samples gave 37.1 dB
 at slow.
 
@@ -474,8 +474,9 @@ with fast transistors at a low supply.
 
 ``make psr-200`` (104 s) ran ``psr`` at slow with 200 mismatch samples. The mean is 44.9 dB with a sigma of
 2.3 dB, the 1st, 5th and 50th percentiles are 39.9, 41.0 and 45.1 dB, and the worst sample (76) gives
-38.0 dB. Four of the 200 samples fall below 40 dB, so the row is met on its 20 fixed samples (worst 41.0 dB
-at slow) with a yield near 98 % per sample, and a different draw of 20 can miss it.
+38.0 dB. Four of the 200 samples fall below 40 dB, a yield near 98 % per sample. The row is missed on its
+present 20 fixed samples (39.5 dB at slow sample 6, at x1 = -59 mV, in ``signoff/pending``), and it also
+fails at 1.14 V and 85 C with typical, slow and fast transistors.
 
 3.3 DC error with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -354,3 +354,23 @@ The following table lists the case found in the unity-gain bench once the core w
      - overstated the margin
      - Gates driven with the loop open, a replica OTA input on the summing nodes.
      - ``ota_ac`` at every corner; ``make crossings``
+
+8. Review of the supply-rejection statements
+--------------------------------------------
+
+The following table lists the case found in the datasheet's supply limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run
+   * - 41
+     - The supply limits called ``psr`` a 40 dB guarantee; it fails at slow and at 1.14 V and 85 C.
+     - misleads a user
+     - Limits stated as assuming 40 dB, with the misses named.
+     - ``psr``, 20 samples at every corner
