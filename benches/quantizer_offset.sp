@@ -49,7 +49,11 @@ xq       clk  vddq  x2p  x2n  d  dn  d3  d3n  vddq 0  quantizer
 
 .control
 save v(xq.q) v(x2p) v(x2n)
-tran 1n $&tstop
+* Largest step 4 ns, in 0.63 to 0.77 of the time of a 1 ns step. Of the 40
+* samples at tt, 39 kept their offsets within 0.00001 mV and one moved by
+* 0.50 mV, half a ramp step, where a decision sat on its threshold. 10 ns
+* stopped a sample at slow on a time step too small.
+tran 1n $&tstop 0 4n
 
 * The threshold lies between the last decision before q changes and the one
 * that changes it, and q settles within a period of its rising edge. The mean

@@ -673,9 +673,9 @@ One ``supply_spur`` transient of 1 088 cycles after a 1 us reset took 2 037 to 2
 with the core extracted (clean-clone run, every core loaded), against 1 188 to 1 340 s with integrator1
 alone extracted, and the bench another 2 minutes for the model's block runs,
 the 20 ``psr`` samples and the model. 88 % of ngspice's time is spent evaluating the devices, at about 210
-accepted and 45 rejected time steps per clock cycle. The supply benches set a largest time step of 1 ns
-instead of the 0.5 ns of the other modulator benches, which cut a 96-cycle trial from 185 s to 127 s with
-the same bitstream, while 4 ns changed its last bits.
+accepted and 45 rejected time steps per clock cycle. Every modulator bench sets a largest time step of
+1 ns. Against 0.5 ns it cut a 96-cycle trial from 185 s to 127 s with the same bitstream, while 2 ns
+stopped a supply run on a time step too small and 4 ns changed the trial's last bits.
 
 6.2 Supply noise, ripple near fs/2 and clock jitter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -810,6 +810,18 @@ offset by +-0.5 mV. The peak then moves by up to 55 %, so the idle pattern at mi
 state and the offset, and the row compares like with like only because the model starts from the
 transistors' state.
 
+A clean-clone CI run took 126 minutes, over CI's limit of 120, on a host that runs ngspice about half as
+fast as the one that timed the README; its runs added up to about 830 core-minutes, a third of them the
+four supply transients. Every modulator bench now takes the supply benches' largest step of 1 ns in place
+of 0.5 ns. Against the clean-clone runs at 0.5 ns, ``dc_accuracy`` at tt (+0.5 of full scale) and at slow
+(-0.5) kept its error to the fourth digit, ``startup`` at tt (-0.5), slow (0) and fast (+0.5) its cycles and
+``power`` at slow its figure to five digits, ``dc_accuracy`` in 0.54 and ``startup`` in 0.63 of the time on
+a loaded host; 2 ns stopped a supply run on a time step too small. ``quantizer_offset`` takes
+steps of up to 4 ns in place of 1 ns. Of its 40 samples at tt, 39 kept their offsets within 0.00001 mV and
+one moved by 0.50 mV, half a ramp step, where a decision sat on its threshold; 10 ns stopped a sample at
+slow. ``.ci/run`` starts the modulator's configuration first, in the background, and runs the unit tests
+and the block configurations beside it.
+
 
 5. Decimator
 ------------
