@@ -664,16 +664,15 @@ periods. The row's bound of 3 dB is the error of a one-period reading of a spur 
 20 log10(1 + 1/2.4). At slow and fast the spur stands 1.8 and 4.9 times over it. At tt the
 transistors' spur of 17.3 uV equals the floor of 17.0 uV, so the reading of 61.3 dB is the floor rather
 than a rejection, and the difference of 3.4 dB reads the floor rather than the model. Lifting it would take about 16 ripple periods of transistor run
-(six hours on one thread) or a ripple beyond the supply range, so ``supply_spur_model`` stands in
+(about 14 hours on one thread of the host that timed the README) or a ripple beyond the supply range, so ``supply_spur_model`` stands in
 ``signoff/pending`` with that reason. The worst ``psr`` sample draws its mismatch in the ``psr`` deck, whose
 netlist differs from the modulator's, so the same draw cannot be run on the whole loop. The model with that
 sample's coupling predicts 43.3 dB at fast for the whole loop.
 
-One ``supply_spur`` transient of 1 088 cycles after a 1 us reset took 2 037 to 2 135 s on one thread
-with the core extracted (clean-clone run, every core loaded), against 1 188 to 1 340 s with integrator1
-alone extracted, and the bench another 2 minutes for the model's block runs,
-the 20 ``psr`` samples and the model. 88 % of ngspice's time is spent evaluating the devices, at about 210
-accepted and 45 rejected time steps per clock cycle. Every modulator bench sets a largest time step of
+One ``supply_spur`` transient of 1 088 cycles after a 1 us reset took 3 002 to 3 237 s on one thread
+with the core extracted (the clean-clone run that the README describes), and the bench about 3 minutes
+more for the model's block runs, the 20 ``psr`` samples and the model. 77 to 81 % of ngspice's time is
+spent evaluating the devices, at about 205 accepted and 40 to 42 rejected time steps per clock cycle. Every modulator bench sets a largest time step of
 1 ns. Against 0.5 ns it cut a 96-cycle trial from 185 s to 127 s with the same bitstream, while 2 ns
 stopped a supply run on a time step too small and 4 ns changed the trial's last bits.
 
@@ -821,9 +820,9 @@ stretch gates nothing, and every other row with a negative margin stands in ``si
      - slow
      - model, block parameters with the core extracted
    * - ``model_agreement``
-     - 4.49 %
+     - 4.48 %
      - <= 10
-     - 5.51
+     - 5.52
      - slow
      - model against the modulator with the core extracted
    * - ``logic_bench``

@@ -230,7 +230,7 @@ is in the design now.
    * - ``supply_spur``
      - At tt the nominal devices reject the ripple by 75 dB (3.5 uV), under the one-period fit's floor at
        this input (about 15 uV), so the comparison with the model (65.8 dB) reads 9.3 dB.
-     - Not fixed. A record long enough to lift it would take about six hours on one thread. The row
+     - Not fixed. A record long enough to lift it would take about 14 hours on one thread of the host that timed the README. The row
        ``supply_spur_model`` stands open at tt.
 
 1.7 Drawn core
@@ -811,8 +811,8 @@ state and the offset, and the row compares like with like only because the model
 transistors' state.
 
 A clean-clone CI run took 126 minutes, over CI's limit of 120, on a host that runs ngspice about half as
-fast as the one that timed the README; its runs added up to about 830 core-minutes, a third of them the
-four supply transients. Every modulator bench now takes the supply benches' largest step of 1 ns in place
+fast as the one of an earlier run of 63 min 38 s; its runs added up to about 830 core-minutes, a third of
+them the four supply transients. Every modulator bench now takes the supply benches' largest step of 1 ns in place
 of 0.5 ns. Against the clean-clone runs at 0.5 ns, ``dc_accuracy`` at tt (+0.5 of full scale) and at slow
 (-0.5) kept its error to the fourth digit, ``startup`` at tt (-0.5), slow (0) and fast (+0.5) its cycles and
 ``power`` at slow its figure to five digits, ``dc_accuracy`` in 0.54 and ``startup`` in 0.63 of the time on
@@ -820,7 +820,10 @@ a loaded host; 2 ns stopped a supply run on a time step too small. ``quantizer_o
 steps of up to 4 ns in place of 1 ns. Of its 40 samples at tt, 39 kept their offsets within 0.00001 mV and
 one moved by 0.50 mV, half a ramp step, where a decision sat on its threshold; 10 ns stopped a sample at
 slow. ``.ci/run`` starts the modulator's configuration first, in the background, and runs the unit tests
-and the block configurations beside it.
+and the block configurations beside it. The clean-clone run of these changes on the same host took 85 min
+54 s with 551 core-minutes; of the rows' worst figures only ``power`` (0.840385 to 0.840377 mW at tt) and
+``model_agreement`` (4.49 to 4.48 % at slow) moved, and the supply transients, which start 21 to 24
+minutes in and run 50 to 54 minutes, now set the time.
 
 
 5. Decimator

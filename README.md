@@ -77,10 +77,10 @@ run, which also writes the datasheet's table.
 | `psr_stretch` | 39.514 dB (at least 55) at slow sample 6; 60 values from 39.514 to 60.12, 54 outside | stretch, missed | dac, integrator1, integrator2 extracted | `psr` |
 | `stability_int1` | 83.72 deg (at least 45) at slow; 3 values from 83.72 to 85.53 | met | dac, integrator1, integrator2 extracted | `stability` |
 | `stability_int2` | 83.96 deg (at least 45) at slow; 3 values from 83.96 to 85.75 | met | dac, integrator1, integrator2 extracted | `stability` |
-| `power` | 0.840385 mW (at most 1) at tt | met | core extracted | `power` |
+| `power` | 0.840377 mW (at most 1) at tt | met | core extracted | `power` |
 | `sndr` | 75.39 dB (at least 70) at slow; 3 values from 75.39 to 75.9 | met | model, block parameters with the core extracted | `model` |
 | `sndr_stretch` | 75.39 dB (at least 76) at slow; 3 values from 75.39 to 75.9, 3 outside | stretch, missed | model, block parameters with the core extracted | `model` |
-| `model_agreement` | 4.49 % (at most 10) at slow; 3 values from 1.9 to 4.49 | met | model against the modulator with the core extracted | `agreement` |
+| `model_agreement` | 4.48 % (at most 10) at slow; 3 values from 1.9 to 4.48 | met | model against the modulator with the core extracted | `agreement` |
 | `logic_bench` | 0 failures (at most 0) at tt | met | RTL | `decimator` |
 | `logic_reset` | 0 outputs (at most 0) at tt | met | RTL | `decimator` |
 | `logic_setup_slack` | 40.9397 ns (at least 0) at tt | met | routed decimator | `flow` |
@@ -141,29 +141,28 @@ make tt
 make test
 ```
 
-One `dc_accuracy` run (160 cycles after a 1 us reset, 16.8 us of transient) took 7 to 8 minutes on one
-thread with the core extracted and every core of the machine loaded (3 min 45 s to 4 min 15 s with
-integrator1 alone extracted, 3 min with every block as its schematic). One `model` run takes under two
-minutes, most of it in the block simulations, and one `agreement` run about 8 minutes. One `supply_spur`
-transient of 1 088 cycles took 34 to 36 minutes on one thread, and the bench 2 minutes more for the
-model's block runs, 20 `psr` samples and the model; `supply_spur_nyquist` took 37 minutes. Each drawn
-block's own `signoff run` (layout, DRC, LVS, extraction, its row and its planted layout faults) takes
-under a minute. signoff starts the runs in the order of the rows, the locked rows first, so the four
-supply transients begin about 13 minutes in. `.ci/run` does everything that CI does, and took 63 min
-38 s on a clean clone with an empty HOME on 8 cores, with 420 core-minutes of simulation: `supply_spur`
-115, `dc_accuracy` 69, `quantizer_offset` 67 (the whole drawn quantizer, 120 runs), `startup` 38,
-`supply_spur_nyquist` 37, `agreement` 26, `power` 13 and the planted faults 15. That misses the 40 minutes
-aimed at for the drawn core and the specification's 30 minutes; the extracted core made the modulator
-transients 1.5 to 2 times slower than with integrator1 alone drawn (39 min 54 s and about 225
-core-minutes then). After a run, `make results` rewrites the table above and the datasheet's, `make
-plots` the datasheet curves (it needs matplotlib, and `make model-long` first for the SNDR against level)
-and `make layout-plot` the pictures of the layouts.
+The times in this paragraph come from the clean-clone `.ci/run` of commit b056fba, on 8 cores with an
+empty HOME, whose report the table above shows. One `dc_accuracy` run (160 cycles after a 1 us reset,
+16.8 us of transient) took 8 to 10.5 minutes on one thread with the core extracted and every core of the
+machine loaded, one `startup` run 5.5 to 6 minutes, one `model` run 2.4 minutes, most of it in the block
+simulations, and one `agreement` run about 12 minutes. One `supply_spur` transient of 1 088 cycles took
+50 to 54 minutes on one thread, and the bench about 3 minutes more for the model's block runs, 20 `psr`
+samples and the model; `supply_spur_nyquist` took 53 minutes. Each drawn block's own `signoff run`
+(layout, DRC, LVS, extraction, its row and its planted layout faults) takes under a minute. signoff
+starts the runs in the order of the rows, the locked rows first, so the four supply transients began 21
+to 24 minutes in; `.ci/run` therefore starts the modulator's configuration first and runs the unit tests
+and the block configurations beside it. `.ci/run` does everything that CI does. That run passed (exit 0,
+the four blocks SIGNOFF PASS, the modulator SIGNOFF OPEN with every miss in `signoff/pending`, its three
+planted faults caught, 223 unit tests passed) in 85 min 54 s, with 551 core-minutes of runs:
+`supply_spur` 168, `dc_accuracy` 83, `quantizer_offset` 70 (the whole drawn quantizer, 120 runs),
+`supply_spur_nyquist` 53, `startup` 51, `agreement` 37, `power` 16 and the planted faults 18. Its lock
+check read N/A, because a clone under /tmp has no `../shared/lock` beside it. The supply transients set
+the time, which is within CI's 120-minute limit and misses the specification's 30 minutes. This host runs
+ngspice about half as fast as the one on which an earlier clean-clone run, with a largest step of 0.5 ns
+in the modulator benches and 1 ns in `quantizer_offset`, took 63 min 38 s.
 
-The table above comes from a later clean-clone `.ci/run` (commit b3f1d87) on a host about half as fast,
-where one `dc_accuracy` run at tt took 14.6 minutes and one `supply_spur` transient about 68 minutes, so
-the supply benches may run for 90 minutes. It passed (exit 0, every configuration PASS or OPEN, the three
-planted faults of the modulator caught) in 126 minutes with about 830 CPU-minutes, which is over CI's
-120-minute limit on that host.
+After a run, `make results` rewrites the table above and the datasheet's, `make plots` the datasheet curves (it needs matplotlib, and `make model-long` first for the SNDR against level)
+and `make layout-plot` the pictures of the layouts.
 
 Longer runs stay outside CI and are made once on the final design. Each writes a summary to
 `build/runs/NAME.txt` and fails if any run gave no value. Their configurations in `benches/long/` include
