@@ -159,7 +159,10 @@ planted faults caught, 223 unit tests passed) in 85 min 54 s, with 551 core-minu
 check read N/A, because a clone under /tmp has no `../shared/lock` beside it. The supply transients set
 the time, which is within CI's 120-minute limit and misses the specification's 30 minutes. This host runs
 ngspice about half as fast as the one on which an earlier clean-clone run, with a largest step of 0.5 ns
-in the modulator benches and 1 ns in `quantizer_offset`, took 63 min 38 s.
+in the modulator benches and 1 ns in `quantizer_offset`, took 63 min 38 s. A second clean-clone run on
+the same host (commit 9cd84a4, which changed only documents, comments and the pending text) gave the same
+figures and verdicts in 111 min 54 s with 731 core-minutes: the host ran about a third slower, and each
+supply transient took 68 to 70 minutes, which leaves CI's 120-minute limit little room.
 
 After a run, `make results` rewrites the table above and the datasheet's, `make plots` the datasheet curves (it needs matplotlib, and `make model-long` first for the SNDR against level)
 and `make layout-plot` the pictures of the layouts.
