@@ -16,7 +16,6 @@ MATIN supply-ripple spur of the whole modulator
 .param ripple           = 20m
 .param ripple_frequency = 10k
 
-.param tmax             = 1n
 .csparam tstop          = {tstop}
 .csparam tmax           = {tmax}
 

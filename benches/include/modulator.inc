@@ -51,8 +51,9 @@ eload     vdd_load 0 vdd 0 1
 xload     load_q load_qn clk bs rst_n vdd_load 0 sg13g2_dfrbp_1
 
 .save v(clk) v(rst_n) v(bs) v(xmod.x1p) v(xmod.x1n) v(xmod.x2p) v(xmod.x2n) i(vsupply)
-* Largest step 1 ns, as in the supply benches, which run it at every corner.
-* Against 0.5 ns it kept the dc_error, startup and power figures of their
-* clean-clone runs in 0.54 to 0.63 of the time; 2 ns stopped a supply run on
-* a time step too small (design notes, section 4).
-.tran 0.5n {tstop} 0 1n
+* Largest step 1 ns, for every modulator bench, the supply benches' own
+* transient included. Against 0.5 ns it kept the dc_error, startup and power
+* figures of their clean-clone runs in 0.54 to 0.63 of the time; 2 ns stopped
+* a supply run on a time step too small (design notes, section 4).
+.param tmax = 1n
+.tran 0.5n {tstop} 0 {tmax}
